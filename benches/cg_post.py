@@ -1,0 +1,36 @@
+"""Conversion gain from the cg bench records."""
+
+import os
+import sys
+from pathlib import Path
+
+from spectrum import MeasurementError, gain_db, read_record, tone_amplitude
+
+IF_HZ = 100e6
+SETTLE_S = 5e-9
+IF_PERIODS = 2
+
+
+def conversion_gain_db(record_path, rf_hz):
+    record = read_record(record_path)
+    for name in ("time", "vif", "voc"):
+        if name not in record:
+            raise MeasurementError(f"{record_path}: no column {name}")
+    time = record["time"]
+    output = tone_amplitude(time, record["vif"], IF_HZ, SETTLE_S, IF_HZ, IF_PERIODS)
+    source = tone_amplitude(time, record["voc"], rf_hz, SETTLE_S, IF_HZ, IF_PERIODS)
+    return gain_db(output, source)
+
+
+def main(folder):
+    gains = {ghz: conversion_gain_db(Path(folder) / f"cg_{ghz}", ghz * 1e9) for ghz in (6, 10, 18)}
+    print(f"cg_10g_db = {gains[10]:.4f}")
+    print(f"cg_6g_delta_db = {gains[6] - gains[10]:.4f}")
+    print(f"cg_18g_delta_db = {gains[18] - gains[10]:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except MeasurementError as error:
+        sys.exit(f"cg: {error}")

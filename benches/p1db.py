@@ -1,0 +1,83 @@
+"""Input 1 dB compression point at 10 GHz from four transients run side by side."""
+
+import sys
+
+import ngspice_run
+from cg_post import conversion_gain_db
+from spectrum import MeasurementError
+
+RF_HZ = 10e9
+AMPLITUDES_DBM = (-30, -20, -16, -12)
+
+
+def input_p1db_dbm(powers_dbm, gains_db):
+    """Input power where the gain has fallen 1 dB below that of the weakest drive.
+
+    Returns (power, reached). Where no drive compresses by 1 dB the strongest
+    drive is returned with reached False, a lower bound of the true figure.
+    """
+    if len(powers_dbm) != len(gains_db) or len(powers_dbm) < 3:
+        raise MeasurementError("need three or more drive levels, each with a gain")
+    pairs = sorted(zip(powers_dbm, gains_db))
+    for power, gain in pairs:
+        if not (abs(power) < 1e3 and abs(gain) < 1e3):
+            raise MeasurementError(f"implausible point {power} dBm, {gain} dB")
+    if len({power for power, _ in pairs}) != len(pairs):
+        raise MeasurementError("repeated drive level")
+    reference = pairs[0][1]
+    previous_power, previous_drop = pairs[0][0], 0.0
+    for power, gain in pairs[1:]:
+        drop = gain - reference
+        if drop <= -1:
+            share = (-1 - previous_drop) / (drop - previous_drop)
+            return previous_power + share * (power - previous_power), True
+        previous_power, previous_drop = power, drop
+    return pairs[-1][0], False
+
+
+def deck_body(rf_dbm):
+    return f"""
+.include {ngspice_run.ROOT}/benches/fixture_tran.inc
+.options method=gear reltol=1e-4
+.save v(if_p) v(if_n) v(rs_p) v(rs_n)
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam rf_ghz = {RF_HZ / 1e9:g}
+alterparam rf_dbm = {rf_dbm}
+reset
+tran 2p 25n 0 2p
+let vif = v(if_p) - v(if_n)
+let voc = v(rs_p) - v(rs_n)
+wrdata p1db_record vif voc
+.endc"""
+
+
+def main():
+    header, netlist, folder = ngspice_run.signoff_environment()
+    ngspice_run.write_spiceinit(folder)
+    runs = []
+    for rf_dbm in AMPLITUDES_DBM:
+        run_folder = folder / f"drive_{rf_dbm:+d}dbm"
+        run_folder.mkdir(exist_ok=True)
+        ngspice_run.write_spiceinit(run_folder)
+        text = ngspice_run.deck_text(f"ledrix p1db drive {rf_dbm} dBm", header, netlist, deck_body(rf_dbm))
+        runs.append((rf_dbm, run_folder, ngspice_run.start(run_folder, "p1db", text)))
+    gains = []
+    for rf_dbm, run_folder, process in runs:
+        ngspice_run.finish(run_folder, "p1db", process)
+        gain = conversion_gain_db(run_folder / "p1db_record", RF_HZ)
+        print(f"drive {rf_dbm} dBm, gain {gain:.3f} dB", file=sys.stderr)
+        gains.append(gain)
+    power, reached = input_p1db_dbm(list(AMPLITUDES_DBM), gains)
+    if not reached:
+        print(f"less than 1 dB compression at {power} dBm, so that drive is printed as a lower bound",
+              file=sys.stderr)
+    print(f"ip1db_dbm = {power:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"p1db: {error}")

@@ -1,0 +1,101 @@
+startup: ledrix_bias start-up on 10 us and 1 ms supply ramps
+* every output is loaded by its consumer's replica through a 0 V ammeter
+.param tramp=10u
+
+* supply from 0 V through 1 ohm
+Vsup vs 0 pwl(0 0 {tramp} {vdd})
+Rsup vs vsup 1
+
+Xbias vsup 0 n_lna1 n_lna2 n_lo n_cb n_bleed ledrix_bias
+
+* lna stage bias diodes
+Vi_lna1 n_lna1 l1 0
+XQl1 l1 l1 0 0 npn13G2 Nx=2
+Vi_lna2 n_lna2 l2 0
+XQl2 l2 l2 0 0 npn13G2 Nx=1
+Vi_lo n_lo l3 0
+XQl3 l3 l3 0 0 npn13G2 Nx=1
+
+* mixer cb replica
+Vi_cb n_cb cb 0
+XQc1 cb cb ecb 0 npn13G2 Nx=1
+XQc2 cb cb ecb 0 npn13G2 Nx=1
+XQc3 cb cb ecb 0 npn13G2 Nx=1
+XQc4 cb cb ecb 0 npn13G2 Nx=1
+XRcb ecb 0 0 rppd w=1u l=2u
+
+* mixer bleed replica
+Vi_bleed bl n_bleed 0
+XRbl vsup sbl 0 rppd w=1u l=7.5u
+XMbl bl bl sbl vsup sg13_hv_pmos w=20u l=0.5u ng=2
+
+.options method=gear reltol=1e-4
+
+.control
+save v(vsup) i(vi_lna1) i(vi_lna2) i(vi_lo) i(vi_cb) i(vi_bleed)
+set worst = 0
+set failed = 0
+
+* the same measurement follows each ramp
+foreach ramp 10u 1m
+  alterparam tramp = $ramp
+  reset
+  if $ramp eq 10u
+    let tstop = 60e-6
+    tran 10n 60u 0 20n
+  else
+    let tstop = 1.06e-3
+    tran 100n 1.06m 0 200n
+  end
+  set tstop = $&tstop
+  let n = length(time) - 1
+  let tend = time[n]
+  if abs(tend - $tstop) > 1e-9
+    echo "Error: the $ramp ramp stopped at $&tend s"
+    set failed = 1
+  end
+
+  * time at which vdd reaches 95 % of its final value
+  let v95 = 0.95*v(vsup)[n]
+  let t95 = vecmin(time + 1*(v(vsup) lt v95))
+
+  * last time any output is outside 2 % of its final value
+  let tout = 0
+  let imin = 1
+  foreach k vi_lna1 vi_lna2 vi_lo vi_cb vi_bleed
+    let ik = i($k)
+    let fin = ik[n]
+    let away = abs(ik - fin) gt 0.02*abs(fin)
+    let tk = vecmax(time*away)
+    if tk > tout
+      let tout = tk
+    end
+    if abs(fin) < imin
+      let imin = abs(fin)
+    end
+  end
+
+  * a current that ends near zero or moves in the last 10 us has not settled
+  let settle = tout - t95
+  if settle < 0
+    let settle = 0
+  end
+  let settle_us = settle*1e6
+  if imin < 10e-6
+    let settle_us = 1e6
+  end
+  if tout > tend - 10e-6
+    let settle_us = 1e6
+  end
+  let fin_ua = imin*1e6
+  echo "ramp $ramp: t95 $&t95 s, last excursion $&tout s, smallest output $&fin_ua uA, settling $&settle_us us"
+  if settle_us > $worst
+    set worst = $&settle_us
+  end
+end
+
+if $failed eq 0
+  echo "startup_us = $worst"
+end
+.endc
+.end

@@ -1,0 +1,76 @@
+"""Largest collector-emitter voltage of every npn13G2 over a transient at -18 dBm."""
+
+import re
+import sys
+
+import numpy as np
+
+import ngspice_run
+from spectrum import MeasurementError, read_record
+
+DEVICE = re.compile(r"^\s*\d+\s*:\s*(q\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+(\S+)", re.MULTILINE)
+
+
+def npn_terminals(listing):
+    """(device, collector, emitter) of each npn13G2 in an expanded ngspice listing."""
+    devices = [(name, collector, emitter) for name, collector, _, emitter, model in DEVICE.findall(listing)
+               if "npn13g2" in model.lower()]
+    if not devices:
+        raise MeasurementError("no npn13G2 in the expanded listing")
+    return devices
+
+
+def worst_vce(devices, record):
+    """Largest collector-emitter voltage over the record and the device that has it."""
+    def node(name):
+        if name == "0":
+            return 0.0
+        column = f"v({name})"
+        if column not in record:
+            raise MeasurementError(f"record has no {column}")
+        return record[column]
+
+    worst = None
+    for name, collector, emitter in devices:
+        peak = float(np.max(np.asarray(node(collector)) - np.asarray(node(emitter))))
+        if worst is None or peak > worst[0]:
+            worst = (peak, name)
+    return worst
+
+
+FIXTURE = f"""
+.include {ngspice_run.ROOT}/benches/fixture_tran.inc
+.options method=gear reltol=1e-4
+"""
+
+
+def main():
+    header, netlist, folder = ngspice_run.signoff_environment()
+    ngspice_run.write_spiceinit(folder)
+    listing = ngspice_run.run(folder, "listing", ngspice_run.deck_text(
+        "ledrix vce listing", header, netlist, FIXTURE + ".control\nlisting expand\n.endc"))
+    devices = npn_terminals(listing)
+    nodes = sorted({node for _, collector, emitter in devices for node in (collector, emitter) if node != "0"})
+    saves = " ".join(f"v({node})" for node in nodes)
+    body = FIXTURE + f"""
+.save {saves}
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam rf_dbm = -18
+reset
+tran 2p 20n 0 2p
+wrdata vce_record {saves}
+.endc"""
+    ngspice_run.run(folder, "vce", ngspice_run.deck_text("ledrix vce at -18 dBm", header, netlist, body))
+    record = read_record(folder / "vce_record")
+    peak, device = worst_vce(devices, record)
+    print(f"{len(devices)} npn13G2 devices, largest collector-emitter voltage on {device}", file=sys.stderr)
+    print(f"vce_max_v = {peak:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"vce: {error}")
