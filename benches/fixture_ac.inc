@@ -18,8 +18,10 @@ Rrf_n rs_n rb_n 50
 Crf_p rb_p rf_p 10p
 Crf_n rb_n rf_n 10p
 
-Vlo_p ls_p 0 dc {lo_cm+lo_state*lo_steer/2}
-Vlo_n ls_n 0 dc {lo_cm-lo_state*lo_steer/2}
+* the sine only runs in a transient, where it measures the lo amplitude at the quad
+.param f_lo=9.9g lo_side={sqrt(8*100*1e-3)/2}
+Vlo_p ls_p 0 dc {lo_cm+lo_state*lo_steer/2} sin({lo_cm+lo_state*lo_steer/2} {lo_side} {f_lo} 0 0 0)
+Vlo_n ls_n 0 dc {lo_cm-lo_state*lo_steer/2} sin({lo_cm-lo_state*lo_steer/2} {lo_side} {f_lo} 0 0 180)
 Rlo_p ls_p lo_p {r_lo}
 Rlo_n ls_n lo_n {r_lo}
 

@@ -1,8 +1,6 @@
 lna_block
-* ledrix_lna alone, loaded by the mixer's common-base input
 
 .param ibscale=1
-.param fsig=10e9
 .options method=gear reltol=1e-4
 
 * supply and bias currents (ptat, as from the bias cell)
@@ -11,8 +9,8 @@ Bib1 0 ib1 i={100u*ibscale*(temper+273.15)/300.15}
 Bib2 0 ib2 i={100u*ibscale*(temper+273.15)/300.15}
 
 * 100 ohm differential source, ac coupled, pads
-Vsp srcp 0 dc 0 ac 0.5 sin(0 14.1m {fsig})
-Vsn srcn 0 dc 0 ac 0.5 180 sin(0 -14.1m {fsig})
+Vsp srcp 0 dc 0 ac 0.5 sin(0 14.1m 10e9)
+Vsn srcn 0 dc 0 ac 0.5 180 sin(0 -14.1m 10e9)
 Rsp srcp sp 50
 Rsn srcn sn 50
 Csp sp in_p 10p
@@ -28,7 +26,7 @@ Xccn out_n en cap_cmim w=36.5u l=36.5u
 Xlp ep 0 ledrix_coil l=2n
 Xln en 0 ledrix_coil l=2n
 
-* common-base pair, 4 x Nx 2 per side; the sense sources read the emitter current
+* common-base pair, 4 x Nx 2 per side, read through the sense sources
 Vep ep ecbp 0
 Ven en ecbn 0
 Xcbp1 vcol vbcb ecbp 0 npn13G2 Nx=2
@@ -55,9 +53,9 @@ Cbcb vbcb 0 10n
 * differential emitter current, 1 V per A, noiseless
 Bout iout 0 v=i(Vep)-i(Ven)
 
-.save v(in_p) v(in_n) v(sp) v(sn) v(out_p) v(out_n) v(ib1) v(ib2) i(Vep) i(Ven) i(Vdd) v(iout)
+.save v(in_p) v(in_n) v(out_p) v(out_n) v(ib1) v(ib2) v(iout) i(Vep) i(Ven) i(Vdd) i(Vsp)
 .save v(xlna.n1p) v(xlna.n1n) v(xlna.c1p) v(xlna.c1n) v(xlna.e3p) v(xlna.e3n)
-.save v(xlna.e4p) v(xlna.e4n) v(xlna.er1) v(xlna.er2) v(ep) v(en)
+.save v(xlna.tail) v(xlna.e4) v(xlna.er1) v(xlna.er2) v(xlna.vcas) v(ep) v(en)
 
 .control
 set noaskquit
@@ -73,52 +71,42 @@ echo "lna_ib1_v = $&ib1_v"
 echo "lna_ib2_v = $&ib2_v"
 echo "lna_cb_emitter_v = $&ep_v"
 
-* transconductance and input match, 6 to 18 GHz
+* transconductance and input match, 6 to 18 GHz in 100 MHz steps
 ac lin 121 6e9 18e9
 let vin_d = v(in_p)-v(in_n)
-let iin_p = (v(sp)-v(in_p))*0
-let zin_d = vin_d/(i(Vsp)*(-1))
-let s11 = (zin_d-100)/(zin_d+100)
-let s11_db = db(s11)
-let gm = (i(Vep)-i(Ven))/vin_d
-let gm_mag = abs(gm)
-meas ac gm_10g find gm_mag at=10e9
-meas ac gm_6g find gm_mag at=6e9
-meas ac gm_18g find gm_mag at=18e9
-meas ac gm_max max gm_mag
-meas ac gm_min min gm_mag
-meas ac s11_max max s11_db
-let gm_10g_ms = gm_10g*1e3
-let gm_6g_delta_db = 20*log10(gm_6g/gm_10g)
-let gm_18g_delta_db = 20*log10(gm_18g/gm_10g)
-let gm_span_db = 20*log10(gm_max/gm_min)
+let zin_d = vin_d/(-i(Vsp))
+let s11_db = db((zin_d-100)/(zin_d+100))
+let gm_mag = abs((i(Vep)-i(Ven))/vin_d)
+let s1_gain = abs((v(xlna.n1p)-v(xlna.n1n))/vin_d)
+let s1_gain_10g = s1_gain[40]
+let gm_10g_ms = gm_mag[40]*1e3
+let gm_6g_delta_db = 20*log10(gm_mag[0]/gm_mag[40])
+let gm_18g_delta_db = 20*log10(gm_mag[120]/gm_mag[40])
+let gm_span_db = 20*log10(maximum(gm_mag)/minimum(gm_mag))
+let s11_max_db = maximum(s11_db)
+echo "lna_s1_gain_10g = $&s1_gain_10g"
 echo "lna_gm_10g_ms = $&gm_10g_ms"
 echo "lna_gm_6g_delta_db = $&gm_6g_delta_db"
 echo "lna_gm_18g_delta_db = $&gm_18g_delta_db"
 echo "lna_gm_span_db = $&gm_span_db"
-echo "lna_s11_max_db = $&s11_max"
+echo "lna_s11_max_db = $&s11_max_db"
 
 * supply ripple into the cb emitters, per side
 alter @Vsp[acmag] = 0
 alter @Vsn[acmag] = 0
 alter @Vdd[acmag] = 1
 ac dec 40 1e6 200e6
-let rip_p = abs(i(Vep))
-let rip_n = abs(i(Ven))
-meas ac rip_p_max max rip_p
-meas ac rip_n_max max rip_n
-let rip_ma_per_v = rip_p_max*1e3
-if rip_n_max > rip_p_max
-  let rip_ma_per_v = rip_n_max*1e3
-end
+let rip_p = 1e3*maximum(abs(i(Vep)))
+let rip_n = 1e3*maximum(abs(i(Ven)))
+let rip_ma_per_v = (rip_p+rip_n+abs(rip_p-rip_n))/2
 echo "lna_ripple_ma_per_v = $&rip_ma_per_v"
 alter @Vdd[acmag] = 0
 alter @Vsp[acmag] = 0.5
 alter @Vsn[acmag] = 0.5
 
 * noise at 10 GHz, mixer load removed from the sum
+save all
 noise v(iout) Vsp lin 1 10e9 10e9 1
-setplot noise1
 let n_total = onoise_spectrum^2
 let n_source = onoise_rsp^2 + onoise_rsn^2
 let n_load = onoise_r.xlp.r1^2 + onoise_r.xln.r1^2 + onoise_r.xccp.r1^2 + onoise_r.xccn.r1^2 + onoise_rbcb^2
@@ -130,16 +118,20 @@ let nf_db = 10*log10((n_total-n_load)/n_source)
 let nf_load_db = 10*log10(n_total/n_source)
 echo "lna_nf_10g_db = $&nf_db"
 echo "lna_nf_10g_with_load_db = $&nf_load_db"
+delete all
+save v(xlna.n1p) v(xlna.n1n) v(xlna.c1p) v(xlna.c1n) v(out_p) v(out_n) v(xlna.e3p) v(xlna.e3n)
+save v(xlna.tail) v(xlna.e4) v(ib1) v(xlna.er1) v(ib2) v(xlna.er2) v(iout)
 
 * large signal at 10 GHz: -30, -24, -18, -15 dBm available from 100 ohm
+setplot const
 let pin = vector(4)
 let pin[0] = -30
 let pin[1] = -24
 let pin[2] = -18
 let pin[3] = -15
 let g1 = vector(4)
-let gt = vector(4)
-let vce_top = vector(4)
+let gtot = vector(4)
+let vce = vector(4)
 let k = 0
 while k < 4
   let amp = sqrt(8*100*1e-3*10^(pin[k]/10))/2
@@ -147,7 +139,18 @@ while k < 4
   alter @Vsp[sin] = [ 0 $&amp 10e9 ]
   alter @Vsn[sin] = [ 0 $&amp_n 10e9 ]
   tran 0.5p 4n 2n 0.5p
-  linearize v(xlna.n1p) v(xlna.n1n) v(iout) v(xlna.c1p) v(xlna.c1n) v(in_p) v(in_n)
+  let vq = vector(9)
+  let vq[0] = maximum(v(xlna.c1p))
+  let vq[1] = maximum(v(xlna.c1n))
+  let vq[2] = maximum(v(xlna.n1p)-v(xlna.c1p))
+  let vq[3] = maximum(v(xlna.n1n)-v(xlna.c1n))
+  let vq[4] = maximum(v(out_p)-v(xlna.e3p))
+  let vq[5] = maximum(v(out_n)-v(xlna.e3n))
+  let vq[6] = maximum(v(xlna.tail)-v(xlna.e4))
+  let vq[7] = maximum(v(ib1)-v(xlna.er1))
+  let vq[8] = maximum(v(ib2)-v(xlna.er2))
+  let vce[k] = maximum(vq)
+  linearize v(xlna.n1p) v(xlna.n1n) v(iout)
   let tt = time[0,3999]
   let s1 = v(xlna.n1p)[0,3999]-v(xlna.n1n)[0,3999]
   let io = v(iout)[0,3999]
@@ -156,11 +159,12 @@ while k < 4
   let a2 = 2*mean(io*cos(2*pi*10e9*tt))
   let b2 = 2*mean(io*sin(2*pi*10e9*tt))
   let g1[k] = sqrt(a1^2+b1^2)/(2*amp)
-  let gt[k] = sqrt(a2^2+b2^2)/(2*amp)
+  let gtot[k] = sqrt(a2^2+b2^2)/(2*amp)
+  setplot const
   let k = k + 1
 end
 let c1 = 20*log10(g1[0]/g1)
-let ct = 20*log10(gt[0]/gt)
+let ct = 20*log10(gtot[0]/gtot)
 let c1_m30 = c1[0]
 let c1_m24 = c1[1]
 let c1_m18 = c1[2]
@@ -173,5 +177,7 @@ echo "lna_s1_comp_m18_db = $&c1_m18"
 echo "lna_s1_comp_m15_db = $&c1_m15"
 echo "lna_gm_comp_m18_db = $&ct_m18"
 echo "lna_gm_comp_m15_db = $&ct_m15"
+let vce_m18 = vce[2]
+echo "lna_vce_max_m18_v = $&vce_m18"
 .endc
 .end

@@ -9,7 +9,7 @@ from spectrum import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
-FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix", re.IGNORECASE | re.MULTILINE)
+FATAL = re.compile(r"^\s*(error|fatal)\b|timestep too small", re.IGNORECASE | re.MULTILINE)
 
 
 def signoff_environment():

@@ -31,7 +31,7 @@ foreach state 1 -1
   destroy all
   alterparam probe_ac = 1
   reset
-  ac lin 2 100e6 10e9
+  ac dec 1 100e6 10e9
   let zq = mag(v(if_p) - v(if_n))
   set record = "zq_state$state"
   wrdata $record zq
@@ -44,5 +44,12 @@ reset
 noise v(if_p,if_n) vrf_p lin 1 100e6 100e6 1
 setplot noise1
 print all > noise_if_balanced
+destroy all
+
+* lo amplitude at the quad bases sets the share of the period in transition
+save v(xdut.lob_p) v(xdut.lob_n)
+tran 1p 1.5n 0 1p
+let vlo = v(xdut.lob_p) - v(xdut.lob_n)
+wrdata lo_record vlo
 .endc
 .end

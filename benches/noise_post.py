@@ -4,7 +4,8 @@ Devices ahead of the quad (lna, coils, cb pair, bleed, bias) are read from the
 held-quad run at 10 GHz, where their rf-band noise meets the same conversion as
 the source's. The if loads are read from the held run at 100 MHz, and the quad
 and lo buffer from the balanced run at 100 MHz, weighted by the share of the lo
-period the quad spends in transition. The source's converted noise at the if is
+period the quad spends in transition, which follows from the lo amplitude that
+a short transient measures at the quad bases. The source's converted noise at the if is
 built from its 10 GHz share and the quad-current transimpedance at both
 frequencies, for two sidebands each converted by 2/pi.
 """
@@ -22,7 +23,9 @@ from spectrum import MeasurementError, read_record
 SOURCE = ("rrf_p", "rrf_n")
 IF_LOADS = ("xdut.xcore.xrl_",)
 QUAD_AND_LO = ("xdut.xcore.xq", "xdut.xlo.", "rlo_p", "rlo_n")
-LO_SIDE_AMPLITUDE_V = 0.2
+LO_SETTLE_S = 1e-9
+RF_HZ = 10e9
+IF_HZ = 100e6
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 SIDE_AND_INDEX = re.compile(r"(_[pn])?([0-9]+[ab]?)?$")
 
@@ -68,10 +71,10 @@ def power_of(noise, prefixes):
     return sum(value ** 2 for device, value in noise.items() if instance_path(device).startswith(prefixes))
 
 
-def transition_share(temperature_c, lo_side_amplitude_v=LO_SIDE_AMPLITUDE_V):
+def transition_share(temperature_c, lo_differential_amplitude_v):
     """Share of the lo period with the differential lo inside four thermal voltages."""
     thermal = BOLTZMANN_OVER_CHARGE * (temperature_c + 273.15)
-    ratio = 4 * thermal / (2 * lo_side_amplitude_v)
+    ratio = 4 * thermal / lo_differential_amplitude_v
     if not 0 < ratio < 1:
         raise MeasurementError("lo amplitude too small to switch the quad")
     return 2 / math.pi * math.asin(ratio)
@@ -115,17 +118,38 @@ def noise_factor(*runs):
     return sum(breakdown(*runs).values())
 
 
+def value_at(record, name, frequency):
+    """The column's value at one frequency of an .ac record."""
+    if name not in record or "frequency" not in record:
+        raise MeasurementError(f"record has no {name} against frequency")
+    index = int(np.argmin(np.abs(record["frequency"] - frequency)))
+    if not math.isclose(record["frequency"][index], frequency, rel_tol=1e-6):
+        raise MeasurementError(f"record has no point at {frequency:.4e} Hz")
+    return float(record[name][index])
+
+
+def lo_amplitude(record):
+    """Peak differential lo at the quad bases, from the swing after settling."""
+    if "vlo" not in record:
+        raise MeasurementError("lo record has no column vlo")
+    time = record["time"]
+    if time[-1] < LO_SETTLE_S + 0.4e-9:
+        raise MeasurementError("lo record is too short")
+    swing = record["vlo"][time >= LO_SETTLE_S]
+    return float(swing.max() - swing.min()) / 2
+
+
 def main(folder, temperature_c):
     folder = Path(folder)
     balanced = read_noise(folder / "noise_if_balanced")
-    share = transition_share(temperature_c)
+    amplitude = lo_amplitude(read_record(folder / "lo_record"))
+    share = transition_share(temperature_c, amplitude)
+    print(f"lo at the quad {amplitude:.3f} V peak differential, {share:.3f} of the period in transition",
+          file=sys.stderr)
     factors = []
     for state in ("1", "-1"):
         record = read_record(folder / f"zq_state{state}")
-        if "zq" not in record or len(record["zq"]) != 2:
-            raise MeasurementError(f"zq_state{state}: expected zq at two frequencies")
-        frequency = record["frequency"]
-        quad_z_if, quad_z_rf = (float(record["zq"][np.argmin(frequency)]), float(record["zq"][np.argmax(frequency)]))
+        quad_z_if, quad_z_rf = (value_at(record, "zq", hertz) for hertz in (IF_HZ, RF_HZ))
         runs = (read_noise(folder / f"noise_rf_state{state}"), read_noise(folder / f"noise_if_state{state}"), balanced,
                 quad_z_rf, quad_z_if, share)
         factor = noise_factor(*runs)

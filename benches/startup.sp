@@ -58,6 +58,10 @@ foreach ramp 10u 1m
   * time at which vdd reaches 95 % of its final value
   let v95 = 0.95*v(vsup)[n]
   let t95 = vecmin(time + 1*(v(vsup) lt v95))
+  if t95 > tend
+    echo "Error: vdd never reached 95 % on the $ramp ramp"
+    set failed = 1
+  end
 
   * last time any output is outside 2 % of its final value
   let tout = 0

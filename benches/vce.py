@@ -48,7 +48,7 @@ def main():
     header, netlist, folder = ngspice_run.signoff_environment()
     ngspice_run.write_spiceinit(folder)
     listing = ngspice_run.run(folder, "listing", ngspice_run.deck_text(
-        "ledrix vce listing", header, netlist, FIXTURE + ".control\nlisting expand\n.endc"))
+        "ledrix vce listing", header, netlist, FIXTURE + ".control\nop\nlisting expand\n.endc"))
     devices = npn_terminals(listing)
     nodes = sorted({node for _, collector, emitter in devices for node in (collector, emitter) if node != "0"})
     saves = " ".join(f"v({node})" for node in nodes)

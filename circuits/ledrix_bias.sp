@@ -1,7 +1,9 @@
 .subckt ledrix_bias vdd vss ib_lna1 ib_lna2 ib_lo ib_cb ib_bleed
 
-* ptat pair, 1 against 8
-XQ1 vb vb vss vss npn13G2 Nx=1
+* ptat pair, 2 against 16 units
+* each unit is a separate instance, so each draws its own area mismatch
+XQ1a vb vb vss vss npn13G2 Nx=1
+XQ1b vb vb vss vss npn13G2 Nx=1
 XQ2a q2c vb q2e vss npn13G2 Nx=1
 XQ2b q2c vb q2e vss npn13G2 Nx=1
 XQ2c q2c vb q2e vss npn13G2 Nx=1
@@ -10,38 +12,48 @@ XQ2e q2c vb q2e vss npn13G2 Nx=1
 XQ2f q2c vb q2e vss npn13G2 Nx=1
 XQ2g q2c vb q2e vss npn13G2 Nx=1
 XQ2h q2c vb q2e vss npn13G2 Nx=1
-XRptat q2e vss vss rppd w=2u l=4.2u
+XQ2i q2c vb q2e vss npn13G2 Nx=1
+XQ2j q2c vb q2e vss npn13G2 Nx=1
+XQ2k q2c vb q2e vss npn13G2 Nx=1
+XQ2l q2c vb q2e vss npn13G2 Nx=1
+XQ2m q2c vb q2e vss npn13G2 Nx=1
+XQ2n q2c vb q2e vss npn13G2 Nx=1
+XQ2o q2c vb q2e vss npn13G2 Nx=1
+XQ2p q2c vb q2e vss npn13G2 Nx=1
+XRptat q2e vss vss rppd w=2u l=4.08u $ 100 uA from dvbe at 27 c
 
 * core mirror
-XMP1 d1 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16
-XMP1c nc pc d1 vdd sg13_hv_pmos w=80u l=1u ng=8
-XMN1 nc nc vb vss sg13_hv_nmos w=160u l=0.5u ng=16
-XMP2 d2 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16
-XMP2c pb pc d2 vdd sg13_hv_pmos w=80u l=1u ng=8
-XRcas pb pc vss rppd w=1u l=15u
-XMN2 pc nc q2c vss sg13_hv_nmos w=160u l=2u ng=16
+XMP1 d1 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ low vsg, long for output resistance
+XMP1c nc pc d1 vdd sg13_hv_pmos w=80u l=1u ng=8 $ short, less drain capacitance
+XMN1 nc nc vb vss sg13_hv_nmos w=160u l=0.5u ng=16 $ 4x xmn2 w/l, q2 collector below vb
+XMP2 d2 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ matches xmp1
+XMP2c pb pc d2 vdd sg13_hv_pmos w=80u l=1u ng=8 $ matches xmp1c
+XRcas pb pc vss rppd w=1u l=15u $ 0.4 v, drain room for the mirror
+XMN2 pc nc q2c vss sg13_hv_nmos w=160u l=2u ng=16 $ long, holds q2 vce against vdd
 
 * pmos outputs
-XMP3 d3 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16
-XMP3c ib_lna1 pc d3 vdd sg13_hv_pmos w=80u l=1u ng=8
-XMP4 d4 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16
-XMP4c ib_lna2 pc d4 vdd sg13_hv_pmos w=80u l=1u ng=8
-XMP5 d5 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16
-XMP5c ib_lo pc d5 vdd sg13_hv_pmos w=80u l=1u ng=8
-XMP6 d6 pb vdd vdd sg13_hv_pmos w=320u l=2u ng=32
-XMP6c ib_cb pc d6 vdd sg13_hv_pmos w=160u l=1u ng=16
+XMP3 d3 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
+XMP3c ib_lna1 pc d3 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
+XMP4 d4 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
+XMP4c ib_lna2 pc d4 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
+XMP5 d5 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
+XMP5c ib_lo pc d5 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
+XMP6 d6 pb vdd vdd sg13_hv_pmos w=320u l=2u ng=32 $ 2:1
+XMP6c ib_cb pc d6 vdd sg13_hv_pmos w=160u l=1u ng=16 $ 2:1
 
 * bleed sink
-XMP7 d7 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16
-XMP7c ngc pc d7 vdd sg13_hv_pmos w=80u l=1u ng=8
-XRncas ngc ng vss rppd w=1u l=13u
-XMN7c ng ngc s7 vss sg13_hv_nmos w=80u l=1u ng=8
-XMN7 s7 ng vss vss sg13_hv_nmos w=160u l=4u ng=16
-XMN8c ib_bleed ngc s8 vss sg13_hv_nmos w=80u l=1u ng=8
-XMN8 s8 ng vss vss sg13_hv_nmos w=160u l=4u ng=16
+XMP7 d7 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
+XMP7c ngc pc d7 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
+XRncas ngc ng vss rppd w=1u l=13u $ 0.35 v, drain room for xmn7
+XMN7c ng ngc s7 vss sg13_hv_nmos w=80u l=1u ng=8 $ matches xmn8c
+XMN7 s7 ng vss vss sg13_hv_nmos w=160u l=4u ng=16 $ matches xmn8
+XMN8c ib_bleed ngc s8 vss sg13_hv_nmos w=80u l=1u ng=8 $ short, less drain capacitance
+XMN8 s8 ng vss vss sg13_hv_nmos w=160u l=4u ng=16 $ long for output resistance
 
 * start-up
-XMS1 st vss vdd vdd sg13_hv_pmos w=0.5u l=40u
-XMS2 st vb vss vss sg13_hv_nmos w=10u l=1u
-XMS3 pb st vss vss sg13_hv_nmos w=1u l=2u
+* with vb low, st rises and xms3 pulls the mirror gate down. once the core
+* runs, xms2 holds st at vss and only the pull-up current remains
+XMS1 st vss vdd vdd sg13_hv_pmos w=0.5u l=40u $ weak pull-up, under 1 ua
+XMS2 st vb vss vss sg13_hv_nmos w=10u l=1u $ wins over xms1 once vb is up
+XMS3 pb st vss vss sg13_hv_nmos w=1u l=2u $ kick, about 100 ua at full vdd
 .ends ledrix_bias

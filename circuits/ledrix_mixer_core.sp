@@ -2,14 +2,14 @@
 
 * common-base pair, 4 mA a side
 * four nx=2 instances a side so the 10 % area draws average to 5 %, re 3.6 ohm a side
-Xcb_p1 qe_p vb_cb e_p vss npn13G2 Nx=2
-Xcb_p2 qe_p vb_cb e_p vss npn13G2 Nx=2
-Xcb_p3 qe_p vb_cb e_p vss npn13G2 Nx=2
-Xcb_p4 qe_p vb_cb e_p vss npn13G2 Nx=2
-Xcb_n1 qe_n vb_cb e_n vss npn13G2 Nx=2
-Xcb_n2 qe_n vb_cb e_n vss npn13G2 Nx=2
-Xcb_n3 qe_n vb_cb e_n vss npn13G2 Nx=2
-Xcb_n4 qe_n vb_cb e_n vss npn13G2 Nx=2
+Xcb_p1 qe_p cb_base e_p vss npn13G2 Nx=2
+Xcb_p2 qe_p cb_base e_p vss npn13G2 Nx=2
+Xcb_p3 qe_p cb_base e_p vss npn13G2 Nx=2
+Xcb_p4 qe_p cb_base e_p vss npn13G2 Nx=2
+Xcb_n1 qe_n cb_base e_n vss npn13G2 Nx=2
+Xcb_n2 qe_n cb_base e_n vss npn13G2 Nx=2
+Xcb_n3 qe_n cb_base e_n vss npn13G2 Nx=2
+Xcb_n4 qe_n cb_base e_n vss npn13G2 Nx=2
 
 * cb base replica, 200 uA from the bias cell
 * emitter resistor sets the cb current against the coil drop and the 10x density step
@@ -18,8 +18,11 @@ Xcb_rep2 vb_cb vb_cb rep_e vss npn13G2 Nx=1
 Xcb_rep3 vb_cb vb_cb rep_e vss npn13G2 Nx=1
 Xcb_rep4 vb_cb vb_cb rep_e vss npn13G2 Nx=1
 Xr_rep rep_e vss vss rppd w=1u l=2.35u
+* bias-line ripple near 200 MHz moves both cb currents, so the bases sit behind a second pole
+Xc_rep vb_cb vss cap_cmim w=58u l=58u
+Xr_cb vb_cb cb_base vss rppd w=4u l=2.6u
 * cb bases are an rf ground and stay referred to vss
-Xc_cb vb_cb vss cap_cmim w=30u l=30u
+Xc_cb cb_base vss cap_cmim w=82u l=82u
 
 * switching quad, two nx=2 instances a device, 2 mA a side after the bleed
 Xq1a if_p lo_p qe_p vss npn13G2 Nx=2

@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 import noise_post
@@ -37,9 +38,21 @@ def test_swapped_transimpedances_move_the_answer():
 
 def test_transition_share():
     thermal = 8.617333262e-5 * 300.15
-    assert noise_post.transition_share(27) == pytest.approx(2 / math.pi * math.asin(4 * thermal / 0.4))
+    assert noise_post.transition_share(27, 0.4) == pytest.approx(2 / math.pi * math.asin(4 * thermal / 0.4))
+    assert noise_post.transition_share(27, 0.8) < noise_post.transition_share(27, 0.4)
     with pytest.raises(MeasurementError):
-        noise_post.transition_share(27, lo_side_amplitude_v=0.01)
+        noise_post.transition_share(27, 0.02)
+
+
+def test_lo_amplitude_from_the_settled_swing():
+    time = np.linspace(0, 1.5e-9, 3001)
+    swing = 0.5 * np.sin(2 * math.pi * 9.9e9 * time) + 0.1
+    swing[time < 0.5e-9] *= 3
+    assert noise_post.lo_amplitude({"time": time, "vlo": swing}) == pytest.approx(0.5, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        noise_post.lo_amplitude({"time": time[:1000], "vlo": swing[:1000]})
+    with pytest.raises(MeasurementError):
+        noise_post.lo_amplitude({"time": time})
 
 
 LISTING = """frequency = 1.0000000000e+10
@@ -97,8 +110,11 @@ def test_main_takes_the_worse_state(tmp_path, capsys, worse):
             state_rf["q.xdut.xlna.xq1.qnpn13g2"] = math.sqrt(3.0)
         write_noise(tmp_path / f"noise_rf_state{state}", state_rf)
         write_noise(tmp_path / f"noise_if_state{state}", intermediate)
-        (tmp_path / f"zq_state{state}").write_text(f" frequency zq\n 1e8 {z_if}\n 1e10 {z_rf}\n")
-    thermal_share = noise_post.transition_share(27)
+        (tmp_path / f"zq_state{state}").write_text(f" frequency zq\n 1e8 {z_if}\n 1e9 1\n 1e10 {z_rf}\n")
+    time = np.linspace(0, 1.5e-9, 3001)
+    (tmp_path / "lo_record").write_text(" time vlo\n" + "\n".join(
+        f" {t:.6e} {0.5 * math.sin(2 * math.pi * 9.9e9 * t):.6e}" for t in time) + "\n")
+    thermal_share = noise_post.transition_share(27, 0.5)
     noise_post.main(tmp_path, 27)
     expected = 1 + 3 + 1 + 2 * thermal_share
     printed = capsys.readouterr().out.strip()

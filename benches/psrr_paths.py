@@ -1,0 +1,129 @@
+"""Each supply-ripple path's share of the differential if ripple.
+
+Every vdd connection of a path's instances is moved onto a node of its own,
+fed from the chip's vdd through an ac source, so that one path at a time
+carries the ripple. Paths follow block boundaries: splitting a current
+mirror would ripple an output against a quiet gate line, which never happens. The paths' transfers and the remainder add up to the
+whole-circuit transfer that the psrr bench reads.
+"""
+
+import math
+import re
+import sys
+
+import numpy as np
+
+import ngspice_run
+from psrr_post import worst_rejection_db
+from spectrum import MeasurementError, read_record
+
+PATHS = {
+    "stage1_loads": ("ledrix_lna", r"xrl1[pn]$"),
+    "cascode_bias": ("ledrix_lna", r"xrc1$"),
+    "stage2_loads": ("ledrix_lna", r"xrla[pn]$"),
+    "bleed": ("ledrix_mixer_core", r"x[mrc]_bl"),
+    "if_loads": ("ledrix_mixer_core", r"x(rl|cl)_[pn]"),
+    "lo_buffer": ("ledrix_lobuf", r"x"),
+    "bias": ("ledrix_bias", r"x"),
+}
+STATES = (1, -1)
+
+
+def move_supply(netlist, paths=PATHS):
+    """Copy of netlist with each path's vdd connections on node vdd_<path>."""
+    lines = netlist.splitlines()
+    moved = {name: 0 for name in paths}
+    subckt = None
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            subckt = words[1].lower()
+            continue
+        if keyword == ".ends":
+            subckt = None
+            continue
+        if subckt is None or keyword.startswith(("*", ".", "+")):
+            continue
+        for name, (owner, pattern) in paths.items():
+            if subckt == owner and re.match(pattern, keyword) and "vdd" in (word.lower() for word in words[1:]):
+                lines[index] = " ".join([words[0]] + [f"vdd_{name}" if word.lower() == "vdd" else word
+                                                      for word in words[1:]])
+                moved[name] += 1
+                break
+    empty = [name for name, count in moved.items() if count == 0]
+    if empty:
+        raise MeasurementError("no vdd connection found for path " + ", ".join(empty))
+    return "\n".join(lines), moved
+
+
+def deck_body(paths):
+    sources = "\n".join(f"Vpath_{name} vdd_{name} vdd_chip dc 0 ac {{ac_{name}}}" for name in paths)
+    parameters = " ".join(f"ac_{name}=0" for name in paths)
+    runs = [("total", "sup_ac", None)] + [(name, f"ac_{name}", name) for name in paths]
+    steps = []
+    for state in STATES:
+        for label, parameter, _ in runs:
+            steps.append(f"""alterparam lo_state = {state}
+alterparam {parameter} = 1
+reset
+ac dec 20 1e6 200e6
+let out_re = real(v(if_p) - v(if_n))
+let out_im = imag(v(if_p) - v(if_n))
+wrdata path_{label}_state{state} out_re out_im
+destroy all
+alterparam {parameter} = 0""")
+    return f"""
+.include {ngspice_run.ROOT}/benches/fixture_ac.inc
+.global {" ".join(f"vdd_{name}" for name in paths)}
+.param {parameters}
+{sources}
+.control
+alterparam sup_ac = 0
+alterparam r_lo = 1e12
+reset
+op
+let lo_level = v(xdut.xlo.cm)
+alterparam lo_cm = $&lo_level
+alterparam r_lo = 50
+set wr_singlescale
+set wr_vecnames
+""" + "\n".join(steps) + "\n.endc"
+
+
+def transfer(folder, label, state):
+    record = read_record(folder / f"path_{label}_state{state}")
+    if "out_re" not in record or "out_im" not in record:
+        raise MeasurementError(f"path_{label}_state{state}: columns missing")
+    return record["out_re"] + 1j * record["out_im"]
+
+
+def main():
+    header, netlist, folder = ngspice_run.signoff_environment()
+    ngspice_run.write_spiceinit(folder)
+    moved_netlist, moved = move_supply(netlist.read_text())
+    (folder / "cells_moved.spice").write_text(moved_netlist)
+    for name, count in moved.items():
+        print(f"path {name}: {count} instance lines moved", file=sys.stderr)
+    ngspice_run.run(folder, "paths", ngspice_run.deck_text(
+        "ledrix supply ripple paths", header, folder / "cells_moved.spice", deck_body(PATHS)))
+    for label in ("total",) + tuple(PATHS) + ("rest",):
+        gains = []
+        for state in STATES:
+            total = transfer(folder, "total", state)
+            if label == "rest":
+                gain = total - sum(transfer(folder, name, state) for name in PATHS)
+            else:
+                gain = transfer(folder, label, state)
+            gains.append(np.abs(gain))
+        rejection = worst_rejection_db(gains) if max(float(np.max(g)) for g in gains) > 0 else math.inf
+        print(f"psrr_path_{label}_db = {rejection:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"psrr_paths: {error}")

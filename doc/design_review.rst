@@ -1,0 +1,115 @@
+Design review table
+===================
+
+The plan was reviewed twice before design work, by reading it against the
+specification and the kit's model files. Nothing was simulated in either
+review. The table keeps every case that held for the plan, what was done about
+it and the bench, test or run that now covers it. Cases R1 to R11 are the
+first review's, cases S1 and S2 the second's. Make targets named here run
+outside CI, and their figures are recorded in the datasheet with the run that
+made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The supply-rejection row named no corners, so its 20 mismatch samples
+       ran at typical alone.
+     - serious
+     - The locked row lists all five corners.
+     - psrr row, 20 samples at each corner (CI)
+   * - R2
+     - Stage 2 load ripple reaches the common-base emitters through the
+       coupling capacitors, splits about evenly with the coil, and 10 %
+       area mismatch makes about 5 % of it differential.
+     - serious
+     - Stage 2 loads are fed through an rppd and cap_cmim filter, the
+       common-base devices are split into four instances a side, and each
+       path is budgeted at -60 dB.
+     - psrr bench (CI); ``make psrr-paths`` prints each path's share at the
+       20 samples
+   * - R3
+     - With 10 % area sigma per instance the quad current could fall to
+       0.8 mA on one side at the worst of 20 samples and clip at -18 dBm.
+     - serious
+     - The bleed takes half of the common-base current, and the common-base
+       devices and their replica are split into four instances each.
+     - psrr samples (CI); ``make worst-seed`` runs p1db and vce on all 20
+       seeds of the psrr row
+   * - R4
+     - Noise after stage 1 could not stay within budget with stage 2 at
+       12 mS behind a gain of 2.5.
+     - serious
+     - Gain moved into stage 1, stage 2 at about 6 mS, bleed source
+       degenerated, noise budgeted device by device.
+     - noise bench, whose post log prints each block's share (CI)
+   * - R5
+     - Shunt feedback does not reduce stage 1's base-emitter swing, so a
+       tailed stage 1 compresses 0.6 to 1.1 dB at -18 dBm by itself.
+     - serious
+     - Stage 1 is pseudo-differential.
+     - p1db bench (CI); ``make lna-drive`` runs the LNA alone at four drive
+       levels
+   * - R6
+     - With the quad held, the if-band noise of the coils and common-base
+       devices reaches the if at full weight, which a switching quad
+       rejects, so the planned bench would read about 4 dB high.
+     - serious
+     - Each device is counted once (noise bench description in the
+       datasheet). The bleed is counted with the devices ahead of the quad,
+       because its current joins the signal current there and is converted
+       with it.
+     - noise bench (CI); tests/test_noise.py, a case with a known answer
+   * - R7
+     - Only the core had wire loads, so S11 at 18 GHz read about 3.5 dB too
+       good.
+     - serious
+     - ledrix_pads loads every pin with its pad and feed wire in every
+       whole-circuit bench and stays after extraction.
+     - s11 bench at every corner (CI)
+   * - R8
+     - A fixed drop resistor moved the lo level one for one with vdd and left
+       the common-base pair above 1.5 V at fast_hot.
+     - minor
+     - The lo level is set by a PTAT current, near 1.65 V, with 0.2 to 0.3 V
+       of lo a side.
+     - vce bench at 2.625 V, every corner (CI)
+   * - R9
+     - The kit's emitter resistance was left out of the emitter impedances,
+       costing 0.5 to 0.8 dB at 18 GHz.
+     - minor
+     - Common-base devices total Nx 8 a side, quad devices Nx 4 each.
+     - cg bench, 18 GHz flatness at every corner (CI)
+   * - R10
+     - No corner was both fast and cold, where fT is highest.
+     - minor
+     - fast_cold added to the locked corners.
+     - stability and cg rows at fast_cold (CI)
+   * - R11
+     - The current split left out references, replicas and start-up.
+     - minor
+     - Bias budget 2 mA, design budget 35 mA.
+     - idd bench (CI)
+   * - S1
+     - Supply ripple through stage 1's loads turns into common-mode current
+       in an untailed stage 2 and reaches the common-base emitters at about
+       -35 dB.
+     - serious
+     - Already handled in the first cut: stage 2 has a current source on
+       each side, so its common-mode transconductance is low up to 200 MHz,
+       and the stage 1 supply is filtered.
+     - ``make psrr-paths``, path stage1_loads
+   * - S2
+     - Gain referred to the pin voltage hides the loss of an input mismatch
+       of up to 4.4 dB.
+     - serious
+     - Fixed in the measurement: conversion gain is the differential if
+       voltage over half the source's open-circuit voltage, the matched
+       input level, in all three gain figures.
+     - cg bench (CI); tests/test_spectrum.py
