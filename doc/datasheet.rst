@@ -75,7 +75,33 @@ ledrix_wires       Estimated wire loads on the core's ports, to be dropped once 
 Results
 -------
 
-RESULTS_TABLE
+The figures below come from ``signoff run signoff/ledrix.toml``, RUN_NAME.
+Every figure is from the schematic. The conversion gain row cg_10g names the
+extracted core, which is not drawn yet, so it is met on the schematic only.
+
+=====================================  ==========  =========  =========  =========  =========  =========
+figure                                 limit       tt         slow_cold  slow_hot   fast_hot   fast_cold
+=====================================  ==========  =========  =========  =========  =========  =========
+conversion gain at 10 GHz (dB)         >= 8        12.04      11.64      10.70      12.54      13.00
+gain at 6 GHz less 10 GHz (dB)         -3 to 3     0.11       0.02       0.03       0.19       0.19
+gain at 18 GHz less 10 GHz (dB)        -3 to 3     -0.04      -0.10      -0.21      -0.03      -0.00
+worst S11, 6 to 18 GHz (dB)            <= -8       -14.79     -12.20     -10.33     -16.47     -15.76
+supply rejection, worst sample (dB)    >= 40       44.70      44.33      42.56      44.72      44.46
+largest Vce at 2.625 V (V)             <= 1.5      1.274      1.396      1.283      1.134      1.357
+LNA phase margin (deg)                 >= 45       125.7      124.3      130.1      126.4      123.0
+bias start-up (us)                     <= 20       0          0          0          0          0
+input P1dB at 10 GHz (dBm)             >= -18      -12.20
+DSB noise figure estimate (dB)         <= 7        6.53
+supply current (mA)                    <= 50       24.70
+=====================================  ==========  =========  =========  =========  =========  =========
+
+The noise estimate of 6.53 dB also misses the specification's 5.5 dB stretch
+row. Its largest shares of the noise factor (4.50 in all, 1.0 of it the
+source) are the quad in transition (1.26) and the LNA (1.25), then the bleed
+(0.45) and the IF loads (0.29). The LO at the quad bases measures 0.48 V peak
+differential at tt, so the quad spends 0.137 of each period in transition.
+The start-up figure is 0 because every bias current is within 2 % of its
+final value before the supply reaches 95 %.
 
 Methods
 -------
@@ -124,7 +150,37 @@ with each output loaded by a replica of its consumer's input device.
 Design-review runs
 ------------------
 
-REVIEW_RUNS
+These runs cover findings of the design review (doc/design_review.rst) and
+stay outside CI. They were run on the circuits of commit 4e37e7a.
+
+``make psrr-paths CORNER=slow_hot`` moves the vdd connections of one path at a
+time onto a supply node of its own and prints each path's rejection over the
+20 samples. Their total equals the psrr bench's figure in every sample, and
+the remainder (every vdd connection in no listed path) stays above 96 dB.
+
+=====================================================  ===========================
+path                                                   rejection, 20 samples (dB)
+=====================================================  ===========================
+all paths together                                     42.56 to 58.89
+bleed (source resistors, devices, replica)             42.53 to 59.39
+bias cell                                              44.43 to 63.51
+LO buffer                                              53.61 to 74.89
+stage 1 loads                                          57.19 to 85.60
+IF loads and shunt capacitors                          61.19 to 93.85
+stage 2 loads                                          64.69 to 78.10
+stage 1 cascode bias divider                           99.12 to 132.25
+=====================================================  ===========================
+
+``make worst-seed`` runs the p1db bench at tt and the vce bench at fast_hot and
+2.625 V on all 20 mismatch seeds that the psrr row uses, so on its worst seed
+too. The input P1dB lies between -12.98 and -12.00 dBm, and the largest
+collector-emitter voltage between 1.115 and 1.176 V.
+
+``make lna-drive`` runs the LNA alone (lna_block at tt), loaded by the
+common-base input with bench bias. Stage 1 compresses 0, 0.05, 0.24 and
+0.49 dB at -30, -24, -18 and -15 dBm, and the LNA's transconductance into the
+emitters compresses 0.26 dB at -18 dBm. The same run gives 30.0 mS at 10 GHz,
+-14.8 dB of S11 and a 3.52 dB noise figure for the LNA alone.
 
 Curves
 ------

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -55,16 +56,7 @@ def test_lo_amplitude_from_the_settled_swing():
         noise_post.lo_amplitude({"time": time})
 
 
-LISTING = """frequency = 1.0000000000e+10
-inoise_spectrum = 1.0e-09
-onoise_q.xdut.xcore.xcb_p1.qnpn13g2 = 3.0e-09
-onoise_q.xdut.xcore.xcb_p1.qnpn13g2_ic = 2.0e-09
-onoise_q.xdut.xcore.xcb_p1.qnpn13g2_rb = 1.0e-09
-onoise_n.xdut.xcore.xrl_p1.nr1 = 4.0e-09
-onoise_n.xdut.xcore.xrl_p1.nr1_body thermal noise = 4.0e-09
-onoise_rrf_p = 0.0
-onoise_spectrum = 5.0e-09
-"""
+LISTING = (Path(__file__).parent / "cases" / "noise_print_all.txt").read_text()
 
 
 def test_read_noise_keeps_device_totals(tmp_path):

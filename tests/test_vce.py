@@ -1,14 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import vce
 from spectrum import MeasurementError
 
-LISTING = """
-   795 : q.xdut.xcore.xcb_p1.qnpn13g2 xdut.xcore.qe_p xdut.ib_cb xdut.e_p xdut.xcore.xcb_p1.s1 xdut.xcore.xcb_p1.t xdut.xcore.xcb_p1:npn13g2_nx_vbic dtemp=0 m=1
-   796 : q.xdut.xlo.xq1.qnpn13g2 xdut.xlo.c1 xdut.lo_p 0 xdut.xlo.xq1.s1 xdut.xlo.xq1.t xdut.xlo.xq1:npn13g2_nx_vbic dtemp=0 m=1
-   797 : n.xdut.xcore.xrl_p1.nr1 vdd if_p 0 dt res_rppd
-"""
+LISTING = (Path(__file__).parent / "cases" / "vce_listing.txt").read_text()
 
 
 def test_terminals_from_listing():
