@@ -21,7 +21,7 @@ subcircuit on the kit's devices.
 
 ## Results
 
-Figures from `signoff run signoff/ledrix.toml`, as .ci/run calls it, RUN_NAME.
+Figures from `signoff run signoff/ledrix.toml`, run by .ci/run on a clean clone of commit 91f390a on 2026-12-20 (12.6 minutes on 8 cores, verdict SIGNOFF OPEN).
 Every figure is from the schematic with estimated wire loads. None is extracted,
 because the core is not drawn yet, and none comes from the model, which does not
 exist yet. The verdict is SIGNOFF OPEN: everything that fails is on signoff/pending.
