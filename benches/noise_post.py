@@ -5,9 +5,9 @@ held-quad run at 10 GHz, where their rf-band noise meets the same conversion as
 the source's. The if loads are read from the held run at 100 MHz, and the quad
 and lo buffer from the balanced run at 100 MHz, weighted by the share of the lo
 period the quad spends in transition, which follows from the lo amplitude that
-a short transient measures at the quad bases. The source's converted noise at the if is
-built from its 10 GHz share and the quad-current transimpedance at both
-frequencies, for two sidebands each converted by 2/pi.
+a short transient measures at the quad bases. The source's converted noise at
+the if is built from its 10 GHz share and the quad-current transimpedance at
+both frequencies, for two sidebands each converted by 2/pi.
 """
 
 import math

@@ -29,7 +29,11 @@ def figure(title):
     return fig, axes
 
 
-def save(fig, name):
+def finish(fig, axes, name, xlabel, ylabel, legend=True):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    if legend:
+        axes.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT / name)
     plt.close(fig)
@@ -41,10 +45,7 @@ def conversion_gain():
         gains = [conversion_gain_db(RUN / "cg" / corner / f"cg_{ghz}", ghz * 1e9) for ghz in (6, 10, 18)]
         axes.plot((6, 10, 18), gains, marker="o", label=corner)
     axes.axhline(8, color="red", linestyle="--", linewidth=1)
-    axes.set_xlabel("RF frequency (GHz)")
-    axes.set_ylabel("gain (dB)")
-    axes.legend(fontsize=7)
-    save(fig, "cg.png")
+    finish(fig, axes, "cg.png", "RF frequency (GHz)", "gain (dB)")
 
 
 def input_match():
@@ -57,10 +58,7 @@ def input_match():
                                  record["i_re"] + 1j * record["i_im"]))
         axes.plot(record["frequency"] / 1e9, np.max(curves, axis=0), label=corner)
     axes.axhline(-8, color="red", linestyle="--", linewidth=1)
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("S11 (dB)")
-    axes.legend(fontsize=7)
-    save(fig, "s11.png")
+    finish(fig, axes, "s11.png", "frequency (GHz)", "S11 (dB)")
 
 
 def supply_rejection():
@@ -76,10 +74,7 @@ def supply_rejection():
             raise MeasurementError(f"no psrr samples at {corner}")
         axes.semilogx(frequency, -20 * np.log10(worst), label=corner)
     axes.axhline(40, color="red", linestyle="--", linewidth=1)
-    axes.set_xlabel("ripple frequency (Hz)")
-    axes.set_ylabel("rejection (dB)")
-    axes.legend(fontsize=7)
-    save(fig, "psrr.png")
+    finish(fig, axes, "psrr.png", "ripple frequency (Hz)", "rejection (dB)")
 
 
 def compression():
@@ -89,9 +84,7 @@ def compression():
     axes.plot(AMPLITUDES_DBM, gains, marker="o")
     axes.axhline(gains[0] - 1, color="grey", linestyle=":", linewidth=1)
     axes.axvline(-18, color="red", linestyle="--", linewidth=1)
-    axes.set_xlabel("available RF power (dBm)")
-    axes.set_ylabel("gain (dB)")
-    save(fig, "p1db.png")
+    finish(fig, axes, "p1db.png", "available RF power (dBm)", "gain (dB)", legend=False)
 
 
 def main():

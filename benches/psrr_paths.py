@@ -3,8 +3,9 @@
 Every vdd connection of a path's instances is moved onto a node of its own,
 fed from the chip's vdd through an ac source, so that one path at a time
 carries the ripple. Paths follow block boundaries: splitting a current
-mirror would ripple an output against a quiet gate line, which never happens. The paths' transfers and the remainder add up to the
-whole-circuit transfer that the psrr bench reads.
+mirror would ripple an output against a quiet gate line, which never
+happens. The paths' transfers and the remainder add up to the whole-circuit
+transfer that the psrr bench reads.
 """
 
 import math
@@ -62,10 +63,10 @@ def move_supply(netlist, paths=PATHS):
 def deck_body(paths):
     sources = "\n".join(f"Vpath_{name} vdd_{name} vdd_chip dc 0 ac {{ac_{name}}}" for name in paths)
     parameters = " ".join(f"ac_{name}=0" for name in paths)
-    runs = [("total", "sup_ac", None)] + [(name, f"ac_{name}", name) for name in paths]
+    runs = [("total", "sup_ac")] + [(name, f"ac_{name}") for name in paths]
     steps = []
     for state in STATES:
-        for label, parameter, _ in runs:
+        for label, parameter in runs:
             steps.append(f"""alterparam lo_state = {state}
 alterparam {parameter} = 1
 reset
@@ -109,15 +110,12 @@ def main():
         print(f"path {name}: {count} instance lines moved", file=sys.stderr)
     ngspice_run.run(folder, "paths", ngspice_run.deck_text(
         "ledrix supply ripple paths", header, folder / "cells_moved.spice", deck_body(PATHS)))
+    transfers = {(label, state): transfer(folder, label, state) for label in ("total",) + tuple(PATHS)
+                 for state in STATES}
+    for state in STATES:
+        transfers["rest", state] = transfers["total", state] - sum(transfers[name, state] for name in PATHS)
     for label in ("total",) + tuple(PATHS) + ("rest",):
-        gains = []
-        for state in STATES:
-            total = transfer(folder, "total", state)
-            if label == "rest":
-                gain = total - sum(transfer(folder, name, state) for name in PATHS)
-            else:
-                gain = transfer(folder, label, state)
-            gains.append(np.abs(gain))
+        gains = [np.abs(transfers[label, state]) for state in STATES]
         rejection = worst_rejection_db(gains) if max(float(np.max(g)) for g in gains) > 0 else math.inf
         print(f"psrr_path_{label}_db = {rejection:.3f}")
 

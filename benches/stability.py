@@ -16,52 +16,9 @@ CELL = "ledrix_lna"
 # break point per side: node, and the device on the side that returns to the input
 BREAKS = (("fb_p", "xcfp"), ("fb_n", "xcfn"))
 
-# "block" loads the LNA with the mixer's common-base input; "top" runs it inside
-# circuits/ledrix.sp, which instantiates ledrix_lna itself
-LOAD = "top"
-
 FREQ_START = 1e5
 FREQ_STOP = 200e9
 POINTS_PER_DECADE = 50
-
-BLOCK_LOAD = """
-Vdd vdd 0 dc {vdd}
-Bib1 0 ib1 i={100u*(temper+273.15)/300.15}
-Bib2 0 ib2 i={100u*(temper+273.15)/300.15}
-
-Rsp sp 0 50
-Rsn sn 0 50
-Csp sp in_p 10p
-Csn sn in_n 10p
-Cpadp in_p 0 40f
-Cpadn in_n 0 40f
-
-Xlna in_p in_n out_p out_n vdd 0 ib1 ib2 ledrix_lna
-
-Xccp out_p ep cap_cmim w=36.5u l=36.5u
-Xccn out_n en cap_cmim w=36.5u l=36.5u
-Xlp ep 0 ledrix_coil l=2n
-Xln en 0 ledrix_coil l=2n
-Xcbp1 vcol vbcb ep 0 npn13G2 Nx=2
-Xcbp2 vcol vbcb ep 0 npn13G2 Nx=2
-Xcbp3 vcol vbcb ep 0 npn13G2 Nx=2
-Xcbp4 vcol vbcb ep 0 npn13G2 Nx=2
-Xcbn1 vcol vbcb en 0 npn13G2 Nx=2
-Xcbn2 vcol vbcb en 0 npn13G2 Nx=2
-Xcbn3 vcol vbcb en 0 npn13G2 Nx=2
-Xcbn4 vcol vbcb en 0 npn13G2 Nx=2
-Vcol vcol 0 0.8
-
-Irep 0 rep_b 4m
-Xrep1 rep_b rep_b rep_e 0 npn13G2 Nx=2
-Xrep2 rep_b rep_b rep_e 0 npn13G2 Nx=2
-Xrep3 rep_b rep_b rep_e 0 npn13G2 Nx=2
-Xrep4 rep_b rep_b rep_e 0 npn13G2 Nx=2
-Xlrep rep_e 0 ledrix_coil l=2n
-Ebcb bcb_drive 0 rep_b 0 1
-Rbcb bcb_drive vbcb 1
-Cbcb vbcb 0 10n
-"""
 
 # a floating dc source between the lo pins holds each quad pair steered one way
 TOP_LOAD = """
@@ -218,8 +175,6 @@ def probed_netlist(text, injections):
 
 
 def lna_path(root):
-    if LOAD == "block":
-        return "xlna"
     top = (root / "circuits" / "ledrix.sp").read_text()
     match = re.search(r"^\s*(x\S+)\s[^\n]*\bledrix_lna\b", top, re.IGNORECASE | re.MULTILINE)
     if not match:
@@ -228,8 +183,6 @@ def lna_path(root):
 
 
 def load_text(root):
-    if LOAD == "block":
-        return BLOCK_LOAD
     return TOP_LOAD.replace("TOP_NETLIST", str(root / "circuits" / "ledrix.sp"))
 
 
