@@ -16,7 +16,7 @@ Xle_n e_n vss ledrix_coil l=2n
 Xlo lo_p lo_n lob_p lob_n vdd vss ib_lo ledrix_lobuf
 
 Xcore e_p e_n lob_p lob_n if_p if_n ib_cb ib_bleed vdd vss ledrix_mixer_core
-Xwires e_p e_n lob_p lob_n if_p if_n vss ledrix_wires
+Xwires lna_p lna_n e_p e_n lob_p lob_n if_p if_n vss ledrix_wires
 
 * supply decoupling
 Xcd1 vdd vss cap_cmim w=50u l=50u $ 3.75 pF each, 15 pF in all

@@ -53,4 +53,17 @@ Xcmp midp vss cap_cmim w=73u l=73u m=8 $ 64 pF, 8 MHz corner keeps ripple under 
 Xcmn midn vss cap_cmim w=73u l=73u m=8 $ 64 pF, side n
 Xlp midp out_p ledrix_coil l=5n $ 190 ohm at 6 GHz, far above the 10 ohm mixer input
 Xln midn out_n ledrix_coil l=5n $ 5 nH, side n
+* estimated wire loads at 0.1 fF/um of route (datasheet floorplan), dropped once the lna is drawn
+Xw_in_p in_p vss cap_cmim w=2.0u l=2.0u $ 40 um from the pad feed to both input halves, 6 fF
+Xw_in_n in_n vss cap_cmim w=2.0u l=2.0u
+Xw_c1p c1p vss cap_cmim w=1.14u l=1.14u $ 15 um to the cascode, 2 fF
+Xw_c1n c1n vss cap_cmim w=1.14u l=1.14u
+Xw_n1p n1p vss cap_cmim w=2.0u l=2.0u $ 60 um joining load, feedback resistor and stage 2 base, 6 fF
+Xw_n1n n1n vss cap_cmim w=2.0u l=2.0u
+Xw_fbp fb_p vss cap_cmim w=1.6u l=1.6u $ 40 um to the far side of the feedback capacitor, 4 fF
+Xw_fbn fb_n vss cap_cmim w=1.6u l=1.6u
+Xw_e3p e3p vss cap_cmim w=1.14u l=1.14u $ 15 um, emitter to degeneration, 2 fF
+Xw_e3n e3n vss cap_cmim w=1.14u l=1.14u
+Xw_outp out_p vss cap_cmim w=2.3u l=2.3u $ 80 um from the collector to the 5 nH coil tap, 8 fF
+Xw_outn out_n vss cap_cmim w=2.3u l=2.3u
 .ends ledrix_lna

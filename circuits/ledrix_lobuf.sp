@@ -50,4 +50,12 @@ Xqt7 tail ib et7 vss npn13G2 Nx=7 $ 56 Nx in all, reference density
 Xrt7 et7 vss vss rppd w=4e-6 l=0.83e-6 $ 71 ohm, 50 mV like the reference
 Xqt8 tail ib et8 vss npn13G2 Nx=7 $ 56 Nx in all, reference density
 Xrt8 et8 vss vss rppd w=4e-6 l=0.83e-6 $ 71 ohm, 50 mV like the reference
+* estimated wire loads at 0.1 fF/um of route (datasheet floorplan), dropped once the buffer is drawn
+Xw_inp in_p vss cap_cmim w=1.6u l=1.6u $ 40 um from the pad feed to termination and base, 4 fF
+Xw_inn in_n vss cap_cmim w=1.6u l=1.6u
+Xw_tail tail vss cap_cmim w=1.14u l=1.14u $ 20 um to the tail devices, 2 fF
+Xw_outp out_p vss cap_cmim w=1.6u l=1.6u $ 40 um, collector to the peaking coil, 4 fF
+Xw_outn out_n vss cap_cmim w=1.6u l=1.6u
+Xw_midp midp vss cap_cmim w=1.14u l=1.14u $ 20 um, coil to load, 2 fF
+Xw_midn midn vss cap_cmim w=1.14u l=1.14u
 .ends ledrix_lobuf
