@@ -2,7 +2,7 @@ CONFIG := signoff/ledrix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cg test bench signoff plots lna-drive psrr-paths worst-seed blocks clean
+.PHONY: all deps cg test bench signoff plots lna-drive psrr-paths worst-seed blocks clean layout layout-png
 
 all: test cg
 
@@ -50,3 +50,10 @@ blocks:
 
 plots:
 	MPLCONFIGDIR=$$(mktemp -d) $(PYTHON) benches/plots.py
+
+# the drawn mixer core, build/gds/ledrix_mixer_core.gds
+layout:
+	$(or $(PYTHON_EXE),python3) layout/ledrix_mixer_core.py
+
+layout-png: layout
+	$(or $(PYTHON_EXE),python3) benches/layout_png.py

@@ -227,7 +227,8 @@ CB_BASE = (CAP_TOP + 8.4, CAP_TOP + 9.4)
 CB_Y = CAP_TOP + 9.7 - NPN_BOTTOM
 QE_P = (CB_Y + NPN_TOP + 0.4, CB_Y + NPN_TOP + 1.6)
 QE_N = (QE_P[1] + 0.6, QE_P[1] + 1.8)
-LO_N = (QE_N[1] + 0.6, QE_N[1] + 1.6)
+SHIELD = (QE_N[1] + 0.6, QE_N[1] + 1.4)
+LO_N = (SHIELD[1] + 0.6, SHIELD[1] + 1.6)
 LO_P = (LO_N[1] + 0.6, LO_N[1] + 1.6)
 QUAD_Y = LO_P[1] + 0.3 - NPN_BOTTOM
 IF_N = (QUAD_Y + NPN_TOP + 0.3, QUAD_Y + NPN_TOP + 1.5)
@@ -309,6 +310,13 @@ for name, left in zip(QUAD_ORDER, cb_columns):
     emitter_down(centre, QUAD_Y, band[0])
     on_track("Metal4", centre - 0.75, centre + 0.75, band)
     quad_ends.append(centre)
+
+# vss shield between the lo and quad emitter tracks, so lo_n does not couple into qe_n alone
+shield_x = ARRAY_RIGHT - 2.2
+track("Metal3", ARRAY_LEFT + 1.0, shield_x + 1.0, *SHIELD)
+rect("Metal4", shield_x, VSS_RAIL[0], shield_x + 1.0, SHIELD[1])
+via_array("Via3", shield_x, SHIELD[0], shield_x + 1.0, SHIELD[1])
+stack(shield_x, VSS_RAIL[0], shield_x + 1.0, VSS_RAIL[1], "Metal2", "Metal4")
 
 for net, band in (("lo_p", LO_P), ("lo_n", LO_N), ("if_p", IF_P), ("if_n", IF_N)):
     track("Metal3", LEFT - 3.0, quad_ends[-1] + 0.75, *band)
