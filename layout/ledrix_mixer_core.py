@@ -65,6 +65,7 @@ def rect(name, x0, y0, x1, y1):
 
 
 def via_array(name, x0, y0, x1, y1, inset_x=0.06, inset_y=0.06):
+    # 0.29 um between vias, wider than the 0.22 um minimum, so that large arrays stay legal
     size, space = (0.42, 0.42) if name == "TopVia1" else (0.19, 0.29)
     x0, x1 = min(x0, x1) + inset_x, max(x0, x1) - inset_x
     y0, y1 = min(y0, y1) + inset_y, max(y0, y1) - inset_y
@@ -155,24 +156,12 @@ def emitter_down(centre, y, to_y, width=1.5):
     rect("Metal4", x0, y + PLATE_Y[0], x1, to_y)
 
 
-def track(metal, x0, x1, y0, y1):
-    rect(metal, x0, y0, x1, y1)
-    return (y0, y1)
-
-
-def tap_down(metal_from, x0, x1, band, low="Metal2"):
-    via_array(VIAS[METALS.index(low)], x0, band[0], x1, band[1])
-    if metal_from == "Metal4":
-        rect("Metal3", x0, band[0], x1, band[1])
-        via_array("Via3", x0, band[0], x1, band[1])
+def track(metal, x0, x1, band):
+    rect(metal, x0, band[0], x1, band[1])
 
 
 def on_track(stub_metal, x0, x1, band):
-    # joins a vertical stub to a Metal3 track over their overlap
-    if stub_metal == "Metal2":
-        via_array("Via2", x0, band[0], x1, band[1])
-    else:
-        via_array("Via3", x0, band[0], x1, band[1])
+    via_array("Via2" if stub_metal == "Metal2" else "Via3", x0, band[0], x1, band[1])
 
 
 def rppd(w, l, x, y):
@@ -211,7 +200,7 @@ def bottom_plate(plate, x0, x1, to_y, low):
     stack(x0, y0, x1, y1, low, "Metal5")
 
 
-# rows, bottom up
+# columns, left to right
 LEFT = 4.0
 REPLICA_LEFT = LEFT + 1.0
 RESISTOR_COLUMN = REPLICA_LEFT + 4 * NPN_WIDTH[1]
@@ -219,6 +208,7 @@ ARRAY_LEFT = RESISTOR_COLUMN + 6.0
 ARRAY_RIGHT = ARRAY_LEFT + 8 * NPN_WIDTH[2]
 CENTRE = (ARRAY_LEFT + ARRAY_RIGHT) / 2
 
+# rows, bottom up
 CAP_TOP = CAPACITOR_TILE + 1.2
 VSS_RAIL = (CAP_TOP, CAP_TOP + 2.0)
 E_P = (CAP_TOP + 2.8, CAP_TOP + 4.8)
@@ -242,7 +232,7 @@ def columns(count, width, left):
 
 # common-base pair, interdigitated about the array centre
 cb_columns = columns(8, NPN_WIDTH[2], ARRAY_LEFT)
-e_ends = []
+cb_centres = []
 for side, left in zip(CB_ORDER, cb_columns):
     centre = npn(2, left, CB_Y)
     collector_up(2, centre, CB_Y, (QE_P if side == "p" else QE_N)[1])
@@ -252,13 +242,13 @@ for side, left in zip(CB_ORDER, cb_columns):
     emitter = E_P if side == "p" else E_N
     emitter_down(centre, CB_Y, emitter[0])
     on_track("Metal4", centre - 0.75, centre + 0.75, emitter)
-    e_ends.append(centre)
+    cb_centres.append(centre)
 
-track("Metal3", e_ends[0] - 0.75, e_ends[-1] + 0.75, *E_P)
-track("Metal3", e_ends[0] - 0.75, e_ends[-1] + 0.75, *E_N)
+track("Metal3", cb_centres[0] - 0.75, cb_centres[-1] + 0.75, E_P)
+track("Metal3", cb_centres[0] - 0.75, cb_centres[-1] + 0.75, E_N)
 
 # emitter ports leave at the bottom between the decoupling capacitors
-E_GAP = (e_ends[2] + e_ends[3]) / 2
+E_GAP = (cb_centres[2] + cb_centres[3]) / 2
 for net, band, x in (("e_p", E_P, E_GAP - 2.2), ("e_n", E_N, E_GAP + 0.2)):
     rect("Metal4", x, 0.0, x + 2.0, band[1])
     rect("Metal3", x, band[0], x + 2.0, band[1])
@@ -271,16 +261,19 @@ VB_CB = (QE_P[0], QE_N[1])
 REP_E = CB_BASE
 for left in replica_columns:
     centre = npn(1, left, CB_Y)
+
+    # collector tied to base beside the emitter
     rect("Metal1", centre + 0.9, CB_Y + 1.01, centre + 1.45, CB_Y + 1.25)
     rect("Metal1", centre + 0.9, CB_Y - 1.26, centre + 1.45, CB_Y - 1.02)
     rect("Metal1", centre + 1.15, CB_Y - 1.26, centre + 1.45, CB_Y + 1.25)
+
     collector_up(1, centre, CB_Y, VB_CB[1])
     on_track("Metal2", centre - 0.5, centre + 0.5, VB_CB)
     emitter_down(centre, CB_Y, REP_E[0], 1.2)
     on_track("Metal4", centre - 0.6, centre + 0.6, REP_E)
 
-track("Metal3", LEFT - 3.0, RESISTOR_COLUMN + 5.5, *VB_CB)
-track("Metal3", REPLICA_LEFT + 1.0, RESISTOR_COLUMN - 0.5, *REP_E)
+track("Metal3", LEFT - 3.0, RESISTOR_COLUMN + 5.5, VB_CB)
+track("Metal3", REPLICA_LEFT + 1.0, RESISTOR_COLUMN - 0.5, REP_E)
 label("Metal3", "vb_cb", LEFT - 2.0, sum(VB_CB) / 2)
 
 # replica emitter resistor to vss
@@ -295,7 +288,7 @@ contact_to_metal2(bottom, CB_BASE[0], 2.0)
 on_track("Metal2", RESISTOR_COLUMN + 2.0, RESISTOR_COLUMN + 4.0, CB_BASE)
 contact_to_metal2(top_contact, VB_CB[1], 2.0)
 on_track("Metal2", RESISTOR_COLUMN + 2.0, RESISTOR_COLUMN + 4.0, VB_CB)
-track("Metal3", RESISTOR_COLUMN + 1.0, ARRAY_RIGHT + 3.0, *CB_BASE)
+track("Metal3", RESISTOR_COLUMN + 1.0, ARRAY_RIGHT + 3.0, CB_BASE)
 
 # switching quad, each pair about the array centre
 quad_ends = []
@@ -313,13 +306,13 @@ for name, left in zip(QUAD_ORDER, cb_columns):
 
 # vss shield between the lo and quad emitter tracks, so lo_n does not couple into qe_n alone
 shield_x = ARRAY_RIGHT - 2.2
-track("Metal3", ARRAY_LEFT + 1.0, shield_x + 1.0, *SHIELD)
+track("Metal3", ARRAY_LEFT + 1.0, shield_x + 1.0, SHIELD)
 rect("Metal4", shield_x, VSS_RAIL[0], shield_x + 1.0, SHIELD[1])
 via_array("Via3", shield_x, SHIELD[0], shield_x + 1.0, SHIELD[1])
 stack(shield_x, VSS_RAIL[0], shield_x + 1.0, VSS_RAIL[1], "Metal2", "Metal4")
 
 for net, band in (("lo_p", LO_P), ("lo_n", LO_N), ("if_p", IF_P), ("if_n", IF_N)):
-    track("Metal3", LEFT - 3.0, quad_ends[-1] + 0.75, *band)
+    track("Metal3", LEFT - 3.0, quad_ends[-1] + 0.75, band)
     label("Metal3", net, LEFT - 2.0, sum(band) / 2)
 
 # if loads in common centroid with a shorted dummy at each end
@@ -330,129 +323,30 @@ for i, net in enumerate(LOAD_ORDER):
     x = load_left + i * LOAD_PITCH
     bottom, top_contact = rppd(1.0, 2.8, x, LOAD_Y + 0.43)
     load_tops.append(top_contact)
+    via_array("Via1", *top_contact, 0.06, 0.055)
     if net == "dummy":
         contact_to_metal2(bottom, top_contact[3])
-        via_array("Via1", *top_contact, 0.06, 0.055)
     else:
         band = IF_P if net == "if_p" else IF_N
         contact_to_metal2(bottom, band[0])
         on_track("Metal2", bottom[0], bottom[2], band)
-        via_array("Via1", *top_contact, 0.06, 0.055)
 
-
-def bleed(left, base_y):
-    """Draws the bleed pair, its replica and the gate capacitor; returns the top of its resistors."""
-    device, replica = BLEED["device"], BLEED["replica_device"]
-    gap = 2.0
-    parts = []
-    x = left + 2.6
-    for role, size in (("p", device), ("replica", replica), ("n", device)):
-        cell = place("pmosHV", {"w": microns(size["w"]), "l": microns(size["l"]), "ng": size["ng"]}, x, base_y)
-        stripes = [box.moved(x, base_y) for box in shapes_of(cell, "Metal1")]
-        fingers = [box.moved(x, base_y) for box in shapes_of(cell, "GatPoly")]
-        height = size["w"] / size["ng"]
-        parts.append((role, size, stripes, fingers, height))
-        x = stripes[-1].right + 0.07 + gap
-    right = x - gap
-
-    resistor_y = base_y + max(part[4] for part in parts) + 2.25
-    resistor_tops = []
-    for role, size, stripes, fingers, height in parts:
-        active_top = base_y + height
-        gate = (active_top + 0.1, active_top + 0.4)
-        source_bar = (active_top + 0.55, active_top + 0.95)
-        drain_bar = (base_y - 0.7, base_y - 0.3)
-
-        # gate bar and its contact on the outer end
-        pad_left = role != "n"
-        if pad_left:
-            pad = (fingers[0].left - 1.09, fingers[0].left - 0.59)
-        else:
-            pad = (fingers[-1].right + 0.59, fingers[-1].right + 1.09)
-        rect("GatPoly", min(pad[0], fingers[0].left), gate[0], max(pad[1], fingers[-1].right), gate[1])
-        for finger in fingers:
-            rect("GatPoly", finger.left, finger.top - 0.05, finger.right, gate[1])
-        rect("GatPoly", pad[0], gate[0], pad[1], gate[0] + 0.5)
-        rect("Cont", (pad[0] + pad[1]) / 2 - 0.08, gate[0] + 0.17, (pad[0] + pad[1]) / 2 + 0.08, gate[0] + 0.33)
-        rect("Metal1", pad[0], gate[0], pad[1], gate[0] + 0.5)
-        via_array("Via1", pad[0], gate[0], pad[1], gate[0] + 0.5)
-        rect("Metal2", pad[0], gate[0], pad[1], gate[0] + 0.5)
-
-        # sources up, drains down
-        for k, stripe in enumerate(stripes):
-            if k % 2 == 0:
-                rect("Metal1", stripe.left, stripe.top - 0.05, stripe.right, source_bar[1])
-            else:
-                rect("Metal1", stripe.left, drain_bar[0], stripe.right, stripe.bottom + 0.05)
-        sources = stripes[0::2]
-        rect("Metal1", sources[0].left, source_bar[0], sources[-1].right, source_bar[1])
-        drains = stripes[1::2]
-        rect("Metal1", drains[0].left, drain_bar[0], drains[-1].right, drain_bar[1])
-
-        # source resistor centred above the device
-        resistor = BLEED["replica_resistor" if role == "replica" else "resistor"]
-        middle = (stripes[0].left + stripes[-1].right) / 2
-        rx = round(middle - resistor["w"] / 2, 3)
-        bottom, top_contact = rppd(resistor["w"], resistor["l"], rx, resistor_y)
-        rect("Metal1", bottom[0], source_bar[0], bottom[2], bottom[3])
-        resistor_tops.append(top_contact)
-
-        # drains: the pair into the quad emitters, the replica onto its gate
-        if role == "replica":
-            x0 = drains[0].left - 0.2
-            rect("Metal1", x0, drain_bar[0], x0 + 0.6, drain_bar[1])
-            via_array("Via1", x0, drain_bar[0], x0 + 0.6, drain_bar[1], 0.06, 0.05)
-            rect("Metal2", x0, drain_bar[0], x0 + 0.6, gate[0] + 0.5)
-            replica_drop = (x0, drain_bar[0])
-        else:
-            end = drains[0].left if role == "p" else drains[-1].right
-            x0 = end - 0.5 if role == "p" else end - 1.0
-            band = QE_P if role == "p" else QE_N
-            rect("Metal1", x0, drain_bar[0], x0 + 1.5, drain_bar[1])
-            via_array("Via1", x0, drain_bar[0], x0 + 1.5, drain_bar[1], 0.06, 0.05)
-            rect("Metal2", x0, drain_bar[1], x0 + 1.5, band[0])
-            on_track("Metal2", x0, x0 + 1.5, band)
-            if role == "n":
-                qe_end = x0 + 1.5
-
-    # gate line
-    gate_y = min(base_y + part[4] for part in parts) + 0.1
-    gate_top = max(base_y + part[4] for part in parts) + 0.6
-    rect("Metal2", left + 2.6 - 1.2, gate_y, right + 1.2, gate_top)
-    label("Metal2", "vb_bleed", right + 0.9, gate_y + 0.25)
-
-    # body ties at both ends, one well and one thick-oxide box over all three
-    well_top = base_y + max(part[4] for part in parts) + 0.62
-    tap_height = min(part[4] for part in parts)
-    for tap_x in (left, right + 1.6):
-        place("ntap1", {"w": "1u", "l": microns(tap_height)}, tap_x, base_y)
-        rect("Metal1", tap_x + 0.08, base_y + 0.03, tap_x + 0.92, base_y + tap_height - 0.03)
-        via_array("Via1", tap_x + 0.08, base_y + 0.03, tap_x + 0.92, base_y + tap_height - 0.03)
-    for name in ("NWell", "ThickGateOx"):
-        rect(name, left - 0.62, base_y - 0.62, right + 2.6 + 0.62, well_top)
-
-    return resistor_tops, (left, right + 2.6), qe_end, replica_drop, gate_y
-
-
+# bleed geometry that the rows above it depend on
 BLEED_LEFT = ARRAY_RIGHT + 4.0
-resistor_tops, bleed_span, qe_end, replica_drop, gate_y = bleed(BLEED_LEFT, QE_N[1] + 1.2)
-
-track("Metal3", ARRAY_LEFT + 1.0, qe_end, *QE_P)
-track("Metal3", ARRAY_LEFT + 1.0, qe_end, *QE_N)
+BLEED_Y = QE_N[1] + 1.2
+bleed_devices = [BLEED["device"], BLEED["replica_device"], BLEED["device"]]
+bleed_resistors = [BLEED["resistor"], BLEED["replica_resistor"], BLEED["resistor"]]
+BLEED_RESISTOR_Y = BLEED_Y + max(size["w"] / size["ng"] for size in bleed_devices) + 2.25
+bleed_top = BLEED_RESISTOR_Y + max(size["l"] for size in bleed_resistors) + 0.43
 
 # vdd rail over the loads and the bleed resistors
-rail_bottom = max([box[3] for box in load_tops + resistor_tops]) + 0.6
+rail_bottom = max([box[3] for box in load_tops] + [bleed_top]) + 0.6
 VDD_RAIL = (rail_bottom, rail_bottom + 2.4)
-for contact in load_tops + resistor_tops:
-    rect("Metal2", contact[0], contact[1], contact[2], VDD_RAIL[1])
-    if contact in resistor_tops:
-        via_array("Via1", *contact, 0.06, 0.055)
-for tap_x in (bleed_span[0], bleed_span[1] - 1.0):
-    rect("Metal2", tap_x + 0.08, QE_N[1] + 1.23, tap_x + 0.92, VDD_RAIL[1])
-RIGHT = max(bleed_span[1] + 1.0, 0.0)
-
-# shunt capacitors and the bleed gate capacitor above the rail
 CAP_ROW = VDD_RAIL[1] + 1.6
+for contact in load_tops:
+    rect("Metal2", contact[0], contact[1], contact[2], VDD_RAIL[1])
+
+# if shunt capacitors above the loads
 for side, x in (("if_p", CENTRE - 1.0 - 19.2), ("if_n", CENTRE + 1.0)):
     plate = cmim(18.0, 18.0, x, CAP_ROW)
     drop = x + 13.0 if side == "if_p" else x + 4.2
@@ -464,25 +358,13 @@ for side, x in (("if_p", CENTRE - 1.0 - 19.2), ("if_n", CENTRE + 1.0)):
     tab = x + 1.0 if side == "if_p" else x + 10.2
     bottom_plate(plate, tab, tab + 8.0, VDD_RAIL[0], "Metal2")
 
-capacitor = BLEED["capacitor"]
-plate = cmim(capacitor["w"], capacitor["l"], bleed_span[0], CAP_ROW)
-top_plate(plate, plate[0] + 2.0, plate[0] + 4.0, VDD_RAIL[0], "Metal2")
-tab_x = replica_drop[0] - 0.7
-bottom_plate(plate, tab_x, tab_x + 2.0, VDD_RAIL[1] + 0.01, "Metal4")
-rect("Metal4", tab_x, gate_y, tab_x + 2.0, VDD_RAIL[1] + 0.01)
-stack(tab_x, gate_y, tab_x + 2.0, gate_y + 0.5, "Metal2", "Metal4")
-rect("Metal2", tab_x, gate_y, tab_x + 2.0, gate_y + 0.5)
-
-rail_right = max(plate[2], bleed_span[1])
-rect("Metal2", LEFT - 3.0, VDD_RAIL[0], rail_right, VDD_RAIL[1])
-label("Metal2", "vdd", LEFT - 2.0, sum(VDD_RAIL) / 2)
-
 # decoupling of the replica node and the common-base bases, with the emitter ports between them
 tile = CAPACITOR_TILE + 1.2
 rep_plate = cmim(CAPACITOR_TILE, CAPACITOR_TILE, E_GAP - 3.3 - tile, 0.0)
 cb_plates = [cmim(CAPACITOR_TILE, CAPACITOR_TILE, E_GAP + 3.3 + i * (tile + 1.0), 0.0) for i in range(2)]
 rect("Metal5", cb_plates[0][2], 0.0, cb_plates[1][0], tile)
 rect("TopMetal1", cb_plates[0][2] - 2.0, 2.0, cb_plates[1][0] + 2.0, tile - 2.0)
+CELL_RIGHT = cb_plates[1][2]
 
 drop = REPLICA_LEFT + NPN_WIDTH[1] - 0.8
 top_plate(rep_plate, drop, drop + 2.0, E_P[0], "Metal4")
@@ -498,14 +380,114 @@ for plate in [rep_plate] + cb_plates:
     tab = plate[0] + 30.0 if plate is rep_plate else plate[0] + 5.0
     bottom_plate(plate, tab, tab + 12.0, VSS_RAIL[1], "Metal2")
 
-# vss rail with substrate ties
-rect("Metal2", LEFT - 3.0, VSS_RAIL[0], cb_plates[1][2], VSS_RAIL[1])
+# supply rails, with substrate ties under vss
+rect("Metal2", LEFT - 3.0, VDD_RAIL[0], CELL_RIGHT, VDD_RAIL[1])
+label("Metal2", "vdd", LEFT - 2.0, sum(VDD_RAIL) / 2)
+rect("Metal2", LEFT - 3.0, VSS_RAIL[0], CELL_RIGHT, VSS_RAIL[1])
+label("Metal2", "vss", LEFT - 2.0, sum(VSS_RAIL) / 2)
 tap_x = LEFT
-while tap_x < cb_plates[1][2] - 2.0:
+while tap_x < CELL_RIGHT - 2.0:
     place("ptap1", {"w": "1u", "l": "1u"}, tap_x, VSS_RAIL[0] + 0.5)
     via_array("Via1", tap_x + 0.08, VSS_RAIL[0] + 0.58, tap_x + 0.92, VSS_RAIL[0] + 1.42)
     tap_x += 12.0
-label("Metal2", "vss", LEFT - 2.0, sum(VSS_RAIL) / 2)
+
+
+def bleed():
+    """Draws the bleed pair with the replica between them, their source resistors, body ties and gate capacitor."""
+    gap = 2.0
+    parts = []
+    x = BLEED_LEFT + 2.6
+    for role, size, resistor in zip(("p", "replica", "n"), bleed_devices, bleed_resistors):
+        cell = place("pmosHV", {"w": microns(size["w"]), "l": microns(size["l"]), "ng": size["ng"]}, x, BLEED_Y)
+        stripes = [box.moved(x, BLEED_Y) for box in shapes_of(cell, "Metal1")]
+        fingers = [box.moved(x, BLEED_Y) for box in shapes_of(cell, "GatPoly")]
+        parts.append((role, resistor, stripes, fingers, BLEED_Y + size["w"] / size["ng"]))
+        x = stripes[-1].right + 0.07 + gap
+    right = x - gap
+    gate_bottom = min(part[4] for part in parts) + 0.1
+    gate_top = max(part[4] for part in parts) + 0.6
+    drain_bar = (BLEED_Y - 0.7, BLEED_Y - 0.3)
+
+    for role, resistor, stripes, fingers, active_top in parts:
+        gate = (active_top + 0.1, active_top + 0.4)
+        source_bar = (active_top + 0.55, active_top + 0.95)
+
+        # gate bar, contacted at the outer end
+        if role == "n":
+            pad = (fingers[-1].right + 0.59, fingers[-1].right + 1.09)
+        else:
+            pad = (fingers[0].left - 1.09, fingers[0].left - 0.59)
+        rect("GatPoly", min(pad[0], fingers[0].left), gate[0], max(pad[1], fingers[-1].right), gate[1])
+        for finger in fingers:
+            rect("GatPoly", finger.left, finger.top - 0.05, finger.right, gate[1])
+        rect("GatPoly", pad[0], gate[0], pad[1], gate[0] + 0.5)
+        middle = (pad[0] + pad[1]) / 2
+        rect("Cont", middle - 0.08, gate[0] + 0.17, middle + 0.08, gate[0] + 0.33)
+        rect("Metal1", pad[0], gate[0], pad[1], gate[0] + 0.5)
+        via_array("Via1", pad[0], gate[0], pad[1], gate[0] + 0.5)
+        rect("Metal2", pad[0], gate[0], pad[1], gate[0] + 0.5)
+
+        # sources up, drains down
+        for k, stripe in enumerate(stripes):
+            if k % 2 == 0:
+                rect("Metal1", stripe.left, stripe.top - 0.05, stripe.right, source_bar[1])
+            else:
+                rect("Metal1", stripe.left, drain_bar[0], stripe.right, stripe.bottom + 0.05)
+        sources, drains = stripes[0::2], stripes[1::2]
+        rect("Metal1", sources[0].left, source_bar[0], sources[-1].right, source_bar[1])
+        rect("Metal1", drains[0].left, drain_bar[0], drains[-1].right, drain_bar[1])
+
+        # source resistor centred above, vdd end up to the rail
+        centre = (stripes[0].left + stripes[-1].right) / 2
+        bottom, top_contact = rppd(resistor["w"], resistor["l"], snap(centre - resistor["w"] / 2), BLEED_RESISTOR_Y)
+        rect("Metal1", bottom[0], source_bar[0], bottom[2], bottom[3])
+        contact_to_metal2(top_contact, VDD_RAIL[1])
+
+        # pair drains into the quad emitter tracks, replica drain onto the gate line
+        if role == "replica":
+            replica_x = drains[0].left - 0.2
+            rect("Metal1", replica_x, drain_bar[0], replica_x + 0.6, drain_bar[1])
+            via_array("Via1", replica_x, drain_bar[0], replica_x + 0.6, drain_bar[1], 0.06, 0.05)
+            rect("Metal2", replica_x, drain_bar[0], replica_x + 0.6, gate_bottom + 0.5)
+        else:
+            x0 = drains[0].left - 0.5 if role == "p" else drains[-1].right - 1.0
+            band = QE_P if role == "p" else QE_N
+            rect("Metal1", x0, drain_bar[0], x0 + 1.5, drain_bar[1])
+            via_array("Via1", x0, drain_bar[0], x0 + 1.5, drain_bar[1], 0.06, 0.05)
+            rect("Metal2", x0, drain_bar[1], x0 + 1.5, band[0])
+            on_track("Metal2", x0, x0 + 1.5, band)
+            qe_end = x0 + 1.5
+
+    # gate line
+    rect("Metal2", BLEED_LEFT + 1.4, gate_bottom, right + 1.2, gate_top)
+    label("Metal2", "vb_bleed", right + 0.9, gate_bottom + 0.25)
+
+    # body ties at both ends, one well and one thick-oxide box over all three
+    tap_height = min(part[4] for part in parts) - BLEED_Y
+    for tap_x in (BLEED_LEFT, right + 1.6):
+        place("ntap1", {"w": "1u", "l": microns(tap_height)}, tap_x, BLEED_Y)
+        rect("Metal1", tap_x + 0.08, BLEED_Y + 0.03, tap_x + 0.92, BLEED_Y + tap_height - 0.03)
+        via_array("Via1", tap_x + 0.08, BLEED_Y + 0.03, tap_x + 0.92, BLEED_Y + tap_height - 0.03)
+        rect("Metal2", tap_x + 0.08, BLEED_Y + 0.03, tap_x + 0.92, VDD_RAIL[1])
+    well_top = max(part[4] for part in parts) + 0.62
+    for name in ("NWell", "ThickGateOx"):
+        rect(name, BLEED_LEFT - 0.62, BLEED_Y - 0.62, right + 3.22, well_top)
+
+    # quad emitter tracks run on to the drains
+    track("Metal3", ARRAY_LEFT + 1.0, qe_end, QE_P)
+    track("Metal3", ARRAY_LEFT + 1.0, qe_end, QE_N)
+
+    # gate capacitor above the rail, its vdd plate down to the rail and its gate plate down to the gate line
+    capacitor = BLEED["capacitor"]
+    plate = cmim(capacitor["w"], capacitor["l"], BLEED_LEFT, CAP_ROW)
+    top_plate(plate, plate[0] + 2.0, plate[0] + 4.0, VDD_RAIL[0], "Metal2")
+    tab_x = replica_x - 0.7
+    bottom_plate(plate, tab_x, tab_x + 2.0, VDD_RAIL[1] + 0.01, "Metal4")
+    rect("Metal4", tab_x, gate_bottom, tab_x + 2.0, VDD_RAIL[1] + 0.01)
+    stack(tab_x, gate_bottom, tab_x + 2.0, gate_bottom + 0.5, "Metal2", "Metal4")
+
+
+bleed()
 
 out = os.path.join(ROOT, "build", "gds")
 os.makedirs(out, exist_ok=True)
