@@ -9,6 +9,7 @@ Iprobe xdut.xcore.qe_n xdut.xcore.qe_p dc 0 ac {probe_ac}
 alterparam r_lo = 1e12
 reset
 op
+listing expand > core_listing
 let lo_level = v(xdut.xlo.cm)
 alterparam lo_cm = $&lo_level
 alterparam r_lo = 50

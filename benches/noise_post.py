@@ -8,6 +8,9 @@ period the quad spends in transition, which follows from the lo amplitude that
 a short transient measures at the quad bases. The source's converted noise at
 the if is built from its 10 GHz share and the quad-current transimpedance at
 both frequencies, for two sidebands each converted by 2/pi.
+
+The core's devices are sorted by what they connect to in the expanded listing,
+not by name, because the extracted core numbers its devices afresh.
 """
 
 import math
@@ -21,8 +24,10 @@ import numpy as np
 from spectrum import MeasurementError, read_record
 
 SOURCE = ("rrf_p", "rrf_n")
-IF_LOADS = ("xdut.xcore.xrl_",)
-QUAD_AND_LO = ("xdut.xcore.xq", "xdut.xlo.", "rlo_p", "rlo_n")
+CORE = "xdut.xcore."
+IF_NETS = ("if_p", "if_n")
+LO_PATH = ("xdut.xlo.", "rlo_p", "rlo_n")
+LISTED = re.compile(r"^\s*\d+\s*:\s*([a-z])\.(\S+)\s+(.*)$", re.MULTILINE)
 LO_SETTLE_S = 1e-9
 RF_HZ = 10e9
 IF_HZ = 100e6
@@ -67,6 +72,36 @@ def instance_path(device):
     return path if dot else device
 
 
+def core_roles(listing):
+    """Role of each core instance in an expanded ngspice listing, from its nets."""
+    roles = {}
+    for letter, path, rest in LISTED.findall(listing.lower()):
+        if not path.startswith(CORE):
+            continue
+        instance = ".".join(path.split(".")[:3])
+        words = rest.split()
+        nets = [word[len(CORE):] if word.startswith(CORE) else word for word in words]
+        if "npn13g2" in rest:
+            collector, emitter = nets[0], nets[2]
+            role = "quad" if collector in IF_NETS else "cb_pair" if emitter.startswith("xdut.e_") else "cb_replica"
+        elif "res_rppd" in rest:
+            role = "if_loads" if nets[0] in IF_NETS or nets[2] in IF_NETS else "resistors"
+        elif "hv_pmos" in rest:
+            role = "bleed"
+        else:
+            continue
+        if roles.setdefault(instance, role) != role:
+            raise MeasurementError(f"{instance}: parts read as {roles[instance]} and {role}")
+    for needed in ("quad", "if_loads"):
+        if needed not in roles.values():
+            raise MeasurementError(f"listing shows no core device in the role {needed}")
+    return roles
+
+
+def prefixes_of(roles, *wanted):
+    return tuple(instance + "." for instance, role in roles.items() if role in wanted)
+
+
 def power_of(noise, prefixes):
     return sum(value ** 2 for device, value in noise.items() if instance_path(device).startswith(prefixes))
 
@@ -80,17 +115,17 @@ def transition_share(temperature_c, lo_differential_amplitude_v):
     return 2 / math.pi * math.asin(ratio)
 
 
-def block_of(device):
-    """Block label for the breakdown: the top-level instance, or the core's device group."""
+def block_of(device, roles):
+    """Block label for the breakdown: the top-level instance, or the core's device role."""
     parts = instance_path(device).split(".")
     if len(parts) < 2 or parts[0] != "xdut":
         return parts[0]
     if parts[1] == "xcore" and len(parts) > 2:
-        return "xcore." + SIDE_AND_INDEX.sub("", parts[2])
+        return "xcore." + roles.get(".".join(parts[:3]), "other")
     return SIDE_AND_INDEX.sub("", parts[1])
 
 
-def breakdown(rf_noise, if_noise, balanced_noise, quad_z_rf, quad_z_if, share):
+def breakdown(rf_noise, if_noise, balanced_noise, quad_z_rf, quad_z_if, share, roles):
     """Each block's share of the noise factor of one held state; every device counted once."""
     source = power_of(rf_noise, SOURCE)
     if not source > 0:
@@ -98,16 +133,19 @@ def breakdown(rf_noise, if_noise, balanced_noise, quad_z_rf, quad_z_if, share):
     if not (quad_z_rf > 0 and quad_z_if > 0):
         raise MeasurementError("quad transimpedance must be positive")
     source_at_if = 2 * (2 / math.pi) ** 2 * source / quad_z_rf ** 2 * quad_z_if ** 2
-    converted = IF_LOADS + QUAD_AND_LO
+    if_loads = prefixes_of(roles, "if_loads")
+    quad_and_lo = prefixes_of(roles, "quad") + LO_PATH
+    converted = if_loads + quad_and_lo
     shares = {}
 
     def add(device, value):
-        shares[block_of(device)] = shares.get(block_of(device), 0) + value
+        block = block_of(device, roles)
+        shares[block] = shares.get(block, 0) + value
 
     for device, value in rf_noise.items():
         if not instance_path(device).startswith(converted):
             add(device, value ** 2 / source)
-    for noise, prefixes, weight in ((if_noise, IF_LOADS, 1.0), (balanced_noise, QUAD_AND_LO, share)):
+    for noise, prefixes, weight in ((if_noise, if_loads, 1.0), (balanced_noise, quad_and_lo, share)):
         for device, value in noise.items():
             if instance_path(device).startswith(prefixes):
                 add(device, weight * value ** 2 / source_at_if)
@@ -141,6 +179,10 @@ def lo_amplitude(record):
 
 def main(folder, temperature_c):
     folder = Path(folder)
+    listing = folder / "core_listing"
+    if not listing.is_file():
+        raise MeasurementError(f"{listing}: listing missing")
+    roles = core_roles(listing.read_text())
     balanced = read_noise(folder / "noise_if_balanced")
     amplitude = lo_amplitude(read_record(folder / "lo_record"))
     share = transition_share(temperature_c, amplitude)
@@ -151,7 +193,7 @@ def main(folder, temperature_c):
         record = read_record(folder / f"zq_state{state}")
         quad_z_if, quad_z_rf = (value_at(record, "zq", hertz) for hertz in (IF_HZ, RF_HZ))
         runs = (read_noise(folder / f"noise_rf_state{state}"), read_noise(folder / f"noise_if_state{state}"), balanced,
-                quad_z_rf, quad_z_if, share)
+                quad_z_rf, quad_z_if, share, roles)
         factor = noise_factor(*runs)
         factors.append(factor)
         print(f"state {state}: noise factor {factor:.3f}", file=sys.stderr)

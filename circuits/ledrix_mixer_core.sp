@@ -19,7 +19,8 @@ Xr_rep rep_e vss vss rppd w=1u l=2.35u $ 690 ohm, covers the coil drop and the d
 * bias-line ripple near 200 MHz moves both cb currents alike, so the bases sit behind a second pole
 Xc_rep vb_cb vss cap_cmim w=58u l=58u $ 5 pF
 Xr_cb vb_cb cb_base vss rppd w=4u l=2.6u $ 186 ohm, 2 mV of base-current drop
-Xc_cb cb_base vss cap_cmim w=82u l=82u $ 10 pF, rf ground referred to vss like the emitters
+Xc_cb1 cb_base vss cap_cmim w=58u l=58u $ 10 pF in two halves, rf ground referred to vss like the emitters
+Xc_cb2 cb_base vss cap_cmim w=58u l=58u $ one mim may not exceed 5625 um2
 
 * switching quad
 Xq1a if_p lo_p qe_p vss npn13G2 Nx=2 $ 2 mA a side after the bleed, nx 4 a device in two instances

@@ -10,6 +10,9 @@ from spectrum import MeasurementError
 SIDEBANDS = 2 * (2 / math.pi) ** 2
 
 
+ROLES = {"xdut.xcore.xrl_p1": "if_loads", "xdut.xcore.xq1a": "quad", "xdut.xcore.x7": "bleed"}
+
+
 def known_runs():
     """A case whose noise factor is 4: source 1, lna 1, loads 1, quad 1."""
     rf = {"rrf_p": math.sqrt(0.5), "rrf_n": math.sqrt(0.5), "q.xdut.xlna.xq1.qnpn13g2": 1.0,
@@ -17,7 +20,7 @@ def known_runs():
     source_at_if = SIDEBANDS * 1.0 / 2.0 ** 2 * 3.0 ** 2
     intermediate = {"n.xdut.xcore.xrl_p1.nr1": math.sqrt(source_at_if), "q.xdut.xlna.xq1.qnpn13g2": 9.0}
     balanced = {"q.xdut.xcore.xq1a.qnpn13g2": math.sqrt(2 * source_at_if), "n.xdut.xcore.xrl_p1.nr1": 4.0}
-    return rf, intermediate, balanced, 2.0, 3.0, 0.5
+    return rf, intermediate, balanced, 2.0, 3.0, 0.5, ROLES
 
 
 def test_known_answer_counts_each_device_once():
@@ -28,13 +31,36 @@ def test_each_block_share():
     shares = noise_post.breakdown(*known_runs())
     assert shares["rrf_p"] + shares["rrf_n"] == pytest.approx(1.0)
     assert shares["xlna"] == pytest.approx(1.0)
-    assert shares["xcore.xrl"] == pytest.approx(1.0)
-    assert shares["xcore.xq"] == pytest.approx(1.0)
+    assert shares["xcore.if_loads"] == pytest.approx(1.0)
+    assert shares["xcore.quad"] == pytest.approx(1.0)
 
 
 def test_swapped_transimpedances_move_the_answer():
-    rf, intermediate, balanced, z_rf, z_if, share = known_runs()
-    assert noise_post.noise_factor(rf, intermediate, balanced, z_if, z_rf, share) != pytest.approx(4.0, rel=0.05)
+    rf, intermediate, balanced, z_rf, z_if, share, roles = known_runs()
+    assert noise_post.noise_factor(rf, intermediate, balanced, z_if, z_rf, share, roles) != pytest.approx(4.0, rel=0.05)
+
+
+def test_roles_decide_which_run_counts():
+    rf, intermediate, balanced, z_rf, z_if, share, roles = known_runs()
+    swapped = {"xdut.xcore.xrl_p1": "quad", "xdut.xcore.xq1a": "if_loads"}
+    assert noise_post.noise_factor(rf, intermediate, balanced, z_rf, z_if, share, swapped) != pytest.approx(4.0, rel=0.05)
+
+
+CORE_LISTING = (Path(__file__).parent / "cases" / "noise_core_listing.txt").read_text()
+
+
+def test_core_roles_from_nets_not_names():
+    assert noise_post.core_roles(CORE_LISTING) == {
+        "xdut.xcore.xq1a": "quad", "xdut.xcore.x54": "quad", "xdut.xcore.xcb_p1": "cb_pair",
+        "xdut.xcore.xcb_rep1": "cb_replica", "xdut.xcore.xrl_p1": "if_loads", "xdut.xcore.x0": "if_loads",
+        "xdut.xcore.xr_cb": "resistors", "xdut.xcore.xm_bl_p": "bleed"}
+
+
+@pytest.mark.parametrize("dropped", ["qnpn13g2 if_", "vdd_chip 0 if_"])
+def test_core_roles_need_quad_and_loads(dropped):
+    text = "\n".join(line for line in CORE_LISTING.splitlines() if dropped not in line)
+    with pytest.raises(MeasurementError):
+        noise_post.core_roles(text)
 
 
 def test_transition_share():
@@ -86,6 +112,11 @@ def test_read_noise_missing_record_fails(tmp_path):
         noise_post.read_noise(tmp_path / "absent")
 
 
+def test_main_without_listing_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        noise_post.main(tmp_path, 27)
+
+
 def write_noise(path, values):
     total = math.sqrt(sum(value ** 2 for value in values.values()))
     lines = [f"onoise_{name} = {value:.12e}" for name, value in values.items()]
@@ -94,8 +125,9 @@ def write_noise(path, values):
 
 @pytest.mark.parametrize("worse", ["1", "-1"])
 def test_main_takes_the_worse_state(tmp_path, capsys, worse):
-    rf, intermediate, balanced, z_rf, z_if, share = known_runs()
+    rf, intermediate, balanced, z_rf, z_if, share, roles = known_runs()
     write_noise(tmp_path / "noise_if_balanced", balanced)
+    (tmp_path / "core_listing").write_text(CORE_LISTING)
     for state in ("1", "-1"):
         state_rf = dict(rf)
         if state == worse:
