@@ -2,7 +2,7 @@ CONFIG := signoff/ledrix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cg test bench signoff plots lna-drive psrr-paths worst-seed blocks clean
+.PHONY: all deps cg test bench signoff plots lna-drive psrr-paths worst-seed blocks crossings lo-drive clean
 
 all: test cg
 
@@ -36,7 +36,7 @@ psrr-paths:
 # p1db and vce on every seed of the psrr row, so on its worst one too
 worst-seed:
 	signoff sim $(CONFIG) p1db --corner tt --samples 20 -j 2
-	signoff sim $(CONFIG) vce --corner fast_hot --at vdd=2.625 --samples 20 -j 8
+	signoff sim $(CONFIG) vce --corner fast_hot,slow_cold --at vdd=2.625 --samples 20 -j 8
 
 # the lna alone at four drive levels
 lna-drive:
@@ -47,6 +47,28 @@ blocks:
 	signoff sim $(REVIEW) bias_block --corner $(CORNER)
 	signoff sim $(REVIEW) lobuf_block --corner $(CORNER)
 	signoff sim $(REVIEW) lna_block --corner $(CORNER)
+
+# each block's shortest bench and the 10 GHz gain at the crossings of the specification's ranges
+CROSSINGS := slow_cold,fast_hot_low,slow_dev_fast_pas,fast_dev_slow_pas,slow_mos_fast_hbt,fast_mos_slow_hbt
+
+crossings:
+	mkdir -p build
+	signoff sim $(REVIEW) startup lna_block lobuf_block core cg_10g --corner $(CROSSINGS) -j 2 \
+	  --out build/crossings > build/crossings.log 2>&1 || (cat build/crossings.log; exit 1)
+	cat build/crossings.log
+
+# gain, collector-emitter voltage and noise at the lo drive's ends and at 0 dBm
+LO_DBM := -3,0,3
+
+lo-drive:
+	mkdir -p build
+	signoff sim $(CONFIG) cg --corner slow_cold,fast_hot --at lo_dbm=$(LO_DBM) -j 2 \
+	  --out build/lo_drive_cg > build/lo_drive_cg.log 2>&1 || (cat build/lo_drive_cg.log; exit 1)
+	signoff sim $(CONFIG) vce --corner fast_hot,slow_cold --at vdd=2.625 --at lo_dbm=$(LO_DBM) -j 2 \
+	  --out build/lo_drive_vce > build/lo_drive_vce.log 2>&1 || (cat build/lo_drive_vce.log; exit 1)
+	signoff sim $(CONFIG) noise --corner tt --at lo_dbm=$(LO_DBM) -j 2 \
+	  --out build/lo_drive_noise > build/lo_drive_noise.log 2>&1 || (cat build/lo_drive_noise.log; exit 1)
+	cat build/lo_drive_cg.log build/lo_drive_vce.log build/lo_drive_noise.log
 
 plots:
 	MPLCONFIGDIR=$$(mktemp -d) $(PYTHON) benches/plots.py

@@ -1,20 +1,8 @@
 ledrix conversion gain at 6, 10 and 18 GHz
-.include benches/fixture_tran.inc
-.options method=gear reltol=1e-4
-.save v(if_p) v(if_n) v(rs_p) v(rs_n)
-
 .control
-set wr_singlescale
-set wr_vecnames
-foreach ghz 6 10 18
-  alterparam rf_ghz = $ghz
-  reset
-  tran 2p 25n 0 2p
-  let vif = v(if_p) - v(if_n)
-  let voc = v(rs_p) - v(rs_n)
-  set record = "cg_$ghz"
-  wrdata $record vif voc
-  destroy all
-end
+set cg_ghz = ( 6 10 18 )
 .endc
+.include benches/cg_run.inc
+* lo drive, so that a run can set it
+.param lo_dbm=0
 .end

@@ -22,15 +22,18 @@ def conversion_gain_db(record_path, rf_hz):
     return gain_db(output, source)
 
 
-def main(folder):
-    gains = {ghz: conversion_gain_db(Path(folder) / f"cg_{ghz}", ghz * 1e9) for ghz in (6, 10, 18)}
+def main(folder, bands=(6, 10, 18)):
+    gains = {ghz: conversion_gain_db(Path(folder) / f"cg_{ghz}", ghz * 1e9) for ghz in bands}
+    if 10 not in gains:
+        raise MeasurementError("the 10 GHz run is missing")
     print(f"cg_10g_db = {gains[10]:.4f}")
-    print(f"cg_6g_delta_db = {gains[6] - gains[10]:.4f}")
-    print(f"cg_18g_delta_db = {gains[18] - gains[10]:.4f}")
+    for ghz in bands:
+        if ghz != 10:
+            print(f"cg_{ghz}g_delta_db = {gains[ghz] - gains[10]:.4f}")
 
 
 if __name__ == "__main__":
     try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
+        main(os.environ.get("SIGNOFF_DIR", "."), tuple(int(ghz) for ghz in sys.argv[1:]) or (6, 10, 18))
     except MeasurementError as error:
         sys.exit(f"cg: {error}")

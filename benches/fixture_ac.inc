@@ -2,9 +2,9 @@
 .include circuits/ledrix.sp
 
 * lo_state +1 or -1 holds the quad, 0 balances it; lo_cm is set from the buffer's own input level
-.param lo_state=1 lo_cm=1.5 r_lo=50
-* open-circuit hold level equal to the peak of the 0 dBm lo
-.param lo_steer={sqrt(8*100*1e-3)}
+.param lo_state=1 lo_cm=1.5 r_lo=50 lo_dbm=0
+* open-circuit hold level equal to the peak of the lo
+.param lo_steer={sqrt(8*100*1e-3*pwr(10, lo_dbm/10))}
 .param rf_ac=0 sup_ac=0
 
 Vsup vsup 0 dc {vdd} ac {sup_ac}
@@ -19,7 +19,7 @@ Crf_p rb_p rf_p 10p
 Crf_n rb_n rf_n 10p
 
 * the sine only runs in a transient, where it measures the lo amplitude at the quad
-.param f_lo=9.9g lo_side={sqrt(8*100*1e-3)/2}
+.param f_lo=9.9g lo_side={lo_steer/2}
 Vlo_p ls_p 0 dc {lo_cm+lo_state*lo_steer/2} sin({lo_cm+lo_state*lo_steer/2} {lo_side} {f_lo} 0 0 0)
 Vlo_n ls_n 0 dc {lo_cm-lo_state*lo_steer/2} sin({lo_cm-lo_state*lo_steer/2} {lo_side} {f_lo} 0 0 180)
 Rlo_p ls_p lo_p {r_lo}

@@ -1,5 +1,6 @@
 """Largest collector-emitter voltage of every npn13G2 over a transient at -18 dBm."""
 
+import os
 import re
 import sys
 
@@ -42,6 +43,9 @@ FIXTURE = f"""
 .include {ngspice_run.ROOT}/benches/fixture_tran.inc
 .options method=gear reltol=1e-4
 """
+# the header's lo drive comes before the fixture's default, so it is restated after it
+if "SIGNOFF_LO_DBM" in os.environ:
+    FIXTURE += f".param lo_dbm={float(os.environ['SIGNOFF_LO_DBM'])}\n"
 
 
 def main():
