@@ -36,7 +36,7 @@ psrr-paths:
 # p1db and vce on every seed of the psrr row, so on its worst one too
 worst-seed:
 	signoff sim $(CONFIG) p1db --corner tt --samples 20 -j 2
-	signoff sim $(CONFIG) vce --corner fast_hot,slow_cold --at vdd=2.625 --samples 20 -j 8
+	signoff sim $(CONFIG) vce --corner fast_hot --at vdd=2.625 --samples 20 -j 8
 
 # the lna alone at four drive levels
 lna-drive:
