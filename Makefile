@@ -48,14 +48,16 @@ blocks:
 	signoff sim $(REVIEW) lobuf_block --corner $(CORNER)
 	signoff sim $(REVIEW) lna_block --corner $(CORNER)
 
-# each block's shortest bench and the 10 GHz gain at the crossings of the specification's ranges
+# each block's shortest bench, the 10 GHz gain and the vce row's 2.625 V run at the crossings
 CROSSINGS := slow_cold,fast_hot_low,slow_dev_fast_pas,fast_dev_slow_pas,slow_mos_fast_hbt,fast_mos_slow_hbt
 
 crossings:
 	mkdir -p build
 	signoff sim $(REVIEW) startup lna_block lobuf_block core cg_10g --corner $(CROSSINGS) -j 2 \
 	  --out build/crossings > build/crossings.log 2>&1 || (cat build/crossings.log; exit 1)
-	cat build/crossings.log
+	signoff sim $(REVIEW) vce --corner $(CROSSINGS) --at vdd=2.625 -j 2 \
+	  --out build/crossings_vce > build/crossings_vce.log 2>&1 || (cat build/crossings_vce.log; exit 1)
+	cat build/crossings.log build/crossings_vce.log
 
 # gain, collector-emitter voltage and noise at the lo drive's ends and at 0 dBm
 LO_DBM := -3,0,3

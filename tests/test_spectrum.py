@@ -93,3 +93,19 @@ def test_cg_post_prints_gain_and_flatness(tmp_path, capsys):
 def test_cg_post_fails_without_a_record(tmp_path):
     with pytest.raises(MeasurementError):
         cg_post.main(tmp_path)
+
+
+def test_cg_post_reads_the_10_ghz_run_alone(tmp_path, capsys):
+    time = uneven_time()
+    source = 0.0283
+    write_record(tmp_path / "cg_10", {
+        "time": time,
+        "vif": source / 2 * 10 ** (11.0 / 20) * np.cos(2 * math.pi * 100e6 * time),
+        "voc": source * np.sin(2 * math.pi * 10e9 * time),
+    })
+    cg_post.main(tmp_path, (10,))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["cg_10g_db"]
+    assert float(printed["cg_10g_db"]) == pytest.approx(11.0, abs=0.05)
+    with pytest.raises(MeasurementError):
+        cg_post.main(tmp_path, (6,))
