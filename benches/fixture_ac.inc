@@ -3,8 +3,8 @@
 
 * lo_state +1 or -1 holds the quad, 0 balances it; lo_cm is set from the buffer's own input level
 .param lo_state=1 lo_cm=1.5 r_lo=50 lo_dbm=0
-* open-circuit hold level equal to the peak of the lo
-.param lo_steer={sqrt(8*100*1e-3*pwr(10, lo_dbm/10))}
+* open-circuit hold level equal to the peak of the lo, no spaces inside the braces (see fixture_tran.inc)
+.param lo_steer={sqrt(8*100*1e-3*pwr(10,lo_dbm/10))}
 .param rf_ac=0 sup_ac=0
 
 Vsup vsup 0 dc {vdd} ac {sup_ac}

@@ -4,8 +4,9 @@
 .param rf_ghz=10 f_if=100meg rf_dbm=-30 lo_dbm=0
 .param f_rf={rf_ghz*1e9}
 * open-circuit amplitude a side that gives the available power into 100 ohm differential
-.param rf_side={sqrt(8*100*1e-3*pwr(10, rf_dbm/10))/2}
-.param lo_side={sqrt(8*100*1e-3*pwr(10, lo_dbm/10))/2}
+* no spaces inside the braces, or signoff does not see that a run's rf_dbm or lo_dbm is used
+.param rf_side={sqrt(8*100*1e-3*pwr(10,rf_dbm/10))/2}
+.param lo_side={sqrt(8*100*1e-3*pwr(10,lo_dbm/10))/2}
 
 Vsup vsup 0 {vdd}
 Rsup vsup vdd_chip 0.2

@@ -1,8 +1,6 @@
 ledrix dsb noise estimate from held and balanced quad states
 .include benches/fixture_ac.inc
 .param probe_ac=0
-* lo drive, so that a run can set it; the hold level and the transient's lo follow it
-.param lo_dbm=0
 * probe into the quad emitters, zero at dc; gives the quad-current to if transimpedance
 Iprobe xdut.xcore.qe_n xdut.xcore.qe_p dc 0 ac {probe_ac}
 
