@@ -59,7 +59,8 @@ crossings:
 	  --out build/crossings_vce > build/crossings_vce.log 2>&1 || (cat build/crossings_vce.log; exit 1)
 	cat build/crossings.log build/crossings_vce.log
 
-# gain, collector-emitter voltage and noise at the lo drive's ends and at 0 dBm
+# gain, collector-emitter voltage and noise at the lo drive's ends and at 0 dBm, and the core
+# at the ends of the lo buffer's amplitude window
 LO_DBM := -3,0,3
 
 lo-drive:
@@ -70,7 +71,9 @@ lo-drive:
 	  --out build/lo_drive_vce > build/lo_drive_vce.log 2>&1 || (cat build/lo_drive_vce.log; exit 1)
 	signoff sim $(CONFIG) noise --corner tt --at lo_dbm=$(LO_DBM) -j 2 \
 	  --out build/lo_drive_noise > build/lo_drive_noise.log 2>&1 || (cat build/lo_drive_noise.log; exit 1)
-	cat build/lo_drive_cg.log build/lo_drive_vce.log build/lo_drive_noise.log
+	signoff sim $(REVIEW) core --corner slow_cold,fast_hot --at lo_side=0.2,0.25,0.3 -j 2 \
+	  --out build/lo_drive_core > build/lo_drive_core.log 2>&1 || (cat build/lo_drive_core.log; exit 1)
+	cat build/lo_drive_cg.log build/lo_drive_vce.log build/lo_drive_noise.log build/lo_drive_core.log
 
 plots:
 	MPLCONFIGDIR=$$(mktemp -d) $(PYTHON) benches/plots.py
