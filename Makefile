@@ -10,17 +10,17 @@ deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # main job: whole-circuit conversion gain at typical
-cg:
+cg: layout
 	signoff sim $(CONFIG) cg --corner tt
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing, e.g. make bench BENCH=s11 CORNER=fast_cold
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 clean:
@@ -29,12 +29,12 @@ clean:
 # design-review runs, outside CI; their figures go into the datasheet with the run named
 REVIEW := benches/review.toml
 
-# each supply path's share at 20 mismatch samples
+# each supply path's share at 20 mismatch samples; the paths are found by device name, so on the schematic core
 psrr-paths:
-	signoff sim $(REVIEW) psrr_paths --corner $(CORNER) --samples 20 -j 4
+	signoff sim $(REVIEW) psrr_paths --corner $(CORNER) --samples 20 -j 4 --schematic
 
 # p1db and vce on every seed of the psrr row, so on its worst one too
-worst-seed:
+worst-seed: layout
 	signoff sim $(CONFIG) p1db --corner tt --samples 20 -j 2
 	signoff sim $(CONFIG) vce --corner fast_hot --at vdd=2.625 --samples 20 -j 8
 
@@ -51,7 +51,7 @@ blocks:
 # each block's shortest bench, the 10 GHz gain and the vce row's 2.625 V run at the crossings
 CROSSINGS := slow_cold,fast_hot_low,slow_dev_fast_pas,fast_dev_slow_pas,slow_mos_fast_hbt,fast_mos_slow_hbt
 
-crossings:
+crossings: layout
 	mkdir -p build
 	signoff sim $(REVIEW) startup lna_block lobuf_block core cg_10g --corner $(CROSSINGS) -j 2 \
 	  --out build/crossings > build/crossings.log 2>&1 || (cat build/crossings.log; exit 1)
@@ -63,7 +63,7 @@ crossings:
 # at the ends of the lo buffer's amplitude window
 LO_DBM := -3,0,3
 
-lo-drive:
+lo-drive: layout
 	mkdir -p build
 	signoff sim $(CONFIG) cg --corner slow_cold,fast_hot --at lo_dbm=$(LO_DBM) -j 2 \
 	  --out build/lo_drive_cg > build/lo_drive_cg.log 2>&1 || (cat build/lo_drive_cg.log; exit 1)
