@@ -22,7 +22,7 @@ BLEED = {
     "capacitor": {"w": 20.0, "l": 20.0},
 }
 
-# Xc_cb is drawn as two of these in parallel because the kit's MIM.g allows at most 5625 um2 a device
+# the base capacitor is two of these because the kit's MIM.g allows at most 5625 um2 a device
 CAPACITOR_TILE = 58.0
 
 CB_ORDER = "pnnpnppn"

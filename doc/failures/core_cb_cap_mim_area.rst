@@ -15,9 +15,7 @@ single cap_cmim larger than 75 by 75 um passes.
 Fix
 ---
 
-Xc_cb is drawn as two 58 by 58 um capacitors in parallel, the size of the
-replica capacitor, with their plates joined on Metal5 and TopMetal1. The
-total MIM area is 6728 um2. LVS merges parallel capacitors and matches them
-to the schematic's single device within its 1% tolerance, and the extracted
-netlist carries the two halves. The schematic still names one device. Two
-instances of 58 by 58 um would state the drawn core exactly.
+The base capacitor is two 58 by 58 um cap_cmim in parallel (Xc_cb1 and
+Xc_cb2), the size of the replica capacitor, in the schematic and in the
+layout, with their plates joined on Metal5 and TopMetal1. The total MIM area
+is 6728 um2 against 6724 um2 before.
