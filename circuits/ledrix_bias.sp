@@ -31,24 +31,39 @@ XMP2c pb pc d2 vdd sg13_hv_pmos w=80u l=1u ng=8 $ matches xmp1c
 XRcas pb pc vss rppd w=1u l=15u $ 0.4 v, drain room for the mirror
 XMN2 pc nc q2c vss sg13_hv_nmos w=160u l=2u ng=16 $ long, holds q2 vce against vdd
 
+* output gate lines
+* the core current moves with vdd by a few percent per volt from 1 to 30 MHz, so the
+* output mirrors take their gates through a low-pass held to vdd
+XRpbf pb pbf vss rppd w=0.5u l=100u $ 51 k, carries no dc current
+XCpbf pbf vdd cap_cmim w=82u l=82u $ 10 pF, 0.3 mhz corner
+XRpcf pc pcf vss rppd w=0.5u l=100u $ cascode gates, same corner
+XCpcf pcf vdd cap_cmim w=82u l=82u
+
 * pmos outputs
-XMP3 d3 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
-XMP3c ib_lna1 pc d3 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
-XMP4 d4 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
-XMP4c ib_lna2 pc d4 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
-XMP5 d5 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
-XMP5c ib_lo pc d5 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
-XMP6 d6 pb vdd vdd sg13_hv_pmos w=320u l=2u ng=32 $ 2:1
-XMP6c ib_cb pc d6 vdd sg13_hv_pmos w=160u l=1u ng=16 $ 2:1
+XMP3 d3 pbf vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
+XMP3c ib_lna1 pcf d3 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
+XMP4 d4 pbf vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
+XMP4c ib_lna2 pcf d4 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
+XMP5 d5 pbf vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
+XMP5c ib_lo pcf d5 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
+XMP6 d6 pbf vdd vdd sg13_hv_pmos w=320u l=2u ng=32 $ 2:1
+XMP6c ib_cb pcf d6 vdd sg13_hv_pmos w=160u l=1u ng=16 $ 2:1
 
 * bleed sink
-XMP7 d7 pb vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
-XMP7c ngc pc d7 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
-XRncas ngc ng vss rppd w=1u l=13u $ 0.35 v, drain room for xmn7
-XMN7c ng ngc s7 vss sg13_hv_nmos w=80u l=1u ng=8 $ matches xmn8c
-XMN7 s7 ng vss vss sg13_hv_nmos w=160u l=4u ng=16 $ matches xmn8
-XMN8c ib_bleed ngc s8 vss sg13_hv_nmos w=80u l=1u ng=8 $ short, less drain capacitance
-XMN8 s8 ng vss vss sg13_hv_nmos w=160u l=4u ng=16 $ long for output resistance
+* the bleed gate line sits near 0.3 v at slow_hot, where a cascoded nmos sink is in
+* triode, so the sink is an npn mirror that keeps its output resistance down to 0.3 v
+XMP7 d7 pbf vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
+XMP7c sb pcf d7 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
+XQs1a sb sb es1 vss npn13G2 Nx=1 $ four units a side average the area draws
+XQs1b sb sb es1 vss npn13G2 Nx=1
+XQs1c sb sb es1 vss npn13G2 Nx=1
+XQs1d sb sb es1 vss npn13G2 Nx=1
+XRs1 es1 vss vss rppd w=2u l=2.8u $ 400 ohm, 40 mv of degeneration
+XQs2a ib_bleed sb es2 vss npn13G2 Nx=1
+XQs2b ib_bleed sb es2 vss npn13G2 Nx=1
+XQs2c ib_bleed sb es2 vss npn13G2 Nx=1
+XQs2d ib_bleed sb es2 vss npn13G2 Nx=1
+XRs2 es2 vss vss rppd w=2u l=2.8u
 
 * start-up
 * with vb low, st rises and xms3 pulls the mirror gate down. once the core

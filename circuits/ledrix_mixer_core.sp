@@ -40,7 +40,7 @@ Xm_bl_n qe_n vb_bleed bs_n vdd sg13_hv_pmos w=80u l=0.45u ng=16
 * bleed replica, sunk 100 uA by the bias cell
 Xr_bl_rep vdd bs_rep vss rppd w=1u l=11u $ 20 x the bleed source resistor
 Xm_bl_rep vb_bleed vb_bleed bs_rep vdd sg13_hv_pmos w=4u l=0.45u ng=1 $ 1/20 of a bleed device
-Xc_bl vdd vb_bleed cap_cmim w=20u l=20u $ 0.6 pF, gate follows vdd so the bleed rejects ripple
+Xc_bl vdd vb_bleed cap_cmim w=58u l=58u $ 5 pF, gate follows vdd above a few mhz against the sink and gate-drain load
 
 * if loads and shunt capacitors
 Xrl_p1 vdd if_p vss rppd w=1u l=2.8u $ 800 ohm, two a side make 400 ohm in a common-centroid quad
