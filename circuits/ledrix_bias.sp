@@ -63,7 +63,7 @@ XQs2a ib_bleed sb es2 vss npn13G2 Nx=1
 XQs2b ib_bleed sb es2 vss npn13G2 Nx=1
 XQs2c ib_bleed sb es2 vss npn13G2 Nx=1
 XQs2d ib_bleed sb es2 vss npn13G2 Nx=1
-XRs2 es2 vss vss rppd w=2u l=2.8u
+XRs2 es2 vss vss rppd w=2u l=2.78u $ shorter than xrs1, makes up the base currents and the lower vce
 
 * start-up
 * with vb low, st rises and xms3 pulls the mirror gate down. once the core
