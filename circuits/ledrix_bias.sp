@@ -66,9 +66,11 @@ XQs2d ib_bleed sb es2 vss npn13G2 Nx=1
 XRs2 es2 vss vss rppd w=2u l=2.78u $ shorter than xrs1, makes up the base currents and the lower vce
 
 * start-up
-* with vb low, st rises and xms3 pulls the mirror gate down. once the core
-* runs, xms2 holds st at vss and only the pull-up current remains
+* with vb low, st rises and xms3 and xms4 pull the filtered gate lines down, and the
+* mirror gates follow through the filter resistors. once the core runs, xms2 holds st
+* at vss and only the pull-up current remains
 XMS1 st vss vdd vdd sg13_hv_pmos w=0.5u l=40u $ weak pull-up, under 1 ua
 XMS2 st vb vss vss sg13_hv_nmos w=10u l=1u $ wins over xms1 once vb is up
-XMS3 pb st vss vss sg13_hv_nmos w=1u l=2u $ kick, about 100 ua at full vdd
+XMS3 pbf st vss vss sg13_hv_nmos w=1u l=2u $ kick, about 100 ua at full vdd
+XMS4 pcf st vss vss sg13_hv_nmos w=1u l=2u $ same kick on the cascode gates
 .ends ledrix_bias
