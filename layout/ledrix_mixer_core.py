@@ -19,7 +19,7 @@ BLEED = {
     "device": {"w": 80.0, "l": 0.45, "ng": 16},
     "replica_resistor": {"w": 1.0, "l": 11.0},
     "replica_device": {"w": 4.0, "l": 0.45, "ng": 1},
-    "capacitor": {"w": 20.0, "l": 20.0},
+    "capacitor": {"w": 58.0, "l": 58.0},
 }
 
 # the base capacitor is two of these because the kit's MIM.g allows at most 5625 um2 a device
