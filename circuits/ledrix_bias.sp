@@ -35,9 +35,11 @@ XMN2 pc nc q2c vss sg13_hv_nmos w=160u l=2u ng=16 $ long, holds q2 vce against v
 * the core current moves with vdd by a few percent per volt from 1 to 30 MHz, so the
 * output mirrors take their gates through a low-pass held to vdd
 XRpbf pb pbf vss rppd w=0.5u l=100u $ 51 k, carries no dc current
-XCpbf pbf vdd cap_cmim w=82u l=82u $ 10 pF, 0.3 mhz corner
+XCpbf1 pbf vdd cap_cmim w=58u l=58u $ 10 pF in two, 0.3 mhz corner; one mim may not exceed 5625 um2
+XCpbf2 pbf vdd cap_cmim w=58u l=58u
 XRpcf pc pcf vss rppd w=0.5u l=100u $ cascode gates, same corner
-XCpcf pcf vdd cap_cmim w=82u l=82u
+XCpcf1 pcf vdd cap_cmim w=58u l=58u
+XCpcf2 pcf vdd cap_cmim w=58u l=58u
 
 * pmos outputs
 XMP3 d3 pbf vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
