@@ -49,11 +49,11 @@ blocks:
 	signoff sim $(REVIEW) lna_block --corner $(CORNER)
 
 # each block's shortest bench, the 10 GHz gain and the vce row's 2.625 V run at the crossings
-CROSSINGS := slow_cold,fast_hot_low,slow_dev_fast_pas,fast_dev_slow_pas,slow_mos_fast_hbt,fast_mos_slow_hbt
+CROSSINGS := slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,slow_mos_fast_hbt,fast_mos_slow_hbt
 
 crossings: layout
 	mkdir -p build
-	signoff sim $(REVIEW) startup lna_block lobuf_block core cg_10g --corner $(CROSSINGS) -j 2 \
+	signoff sim $(REVIEW) startup lna_block lobuf_block core cg_10g s11 --corner $(CROSSINGS) -j 2 \
 	  --out build/crossings > build/crossings.log 2>&1 || (cat build/crossings.log; exit 1)
 	signoff sim $(REVIEW) vce --corner $(CROSSINGS) --at vdd=2.625 -j 2 \
 	  --out build/crossings_vce > build/crossings_vce.log 2>&1 || (cat build/crossings_vce.log; exit 1)

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "ledrix" / "spec"
 OUT = ROOT / "doc" / "plots"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
-NOTE = "schematic, from the signoff run in build/signoff/ledrix"
+NOTE = "extracted core, other blocks schematic; signoff run in build/signoff/ledrix"
 
 
 def figure(title):

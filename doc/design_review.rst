@@ -5,9 +5,10 @@ The plan was reviewed twice before design work, by reading it against the
 specification and the kit's model files. Nothing was simulated in either
 review. The table keeps every case that held for the plan, what was done about
 it and the bench, test or run that now covers it. Cases R1 to R11 are the
-first review's, cases S1 and S2 the second's. Make targets named here run
-outside CI, and their figures are recorded in the datasheet with the run that
-made them.
+first review's, cases S1 and S2 the second's. Cases W1 to W3 and X1 came from
+reading the netlists and waveforms of the first transistor cut. Make targets
+named here run outside CI, and their figures are recorded in the datasheet
+with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -113,3 +114,47 @@ made them.
        voltage over half the source's open-circuit voltage, the matched
        input level, in all three gain figures.
      - cg bench (CI); tests/test_spectrum.py
+   * - W1
+     - Only the pins and the core's ports carried wire loads. The LNA's
+       stage 1 bases, collectors and feedback nodes, its stage 2 collectors,
+       the route to the coupling capacitors and the LO buffer's outputs had
+       none, though they set S11 and the gain at 18 GHz.
+     - serious
+     - Every RF-band node of the LNA and the LO buffer carries an estimated
+       wire load at 0.1 fF per um of the route lengths in the datasheet
+       floorplan, and ledrix_wires holds the routes between blocks. The
+       worst S11 moved from -10.33 to -9.30 dB and the 18 GHz flatness from
+       -0.21 to -0.39 dB (slow_hot, schematic).
+     - s11 and cg at every corner (CI)
+   * - W2
+     - The worst of 20 supply-rejection samples was 42.56 dB at slow_hot,
+       about 1.6 % of parts under 40 dB. The bleed gate line sat at 0.31 V
+       there, where the bias cell's cascoded NMOS sink was in triode, and the
+       bias cell's output currents moved with vdd by up to 10 % per volt
+       near 10 MHz.
+     - serious
+     - The bias cell's output mirrors take their gates through a 0.3 MHz
+       filter held to vdd, the bleed sink is an npn13G2 mirror that works
+       down to 0.3 V, and the bleed gate capacitor is 5 pF. The worst of 20
+       samples is now 49.82 dB (fast_hot), and a second draw reads more.
+     - psrr row, 20 samples at each corner (CI); the second draw and
+       ``make psrr-paths`` in the datasheet
+   * - W3
+     - The pending row lobuf_amplitude held the LO buffer to a window of 0.2
+       to 0.3 V a side that the specification does not name.
+     - minor
+     - Conversion gain, the collector-emitter voltage and the core's
+       transimpedance move by less than 0.08 dB (0.02 V) between -3 and
+       +3 dBm of LO drive and across the window, and the noise estimate by
+       0.12 dB. The row was dropped.
+     - ``make lo-drive``
+   * - X1
+     - The corners of the limits file never cross slow devices with fast
+       passives, a hot fast process with low supply, or MOS against
+       npn13G2 of the other speed, though the bias mirrors and the bleed are
+       MOS and the rest bipolar.
+     - minor
+     - Each block's shortest bench and the 10 GHz gain were run at six
+       crossings. No block stopped working and no row was missed. The
+       lowest gain, 10.23 dB, is at slow devices with bcs passives.
+     - ``make crossings``

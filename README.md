@@ -19,32 +19,45 @@ subcircuit on the kit's devices.
           [ ledrix_bias: PTAT core, start-up, mirrors ] ------> every block
 ```
 
+| block | view in the benches |
+|---|---|
+| ledrix_mixer_core | drawn (layout/ledrix_mixer_core.py), extracted netlist |
+| ledrix_lna, ledrix_lobuf, ledrix_bias | schematic with estimated wire loads |
+| ledrix_coil | lumped model, stays outside the drawn core |
+| ledrix_pads, ledrix_wires | estimated pad and route loads |
+
 ## Results
 
-Figures from `signoff run signoff/ledrix.toml`, run by .ci/run on a clean clone of commit 91f390a on 2026-12-20 (12.6 minutes on 8 cores, verdict SIGNOFF OPEN).
-Every figure is from the schematic with estimated wire loads. None is extracted,
-because the core is not drawn yet, and none comes from the model, which does not
-exist yet. The verdict is SIGNOFF OPEN: everything that fails is on signoff/pending.
+Figures from `signoff run signoff/ledrix.toml` in the work tree at commit 7f842f0 on 2026-12-20 (verdict SIGNOFF OPEN), and the core's own row from `signoff run signoff/ledrix_mixer_core.toml` at commit 32bf130 (verdict SIGNOFF PASS).
+The mixer core is drawn, and every whole-circuit figure simulates its extracted
+netlist with the other blocks as schematics with estimated wire loads, so each
+is marked extracted. None comes from the model, which does not exist yet.
+Everything that fails is on signoff/pending.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt, conversion gain at 10 GHz | at least 8 dB | 12.04 dB | tt | met, schematic |
-| cg_10g, conversion gain at 10 GHz | at least 8 dB | 10.70 dB (10.70 to 13.00) | slow_hot | met on the schematic; the row names the extracted core, which is not drawn |
-| cg_6g_flat, gain at 6 GHz less that at 10 GHz | -3 to 3 dB | 0.19 dB | fast_hot | met, schematic |
-| cg_18g_flat, gain at 18 GHz less that at 10 GHz | -3 to 3 dB | -0.21 dB | slow_hot | met, schematic |
-| p1db, input 1 dB compression at 10 GHz | at least -18 dBm | -12.20 dBm | tt | met, schematic |
-| nf, DSB noise figure at 10 GHz (estimate) | at most 7 dB | 6.53 dB | tt | met, schematic |
-| s11, differential, 6 to 18 GHz | at most -8 dB | -10.33 dB | slow_hot | met, schematic |
-| psrr, 1 to 200 MHz, 20 samples a corner | at least 40 dB | 42.56 dB | slow_hot, sample 3 | met, schematic |
-| idd, supply current | at most 50 mA | 24.70 mA | tt | met, schematic |
-| vce_max, any npn13G2 at 2.625 V | at most 1.5 V | 1.396 V | slow_cold | met, schematic |
-| lna_stability, phase margin | at least 45 deg | 123.0 deg | fast_cold | met, schematic |
-| bias_startup, 10 us and 1 ms ramps | at most 20 us | 0 us | every corner | met, schematic |
+| function_tt, conversion gain at 10 GHz | at least 8 dB | 11.97 dB | tt | met, extracted |
+| cg_10g, conversion gain at 10 GHz | at least 8 dB | 10.57 dB (10.57 to 12.95) | slow_hot | met, extracted |
+| cg_6g_flat, gain at 6 GHz less that at 10 GHz | -3 to 3 dB | 0.21 dB | fast_hot | met, extracted |
+| cg_18g_flat, gain at 18 GHz less that at 10 GHz | -3 to 3 dB | -0.47 dB | slow_hot | met, extracted |
+| p1db, input 1 dB compression at 10 GHz | at least -18 dBm | -12.33 dBm | tt | met, extracted |
+| nf, DSB noise figure at 10 GHz (estimate) | at most 7 dB | 6.44 dB | tt | met, extracted |
+| s11, differential, 6 to 18 GHz | at most -8 dB | -9.30 dB | slow_hot | met, extracted |
+| psrr, 1 to 200 MHz, 20 samples a corner | at least 40 dB | 46.21 dB | fast_hot, sample 6 | met, extracted |
+| idd, supply current | at most 50 mA | 24.69 mA | tt | met, extracted |
+| vce_max, any npn13G2 at 2.625 V | at most 1.5 V | 1.397 V | slow_cold | met, extracted |
+| lna_stability, phase margin | at least 45 deg | 123.0 deg | fast_cold | met, extracted |
+| bias_startup, 10 us and 1 ms ramps | at most 20 us | 1.64 us | slow_cold | met, extracted |
+| core_zt_10g, core transimpedance at 10 GHz (own row) | at least 100 ohm | 124.83 ohm | fast_hot | met, extracted |
 | model_cg, model against transistors | at most 1 dB | not measured | | pending: no model yet |
 | beat, model beat-tone margin | at least 10 dB | not measured | | pending: no model yet |
 | iip3_stretch, model IIP3 (stretch) | at least -8 dBm | not measured | | pending: no model yet |
-| nf_stretch, noise figure (stretch) | at most 5.5 dB | 6.53 dB | tt | missed, schematic, listed in signoff/pending |
+| nf_stretch, noise figure (stretch) | at most 5.5 dB | 6.44 dB | tt | missed, extracted, listed in signoff/pending |
 
+The drawn core measures 30258 um2 (signoff's area figure) with zero DRC
+errors and an LVS match, and its planted layout fault is caught by LVS.
+doc/datasheet.rst has every corner, the figures on the schematic core and the
+design-review runs.
 
 ## Tools
 
@@ -54,24 +67,30 @@ The project needs these tools on the machine, where CI finds them too:
 |---|---|
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything failing is on signoff/pending |
 | ngspice 45 | every bench |
-| IHP SG13G2 0.3.0 under `$PDK_ROOT` | device models |
+| IHP SG13G2 0.3.0 under `$PDK_ROOT` | device models and the KLayout PCells (library SG13_dev) |
+| KLayout's Python module (`$PYTHON_EXE`, else python3) | drawing the core and its picture |
 | Python 3 with the packages of requirements.txt | measurement scripts and their tests |
 
 ## Use
 
 `make cg` runs the main job, the whole-circuit conversion-gain bench at the
-typical corner. `make test` installs the Python packages and runs the
-measurement scripts' tests. `make signoff` runs the whole sign-off, and
-`make bench BENCH=s11 CORNER=fast_cold` runs one bench at one corner while
-designing. `make psrr-paths`, `make worst-seed` and `make lna-drive` are the
-design-review runs that stay outside CI. CI runs `.ci/run`.
+typical corner. `make layout` draws the mixer core into
+build/gds/ledrix_mixer_core.gds, and every target that simulates the whole
+circuit makes it first. `make test` installs the Python packages and runs the
+measurement scripts' tests. `make signoff` runs the whole sign-off of the
+front end, and `make bench BENCH=s11 CORNER=fast_cold` runs one bench at one
+corner while designing. `make psrr-paths`, `make worst-seed`, `make lna-drive`,
+`make crossings` and `make lo-drive` are the design-review runs that stay
+outside CI. `make plots` and `make layout-png` redraw the datasheet's
+pictures. CI runs `.ci/run`, which signs off every configuration in signoff/.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one block a file, and the top level ledrix.sp |
+| layout/ | the drawing script of the mixer core |
 | benches/ | ngspice decks, the command benches and the measurement scripts |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| tests/ | tests of the measurement scripts |
+| signoff/ | the sign-off configurations (the front end, and the drawn core of kind analog), the locked limits copy and the pending list |
+| tests/ | tests of the measurement scripts, their cases, and the planted faults |
 | doc/ | datasheet, design review table, design failure notes, plots |
