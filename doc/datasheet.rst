@@ -82,14 +82,13 @@ floorplan set the wire loads of the blocks that stay schematic.
 
 ::
 
-    +-------------------------------------------------------------------------+
-    |  decoupling, 4 x 3.75 pF              stage 2 filter, 2 x 64 pF          |
-    |                                                                          |
-    |  stage 1 | stage 2 | 5 nH load coils | Cc | 2 nH emitter coils | core    |
- rf_p/n                                                                   if_p/n
-    |                                                         ^                |
-    |  bias cell                      LO buffer, 100 pH coils --+                |
-    +--------------------------------- lo_p/n ---------------------------------+
+             +-----------------------------------------------------------------------+
+             | decoupling, 4 x 3.75 pF             stage 2 filter, 2 x 64 pF          |
+             |                                                                       |
+    rf_p/n --| stage 1 | stage 2 | 5 nH load coils | Cc | 2 nH emitter coils | core  |-- if_p/n
+             |                                                        ^              |
+             | bias cell                     LO buffer, 100 pH coils --+              |
+             +------------------------------- lo_p/n -------------------------------+
 
 Every estimate is 0.1 fF per um of route, a conservative figure for a narrow
 Metal1 to Metal3 line over substrate with its fringe, and is a cap_cmim to
