@@ -4,23 +4,12 @@ import numpy as np
 import pytest
 
 import core_post
+from records import uneven_time, write_record
 from spectrum import MeasurementError
 
 
-def uneven_time(stop=25e-9, count=20000, seed=5):
-    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
-    return np.concatenate(([0.0], np.cumsum(steps) / steps.sum() * stop))
-
-
-def write_record(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-
-
 def core_record(path, transimpedance=130.0, current=0.42e-3, lo_side=0.25):
-    time = uneven_time()
+    time = uneven_time(seed=5)
     rf = 10e9
     lo = rf - 100e6
     write_record(path, {

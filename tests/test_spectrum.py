@@ -4,19 +4,8 @@ import numpy as np
 import pytest
 
 import cg_post
+from records import uneven_time, write_record
 from spectrum import MeasurementError, gain_db, read_record, tone_amplitude, window_mean
-
-
-def uneven_time(stop=25e-9, count=20000, seed=3):
-    steps = np.random.default_rng(seed).uniform(0.5, 1.5, count)
-    return np.concatenate(([0.0], np.cumsum(steps) / steps.sum() * stop))
-
-
-def write_record(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def test_tone_amplitude_reads_each_tone():
