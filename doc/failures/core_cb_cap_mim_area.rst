@@ -19,3 +19,7 @@ The base capacitor is two 58 by 58 um cap_cmim in parallel (Xc_cb1 and
 Xc_cb2), the size of the replica capacitor, in the schematic and in the
 layout, with their plates joined on Metal5 and TopMetal1. The total MIM area
 is 6728 um2 against 6724 um2 before.
+
+The bias cell's two 10 pF gate-line capacitors, added for supply rejection,
+had the same size and are tiled the same way (XCpbf1 and XCpbf2, XCpcf1 and
+XCpcf2), although that block is not drawn yet.
