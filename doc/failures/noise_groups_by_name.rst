@@ -22,5 +22,6 @@ The noise deck writes ngspice's expanded listing (``listing expand``), and the
 post script sorts the core's devices by their nets: an npn13G2 with its
 collector on an IF net is the quad, an rppd that ends on an IF net is an IF
 load, and so on. It fails when the listing is missing or shows no quad or no
-IF load. The estimate at tt read 6.54 dB on the schematic core with either
-grouping, and reads 6.44 dB on the extracted core.
+IF load. At tt the new grouping reads 6.55 dB on the schematic core with the
+wire loads, where the old one read 6.53 dB before them, and 6.44 dB on the
+extracted core.
