@@ -48,15 +48,18 @@ blocks:
 	signoff sim $(REVIEW) lobuf_block --corner $(CORNER)
 	signoff sim $(REVIEW) lna_block --corner $(CORNER)
 
+comma := ,
+
+# one signoff sim run into build/NAME, its log shown only on failure: $(call logged,NAME,ARGUMENTS)
+logged = signoff sim $(2) --out build/$(1) > build/$(1).log 2>&1 || (cat build/$(1).log; exit 1)
+
 # each block's shortest bench, the 10 GHz gain and the vce row's 2.625 V run at the crossings
 CROSSINGS := slow_cold,fast_hot_low,slow_devices_fast_passives,fast_devices_slow_passives,slow_mos_fast_hbt,fast_mos_slow_hbt
 
 crossings: layout
 	mkdir -p build
-	signoff sim $(REVIEW) startup lna_block lobuf_block core cg_10g s11 --corner $(CROSSINGS) -j 2 \
-	  --out build/crossings > build/crossings.log 2>&1 || (cat build/crossings.log; exit 1)
-	signoff sim $(REVIEW) vce --corner $(CROSSINGS) --at vdd=2.625 -j 2 \
-	  --out build/crossings_vce > build/crossings_vce.log 2>&1 || (cat build/crossings_vce.log; exit 1)
+	$(call logged,crossings,$(REVIEW) startup lna_block lobuf_block core cg_10g s11 --corner $(CROSSINGS) -j 2)
+	$(call logged,crossings_vce,$(REVIEW) vce --corner $(CROSSINGS) --at vdd=2.625 -j 2)
 	cat build/crossings.log build/crossings_vce.log
 
 # gain, collector-emitter voltage and noise at the lo drive's ends and at 0 dBm, and the core
@@ -65,14 +68,10 @@ LO_DBM := -3,0,3
 
 lo-drive: layout
 	mkdir -p build
-	signoff sim $(CONFIG) cg --corner slow_cold,fast_hot --at lo_dbm=$(LO_DBM) -j 2 \
-	  --out build/lo_drive_cg > build/lo_drive_cg.log 2>&1 || (cat build/lo_drive_cg.log; exit 1)
-	signoff sim $(CONFIG) vce --corner fast_hot,slow_cold --at vdd=2.625 --at lo_dbm=$(LO_DBM) -j 2 \
-	  --out build/lo_drive_vce > build/lo_drive_vce.log 2>&1 || (cat build/lo_drive_vce.log; exit 1)
-	signoff sim $(CONFIG) noise --corner tt --at lo_dbm=$(LO_DBM) -j 2 \
-	  --out build/lo_drive_noise > build/lo_drive_noise.log 2>&1 || (cat build/lo_drive_noise.log; exit 1)
-	signoff sim $(REVIEW) core --corner slow_cold,fast_hot --at lo_side=0.2,0.25,0.3 -j 2 \
-	  --out build/lo_drive_core > build/lo_drive_core.log 2>&1 || (cat build/lo_drive_core.log; exit 1)
+	$(call logged,lo_drive_cg,$(CONFIG) cg --corner slow_cold$(comma)fast_hot --at lo_dbm=$(LO_DBM) -j 2)
+	$(call logged,lo_drive_vce,$(CONFIG) vce --corner fast_hot$(comma)slow_cold --at vdd=2.625 --at lo_dbm=$(LO_DBM) -j 2)
+	$(call logged,lo_drive_noise,$(CONFIG) noise --corner tt --at lo_dbm=$(LO_DBM) -j 2)
+	$(call logged,lo_drive_core,$(REVIEW) core --corner slow_cold$(comma)fast_hot --at lo_side=0.2$(comma)0.25$(comma)0.3 -j 2)
 	cat build/lo_drive_cg.log build/lo_drive_vce.log build/lo_drive_noise.log build/lo_drive_core.log
 
 plots:
