@@ -27,7 +27,7 @@ SOURCE = ("rrf_p", "rrf_n")
 CORE = "xdut.xcore."
 IF_NETS = ("if_p", "if_n")
 LO_PATH = ("xdut.xlo.", "rlo_p", "rlo_n")
-LISTED = re.compile(r"^\s*\d+\s*:\s*([a-z])\.(\S+)\s+(.*)$", re.MULTILINE)
+LISTED = re.compile(r"^\s*\d+\s*:\s*[a-z]\.(\S+)\s+(.*)$", re.MULTILINE)
 LO_SETTLE_S = 1e-9
 RF_HZ = 10e9
 IF_HZ = 100e6
@@ -75,7 +75,7 @@ def instance_path(device):
 def core_roles(listing):
     """Role of each core instance in an expanded ngspice listing, from its nets."""
     roles = {}
-    for letter, path, rest in LISTED.findall(listing.lower()):
+    for path, rest in LISTED.findall(listing.lower()):
         if not path.startswith(CORE):
             continue
         instance = ".".join(path.split(".")[:3])
