@@ -171,7 +171,7 @@ Results
 
 The figures below come from ``signoff run signoff/ledrix.toml`` in the work
 tree at commit 7f842f0 on 2026-12-20, verdict SIGNOFF OPEN. .ci/run on a
-clean clone of commit 32fd4ed gave every figure equal, and the core's own row
+clean clone of commit f337563 gave every figure equal, and the core's own row
 equal to the figures given above. Every figure is
 extracted: the core is its extracted netlist and the other blocks are
 schematics with estimated wire loads. signoff prints them as schematic,

@@ -28,7 +28,7 @@ subcircuit on the kit's devices.
 
 ## Results
 
-Figures from .ci/run on a clean clone of commit 32fd4ed on 2026-12-20 (17 minutes on 8 cores, exit 0): `signoff run signoff/ledrix.toml` ended SIGNOFF OPEN and `signoff run signoff/ledrix_mixer_core.toml` SIGNOFF PASS. Every figure equals that of the work-tree run at commit 7f842f0 that the datasheet names.
+Figures from .ci/run on a clean clone of commit f337563 on 2026-12-20 (19 minutes on 8 cores, exit 0): `signoff run signoff/ledrix.toml` ended SIGNOFF OPEN and `signoff run signoff/ledrix_mixer_core.toml` SIGNOFF PASS. Every figure equals that of the work-tree run at commit 7f842f0 that the datasheet names.
 The mixer core is drawn, and every whole-circuit figure simulates its extracted
 netlist with the other blocks as schematics with estimated wire loads, so each
 is marked extracted. None comes from the model, which does not exist yet.
