@@ -177,7 +177,8 @@ def lo_amplitude(record):
     return float(swing.max() - swing.min()) / 2
 
 
-def main(folder, temperature_c):
+def dsb_noise_factor(folder, temperature_c):
+    """Worse of the two steered states' noise factors, from the noise deck's records in folder."""
     folder = Path(folder)
     listing = folder / "core_listing"
     if not listing.is_file():
@@ -199,7 +200,11 @@ def main(folder, temperature_c):
         print(f"state {state}: noise factor {factor:.3f}", file=sys.stderr)
         for block, value in sorted(breakdown(*runs).items(), key=lambda item: -item[1]):
             print(f"  {block:24s} {value:.3f}", file=sys.stderr)
-    print(f"nf_dsb_db = {10 * math.log10(max(factors)):.4f}")
+    return max(factors)
+
+
+def main(folder, temperature_c):
+    print(f"nf_dsb_db = {10 * math.log10(dsb_noise_factor(folder, temperature_c)):.4f}")
 
 
 if __name__ == "__main__":

@@ -20,14 +20,19 @@ def worst_rejection_db(ripple_gains):
     return -20 * math.log10(largest)
 
 
-def main(folder):
+def rejection_db(folder):
+    """Worst rejection of the psrr deck's records in folder."""
     gains = []
     for name in RECORDS:
         record = read_record(Path(folder) / name)
         if "ripple" not in record:
             raise MeasurementError(f"{name}: no column ripple")
         gains.append(record["ripple"])
-    print(f"psrr_min_db = {worst_rejection_db(gains):.4f}")
+    return worst_rejection_db(gains)
+
+
+def main(folder):
+    print(f"psrr_min_db = {rejection_db(folder):.4f}")
 
 
 if __name__ == "__main__":

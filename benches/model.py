@@ -1,0 +1,258 @@
+"""The model bench: block runs, the fit, the model's records, and the whole circuit at 10 GHz."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import ngspice_run
+from cg_post import IF_HZ, IF_PERIODS, SETTLE_S, conversion_gain_db
+from model_fit import if_pole_fit, law_peak, mixer_alpha, model_gain, odd_law_fit
+from model_records import (beat_margin_db, pin_amplitude, read_if_record, tone_amplitude as model_tone,
+                           worst_intercept_dbm)
+from model_run import SAMPLES_PER_LO, compile_model, run_model
+from noise_post import dsb_noise_factor
+from p1db import input_p1db_dbm
+from psrr_post import rejection_db
+from spectrum import MeasurementError, read_record, tone_amplitude
+
+RF_HZ = 10e9
+LO_HZ = RF_HZ - IF_HZ
+LNA_DRIVES_DBM = (-30, -20, -16, -13, -10, -7, -4)
+# the lna's tone is read over ten periods after its coupling networks settle
+LNA_SETTLE_S = 5e-9
+MODEL_DRIVES_DBM = (-30, -25, -20, -18, -16, -15, -14, -13, -12, -11, -10, -9, -8, -7, -6, -5, -4)
+MODEL_RECORD_S = 100e-9
+BEAT = {"tone1_dbm": -25.0, "tone1_hz": 10e9, "tone2_dbm": -90.0, "tone2_hz": 10.005e9, "record_s": 10e-6}
+TWO_TONE_HZ = (10e9, 10.01e9)
+TWO_TONE_DBM = (-40.0, -30.0)
+MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
+
+LNA_BODY = """
+.include benches/model_lna.inc
+.options method=gear reltol=1e-4
+.save v(rs_p) v(rs_n) i(Vie_p) i(Vie_n)
+.control
+set wr_singlescale
+set wr_vecnames
+foreach drive {drives}
+  alterparam rf_dbm = $drive
+  reset
+  tran 2p 6n 0 2p
+  let voc = v(rs_p) - v(rs_n)
+  let ie = i(Vie_p) - i(Vie_n)
+  set record = "lna_$drive"
+  wrdata $record voc ie
+  destroy all
+end
+.endc"""
+
+CORE_BODY = """
+.include benches/model_core.inc
+.options method=gear reltol=1e-4
+.save v(if_p) v(if_n) i(Vie_p) i(Vie_n)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p 25n 0 2p
+let vif = v(if_p) - v(if_n)
+let ie = i(Vie_p) - i(Vie_n)
+wrdata core_record vif ie
+.endc"""
+
+IF_BODY = """
+.include benches/model_core.inc
+.options method=gear reltol=1e-4
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam irf_diff = 0
+alterparam lo_side = 0
+alterparam lo_hold = 0.25
+alterparam inj_ac = 1
+reset
+ac dec 20 1e6 1e9
+let z = (v(if_p) - v(if_n)) / (i(Vie_p) - i(Vie_n))
+let zr = real(z)
+let zi = imag(z)
+wrdata if_record zr zi
+.endc"""
+
+
+def deck_body(name):
+    """A deck of benches/ without its title line and .end."""
+    lines = (ngspice_run.ROOT / "benches" / name).read_text().splitlines()
+    return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+
+
+def mismatch_header(text):
+    """The corner's header with the kit's mismatch sections, for one seeded draw."""
+    lines = []
+    changed = 0
+    for line in text.splitlines():
+        match = re.match(r"^\.lib\s+(\S+)\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and Path(match.group(1)).name in MISMATCH_LIBRARIES and not match.group(2).endswith("_mismatch"):
+            line = f".lib {match.group(1)} {match.group(2)}_mismatch"
+            changed += 1
+        lines.append(line)
+    if changed < 3:
+        raise MeasurementError("header names too few of the kit's corner libraries for a mismatch draw")
+    return "\n".join(lines) + "\n"
+
+
+def start_runs(header, netlist, folder):
+    mismatch = folder / "psrr" / "header_mismatch.spice"
+    mismatch.parent.mkdir(exist_ok=True)
+    mismatch.write_text(mismatch_header(Path(header).read_text()))
+    runs = {
+        "lna": (header, LNA_BODY.format(drives=" ".join(str(drive) for drive in LNA_DRIVES_DBM))),
+        "core": (header, CORE_BODY),
+        "ifresp": (header, IF_BODY),
+        "noise": (header, deck_body("noise.sp")),
+        "psrr": (mismatch, deck_body("psrr.sp")),
+        "circuit": (header, deck_body("cg_10g.sp")),
+    }
+    started = {}
+    for name, (run_header, body) in runs.items():
+        run_folder = folder / name
+        run_folder.mkdir(exist_ok=True)
+        ngspice_run.write_spiceinit(run_folder)
+        text = ngspice_run.deck_text(f"ledrix model bench, {name}", run_header, netlist, body)
+        started[name] = (run_folder, ngspice_run.start(run_folder, name, text))
+    for name, (run_folder, process) in started.items():
+        ngspice_run.finish(run_folder, name, process)
+    return {name: run_folder for name, (run_folder, _) in started.items()}
+
+
+def lna_sweep(folder):
+    amplitudes, currents = [], []
+    for drive in LNA_DRIVES_DBM:
+        record = read_record(folder / f"lna_{drive}")
+        for column in ("time", "voc", "ie"):
+            if column not in record:
+                raise MeasurementError(f"lna_{drive}: no column {column}")
+        source = tone_amplitude(record["time"], record["voc"], RF_HZ, LNA_SETTLE_S, 1e9, 1)
+        current = tone_amplitude(record["time"], record["ie"], RF_HZ, LNA_SETTLE_S, 1e9, 1)
+        amplitudes.append(source / 2)
+        currents.append(current)
+        print(f"lna drive {drive} dBm: {current / (source / 2) * 1e3:.3f} mS into the core", file=sys.stderr)
+    return amplitudes, currents
+
+
+def core_transimpedance(folder):
+    record = read_record(folder / "core_record")
+    for column in ("time", "vif", "ie"):
+        if column not in record:
+            raise MeasurementError(f"core_record: no column {column}")
+    output = tone_amplitude(record["time"], record["vif"], IF_HZ, SETTLE_S, IF_HZ, IF_PERIODS)
+    current = tone_amplitude(record["time"], record["ie"], RF_HZ, SETTLE_S, IF_HZ, IF_PERIODS)
+    if not (output > 0 and current > 0):
+        raise MeasurementError("core_record: no tone at the if or at the emitters")
+    return output / current
+
+
+def if_response(folder):
+    record = read_record(folder / "if_record")
+    for column in ("frequency", "zr", "zi"):
+        if column not in record:
+            raise MeasurementError(f"if_record: no column {column}")
+    return if_pole_fit(record["frequency"], record["zr"] + 1j * record["zi"])
+
+
+def fit(folders, temperature_c):
+    amplitudes, currents = lna_sweep(folders["lna"])
+    g1, g3, g5 = odd_law_fit(amplitudes, currents)
+    r0, pole = if_response(folders["ifresp"])
+    transimpedance = core_transimpedance(folders["core"])
+    return {
+        "SAMPLES_PER_LO": SAMPLES_PER_LO,
+        "LO_HZ": LO_HZ,
+        "LNA_G1": g1,
+        "LNA_G3": g3,
+        "LNA_G5": g5,
+        "LNA_V_PEAK": law_peak(g1, g3, g5),
+        "MIXER_ALPHA": mixer_alpha(transimpedance, r0, pole, IF_HZ, SAMPLES_PER_LO),
+        "IF_R0": r0,
+        "IF_POLE_HZ": pole,
+        "NF_DB": 10 * math.log10(dsb_noise_factor(folders["noise"], temperature_c)),
+        "REJECTION_DB": rejection_db(folders["psrr"]),
+        "SEED": 1,
+    }
+
+
+def model_gain_db(executable, folder, name, dbm):
+    record = run_model(executable, folder, name, tone1_dbm=float(dbm), tone1_hz=RF_HZ, record_s=MODEL_RECORD_S)
+    samples, step = read_if_record(record)
+    return 20 * math.log10(model_tone(samples, step, IF_HZ) / pin_amplitude(dbm))
+
+
+def two_tone(executable, folder):
+    low, high = TWO_TONE_HZ
+    spacing = high - low
+    columns = {"lower_tone": [], "lower_product": [], "upper_tone": [], "upper_product": []}
+    for dbm in TWO_TONE_DBM:
+        record = run_model(executable, folder, f"two_tone_{dbm:+.0f}dbm", tone1_dbm=dbm, tone1_hz=low,
+                           tone2_dbm=dbm, tone2_hz=high, record_s=MODEL_RECORD_S)
+        samples, step = read_if_record(record)
+        level = {frequency: 20 * math.log10(model_tone(samples, step, frequency))
+                 for frequency in (IF_HZ - spacing, IF_HZ, IF_HZ + spacing, IF_HZ + 2 * spacing)}
+        columns["lower_product"].append(level[IF_HZ - spacing])
+        columns["lower_tone"].append(level[IF_HZ])
+        columns["upper_tone"].append(level[IF_HZ + spacing])
+        columns["upper_product"].append(level[IF_HZ + 2 * spacing])
+    return worst_intercept_dbm(list(TWO_TONE_DBM), columns["lower_tone"], columns["lower_product"],
+                               columns["upper_tone"], columns["upper_product"])
+
+
+def main():
+    header, netlist, folder = ngspice_run.signoff_environment()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if not corner or temperature is None:
+        raise MeasurementError("SIGNOFF_CORNER or SIGNOFF_TEMP unset")
+    folders = start_runs(header, netlist, folder)
+
+    parameters = fit(folders, float(temperature))
+    for name, value in parameters.items():
+        print(f"model parameter {name} = {value:.6g}", file=sys.stderr)
+    expected = model_gain(parameters["LNA_G1"], parameters["MIXER_ALPHA"], parameters["IF_R0"],
+                          parameters["IF_POLE_HZ"], IF_HZ, SAMPLES_PER_LO)
+
+    model_folder = folder / "model"
+    executable = compile_model(model_folder, parameters)
+    gains = [model_gain_db(executable, model_folder, f"drive_{dbm:+d}dbm", dbm) for dbm in MODEL_DRIVES_DBM]
+    model_cg = gains[0]
+    p1db, reached = input_p1db_dbm(list(MODEL_DRIVES_DBM), gains)
+    if not reached:
+        raise MeasurementError(f"the model does not compress by 1 dB up to {MODEL_DRIVES_DBM[-1]} dBm")
+    circuit_cg = conversion_gain_db(folders["circuit"] / "cg_10", RF_HZ)
+
+    print(f"model gain from its equation {20 * math.log10(expected):.4f} dB", file=sys.stderr)
+    print(f"model_cg_10g_db = {model_cg:.4f}")
+    print(f"circuit_cg_10g_db = {circuit_cg:.4f}")
+    print(f"cg_error_db = {abs(model_cg - circuit_cg):.4f}")
+    print(f"ip1db_dbm = {p1db:.3f}")
+    print(f"lna_gm_ms = {parameters['LNA_G1'] * 1e3:.4f}")
+    print(f"core_alpha = {parameters['MIXER_ALPHA']:.4f}")
+    print(f"if_r0_ohm = {parameters['IF_R0']:.3f}")
+    print(f"if_pole_mhz = {parameters['IF_POLE_HZ'] / 1e6:.2f}")
+    print(f"input_nf_db = {parameters['NF_DB']:.4f}")
+    print(f"supply_rejection_db = {parameters['REJECTION_DB']:.3f}")
+
+    # the long records run at the typical corner only
+    if corner == "tt":
+        record = run_model(executable, model_folder, "beat_record", noise=1, **BEAT)
+        samples, step = read_if_record(record)
+        margin = beat_margin_db(samples, step, BEAT["tone2_hz"] - LO_HZ, BEAT["tone1_hz"] - LO_HZ)
+        intercept, slope_1, slope_3 = two_tone(executable, model_folder)
+        print(f"two-tone slopes {slope_1:.3f} and {slope_3:.3f}", file=sys.stderr)
+        print(f"beat_margin_db = {margin:.3f}")
+        print(f"iip3_dbm = {intercept:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"model: {error}")

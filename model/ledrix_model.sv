@@ -1,0 +1,68 @@
+`timescale 1ps / 1fs
+
+module ledrix_model #(
+    parameter real T_SAMPLE = 1.0e-12,
+    parameter real LNA_G1 = 0.0,
+    parameter real LNA_G3 = 0.0,
+    parameter real LNA_G5 = 0.0,
+    parameter real LNA_V_PEAK = 1.0e3,
+    parameter real MIXER_ALPHA = 1.0,
+    parameter real IF_R0 = 0.0,
+    parameter real IF_POLE_HZ = 1.0e9,
+    parameter real NF_DB = 0.0,
+    parameter real REJECTION_DB = 200.0,
+    parameter integer SEED = 1
+) (
+    input  logic clk,
+    input  logic noise_enable,
+    input  real  v_rf,
+    input  real  v_lo,
+    input  real  v_supply,
+    output real  v_if
+);
+
+  real v_noise, v_lna, i_rf, i_if;
+
+  ledrix_noise #(
+      .NF_DB(NF_DB),
+      .T_SAMPLE(T_SAMPLE),
+      .SEED(SEED)
+  ) noise (
+      .clk(clk),
+      .enable(noise_enable),
+      .v_noise(v_noise)
+  );
+
+  always @* v_lna = v_rf + v_noise;
+
+  ledrix_lna #(
+      .G1(LNA_G1),
+      .G3(LNA_G3),
+      .G5(LNA_G5),
+      .V_PEAK(LNA_V_PEAK)
+  ) lna (
+      .v_in (v_lna),
+      .i_out(i_rf)
+  );
+
+  ledrix_mixer #(
+      .ALPHA(MIXER_ALPHA)
+  ) mixer (
+      .i_rf(i_rf),
+      .v_lo(v_lo),
+      .i_if(i_if)
+  );
+
+  ledrix_if_load #(
+      .R0(IF_R0),
+      .POLE_HZ(IF_POLE_HZ),
+      .REJECTION_DB(REJECTION_DB),
+      .T_SAMPLE(T_SAMPLE)
+  ) if_load (
+      .clk(clk),
+      .i_if(i_if),
+      .v_supply(v_supply),
+      .v_if(v_if)
+  );
+
+endmodule

@@ -1,0 +1,81 @@
+import math
+
+import pytest
+
+from model_fit import model_gain, sampled_sign_conversion
+from model_records import beat_margin_db, pin_amplitude, read_if_record, tone_amplitude
+from model_run import SAMPLES_PER_LO, compile_model, run_model
+from spectrum import MeasurementError
+
+LO_HZ = 9.9e9
+LINEAR = {"LNA_G1": 0.03, "MIXER_ALPHA": 0.9, "IF_R0": 220.0, "IF_POLE_HZ": 450e6}
+
+
+def gain_db(executable, folder, dbm, name="record", **plusargs):
+    record = run_model(executable, folder, name, tone1_dbm=float(dbm), tone1_hz=10e9, record_s=100e-9, **plusargs)
+    samples, step = read_if_record(record)
+    return 20 * math.log10(tone_amplitude(samples, step, 100e6) / pin_amplitude(dbm))
+
+
+def average_of_period(frequency):
+    """The record's one-period average at this IF."""
+    angle = math.pi * frequency / LO_HZ
+    return abs(math.sin(angle) / (SAMPLES_PER_LO * math.sin(angle / SAMPLES_PER_LO)))
+
+
+def test_gain_equals_its_equation(tmp_path):
+    executable = compile_model(tmp_path, LINEAR)
+    expected = model_gain(0.03, 0.9, 220.0, 450e6, 100e6, SAMPLES_PER_LO) * average_of_period(100e6)
+    assert gain_db(executable, tmp_path, -30) == pytest.approx(20 * math.log10(expected), abs=0.01)
+    assert gain_db(executable, tmp_path, -10) == pytest.approx(20 * math.log10(expected), abs=0.01)
+    assert 20 * math.log10(expected) == pytest.approx(20 * math.log10(0.03 * 0.9 * 220 * 2 / math.pi) - 0.19, abs=0.05)
+
+
+def test_cubic_law_compresses_by_its_equation(tmp_path):
+    g1, g3 = 0.03, -0.5
+    executable = compile_model(tmp_path, dict(LINEAR, LNA_G3=g3))
+    amplitude = pin_amplitude(-10)
+    expected = 20 * math.log10(1 + 0.75 * g3 / g1 * amplitude ** 2)
+    drop = gain_db(executable, tmp_path, -10) - gain_db(executable, tmp_path, -40)
+    assert drop == pytest.approx(expected, abs=0.02)
+    assert drop < -0.5
+
+
+def test_supply_ripple_meets_its_rejection(tmp_path):
+    executable = compile_model(tmp_path, dict(LINEAR, REJECTION_DB=40.0))
+    record = run_model(executable, tmp_path, "ripple", tone1_dbm=-400.0, ripple_v=0.01, ripple_hz=10e6,
+                       record_s=100e-9)
+    samples, step = read_if_record(record)
+    assert tone_amplitude(samples, step, 10e6) == pytest.approx(0.01 * 10 ** (-40 / 20) * average_of_period(10e6),
+                                                             rel=1e-3)
+
+
+def test_beat_margin_follows_the_noise_figure(tmp_path):
+    nf_db = 6.0
+    executable = compile_model(tmp_path, dict(LINEAR, NF_DB=nf_db))
+    record = run_model(executable, tmp_path, "beat", noise=1, tone1_dbm=-25.0, tone1_hz=10e9, tone2_dbm=-90.0,
+                       tone2_hz=10.005e9, record_s=2e-6)
+    samples, step = read_if_record(record)
+    margin = beat_margin_db(samples, step, 105e6, 100e6)
+    # both sidebands' noise against one sideband's tone, in a bin of 2.004 times 500 kHz
+    density = 10 ** (nf_db / 10) * 1.380649e-23 * 290 * 100
+    expected = 10 * math.log10((pin_amplitude(-90) ** 2 / 2) / (2 * density * 2.004 * 500e3))
+    assert margin == pytest.approx(expected, abs=1.5)
+
+
+def test_missing_plusarg_or_parameter_fails(tmp_path):
+    executable = compile_model(tmp_path, LINEAR)
+    with pytest.raises(MeasurementError):
+        run_model(executable, tmp_path, "record", record_s="garbled")
+    with pytest.raises(MeasurementError):
+        compile_model(tmp_path / "bad", {"NO_SUCH_PARAMETER": 1.0})
+
+
+def test_numpy_and_odd_values_reach_the_model_or_fail(tmp_path):
+    import numpy as np
+    executable = compile_model(tmp_path, dict(LINEAR, MIXER_ALPHA=np.float64(0.45), IF_R0=np.float64(440)))
+    expected = model_gain(0.03, 0.9, 220.0, 450e6, 100e6, SAMPLES_PER_LO) * average_of_period(100e6)
+    assert gain_db(executable, tmp_path, -30) == pytest.approx(20 * math.log10(expected), abs=0.01)
+    for value in (math.nan, math.inf, "0.5", None):
+        with pytest.raises(MeasurementError):
+            compile_model(tmp_path / "bad", dict(LINEAR, MIXER_ALPHA=value))
