@@ -6,7 +6,8 @@ specification and the kit's model files. Nothing was simulated in either
 review. The table keeps every case that held for the plan, what was done about
 it and the bench, test or run that now covers it. Cases R1 to R11 are the
 first review's, cases S1 and S2 the second's. Cases W1 to W3 and X1 came from
-reading the netlists and waveforms of the first transistor cut. Make targets
+reading the netlists and waveforms of the first transistor cut, and cases M1
+to M7 from building the model. Make targets
 named here run outside CI, and their figures are recorded in the datasheet
 with the run that made them.
 
@@ -158,3 +159,65 @@ with the run that made them.
        crossings. No block stopped working and no row was missed. The
        lowest gain, 10.23 dB, is at slow devices with bcs passives.
      - ``make crossings``
+   * - M1
+     - A block fit that ran through circuits/ledrix.sp would carry any slip
+       of the top level into the model, so the comparison with the whole
+       circuit could not see it.
+     - serious
+     - The model bench's block fixtures place the coupling capacitors, the
+       emitter coils, the wire loads and the pads themselves, and only the
+       whole-circuit transient reads the top level. Nothing is fitted to the
+       whole-circuit figure.
+     - model_cg row (CI); the planted fault
+       tests/faults/top_coupling_capacitor.patch
+   * - M2
+     - White input noise multiplied by a sampled switching sign comes out
+       white with its full variance, because every odd LO harmonic folds its
+       own band into the IF. The beat record would read 0.9 dB more noise
+       (a factor of pi squared over 8) than the DSB estimate, which counts
+       two sidebands.
+     - serious
+     - The model's noise is shaped by a second-order band-pass at 10 GHz
+       (Q of 1), which leaves the two sidebands at their density and puts
+       the third harmonic's band 9 dB down.
+     - tests/test_model.py (IF noise density against the DSB estimate)
+   * - M3
+     - iverilog accepted an invalid parameter value with exit code 0 and
+       left the parameter at its default, so the model's gain read 0.43 dB
+       high with no error.
+     - serious
+     - Parameters are written as plain literals, bad values are refused,
+       and the compile fails on any error or warning.
+       doc/failures/model_parameter_default.rst.
+     - tests/test_model.py
+   * - M4
+     - The beat floor's guard of 1 MHz about each tone is inside the
+       window's main lobe on a record shorter than 4 us.
+     - minor
+     - The guard is at least eight bins. doc/failures/beat_floor_guard.rst.
+     - tests/test_model.py
+   * - M5
+     - A beat record whose noise generator is off reads a margin of
+       hundreds of dB and passes.
+     - serious
+     - A floor more than 150 dB under the strongest tone fails the
+       measurement.
+     - tests/test_model_records.py
+   * - M6
+     - The LNA's bias settles slowly under heavy drive (its transconductance
+       at -10 dBm moves 0.13 dB between 2 and 20 ns), so a drive sweep read
+       early and the p1db bench, which reads from 5 to 25 ns, see slightly
+       different compression.
+     - minor
+     - None. The sweep reads 5 to 6 ns to keep the bench short. The model's
+       P1dB is a datasheet figure, and the datasheet gives it beside the
+       transistors' at tt.
+     - model bench (CI), p1db row (CI)
+   * - M7
+     - A nominal run has no mismatch, so its supply rejection reads the
+       symmetric circuit and would give the model no realistic supply path.
+     - minor
+     - The model bench runs the psrr deck on one seeded draw of the kit's
+       mismatch sections (seed 1) at each corner, and the model takes that
+       rejection.
+     - model bench (CI)

@@ -79,3 +79,19 @@ def test_numpy_and_odd_values_reach_the_model_or_fail(tmp_path):
     for value in (math.nan, math.inf, "0.5", None):
         with pytest.raises(MeasurementError):
             compile_model(tmp_path / "bad", dict(LINEAR, MIXER_ALPHA=value))
+
+
+def test_noise_density_at_the_if_is_the_dsb_estimate(tmp_path):
+    import numpy as np
+    nf_db = 6.0
+    executable = compile_model(tmp_path, dict(LINEAR, NF_DB=nf_db))
+    record = run_model(executable, tmp_path, "noise", noise=1, tone1_dbm=-400.0, record_s=4e-6)
+    samples, step = read_if_record(record)
+    frequencies = np.fft.rfftfreq(len(samples), step)
+    density = 2 * step * np.abs(np.fft.rfft(samples)) ** 2 / len(samples)
+    band = (frequencies >= 50e6) & (frequencies <= 150e6)
+    conversion = [model_gain(0.03, 0.9, 220.0, 450e6, frequency, SAMPLES_PER_LO) for frequency in frequencies[band]]
+    at_input = np.mean(density[band] / np.square(conversion))
+    # two sidebands at the pins' density, F k T0 R
+    expected = 2 * 10 ** (nf_db / 10) * 1.380649e-23 * 290 * 100
+    assert 10 * math.log10(at_input / expected) == pytest.approx(0.0, abs=0.4)
