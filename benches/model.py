@@ -89,14 +89,15 @@ def deck_body(name):
 def mismatch_header(text):
     """The corner's header with the kit's mismatch sections, for one seeded draw."""
     lines = []
-    changed = 0
+    found = 0
     for line in text.splitlines():
         match = re.match(r"^\.lib\s+(\S+)\s+(\S+)\s*$", line, re.IGNORECASE)
-        if match and Path(match.group(1)).name in MISMATCH_LIBRARIES and not match.group(2).endswith("_mismatch"):
-            line = f".lib {match.group(1)} {match.group(2)}_mismatch"
-            changed += 1
+        if match and Path(match.group(1)).name in MISMATCH_LIBRARIES:
+            found += 1
+            if not match.group(2).endswith("_mismatch"):
+                line = f".lib {match.group(1)} {match.group(2)}_mismatch"
         lines.append(line)
-    if changed < 3:
+    if found < 3:
         raise MeasurementError("header names too few of the kit's corner libraries for a mismatch draw")
     return "\n".join(lines) + "\n"
 

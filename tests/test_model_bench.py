@@ -1,0 +1,89 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import LNA_DRIVES_DBM, core_transimpedance, if_response, lna_sweep, mismatch_header
+from records import uneven_time, write_record
+from spectrum import MeasurementError
+
+HEADER = """* tt
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.lib /kit/models/cornerMOShv.lib mos_tt
+.lib /kit/models/cornerRES.lib res_typ
+.lib /kit/models/cornerCAP.lib cap_typ
+.lib /kit/models/cornerHBT.lib hbt_typ
+.lib /kit/models/cornerDIO.lib dio_tt
+.option seed=1 reltol=1e-4
+"""
+
+
+def write_lna_records(folder, transconductance=0.03):
+    time = uneven_time(stop=6e-9, count=6000)
+    for drive in LNA_DRIVES_DBM:
+        voc = math.sqrt(8 * 100 * 1e-3 * 10 ** (drive / 10))
+        current = transconductance * voc / 2 * (1 - 0.5 * (voc / 2) ** 2)
+        write_record(folder / f"lna_{drive}", {"time": time, "voc": voc * np.sin(2 * math.pi * 10e9 * time),
+                                               "ie": -current * np.sin(2 * math.pi * 10e9 * time)})
+
+
+def test_lna_sweep_reads_each_drive(tmp_path):
+    write_lna_records(tmp_path)
+    amplitudes, currents = lna_sweep(tmp_path)
+    assert len(amplitudes) == len(LNA_DRIVES_DBM)
+    assert currents[0] / amplitudes[0] == pytest.approx(0.03, rel=1e-3)
+    assert amplitudes[1] / amplitudes[0] == pytest.approx(10 ** 0.5, rel=1e-4)
+
+
+def test_missing_or_garbled_lna_records_fail(tmp_path):
+    write_lna_records(tmp_path)
+    (tmp_path / f"lna_{LNA_DRIVES_DBM[3]}").unlink()
+    with pytest.raises(MeasurementError):
+        lna_sweep(tmp_path)
+    write_lna_records(tmp_path)
+    path = tmp_path / f"lna_{LNA_DRIVES_DBM[2]}"
+    path.write_text(path.read_text().replace("e-", "x-", 5))
+    with pytest.raises(MeasurementError):
+        lna_sweep(tmp_path)
+    write_lna_records(tmp_path)
+    write_record(tmp_path / f"lna_{LNA_DRIVES_DBM[0]}", {"time": uneven_time(6e-9, 100), "voc": np.zeros(101)})
+    with pytest.raises(MeasurementError):
+        lna_sweep(tmp_path)
+
+
+def test_core_transimpedance_of_a_known_record(tmp_path):
+    time = uneven_time()
+    write_record(tmp_path / "core_record", {"time": time, "vif": 0.026 * np.cos(2 * math.pi * 100e6 * time),
+                                            "ie": 2e-4 * np.sin(2 * math.pi * 10e9 * time)})
+    assert core_transimpedance(tmp_path) == pytest.approx(130.0, rel=1e-3)
+    write_record(tmp_path / "core_record", {"time": time, "vif": np.zeros_like(time),
+                                            "ie": 2e-4 * np.sin(2 * math.pi * 10e9 * time)})
+    with pytest.raises(MeasurementError):
+        core_transimpedance(tmp_path)
+    (tmp_path / "core_record").unlink()
+    with pytest.raises(MeasurementError):
+        core_transimpedance(tmp_path)
+
+
+def test_if_response_of_a_known_record(tmp_path):
+    frequency = np.logspace(6, 9, 61)
+    impedance = 220 / (1 + 1j * frequency / 450e6)
+    write_record(tmp_path / "if_record", {"frequency": frequency, "zr": impedance.real, "zi": impedance.imag})
+    assert if_response(tmp_path) == pytest.approx((220.0, 450e6), rel=1e-6)
+    write_record(tmp_path / "if_record", {"frequency": frequency, "zr": impedance.real})
+    with pytest.raises(MeasurementError):
+        if_response(tmp_path)
+    (tmp_path / "if_record").write_text("frequency zr zi\n1e6 220 -0.5\n2e6 garbled -1\n3e6 219 -1.5\n")
+    with pytest.raises(MeasurementError):
+        if_response(tmp_path)
+
+
+def test_mismatch_header():
+    text = mismatch_header(HEADER)
+    assert ".lib /kit/models/cornerMOShv.lib mos_tt_mismatch" in text
+    assert ".lib /kit/models/cornerHBT.lib hbt_typ_mismatch" in text
+    assert ".lib /kit/models/cornerDIO.lib dio_tt\n" in text
+    assert ".option seed=1" in text
+    assert mismatch_header(text) == text
+    with pytest.raises(MeasurementError):
+        mismatch_header("* tt\n.option seed=1\n")
