@@ -2,7 +2,7 @@ CONFIG := signoff/ledrix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cg test bench signoff plots lna-drive psrr-paths worst-seed blocks crossings lo-drive clean layout layout-png
+.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks crossings lo-drive clean layout layout-png
 
 all: test cg
 
@@ -19,6 +19,10 @@ test: deps
 # one bench at one corner while designing, e.g. make bench BENCH=s11 CORNER=fast_cold
 bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# block runs, the fit, the model's records and the whole-circuit comparison at one corner
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 signoff: layout
 	signoff run $(CONFIG)

@@ -30,8 +30,11 @@ block.
 The mixer core is drawn. Every whole-circuit figure in this datasheet comes
 from simulation of its extracted netlist (capacitance only) together with the
 other blocks as schematics with estimated wire loads, and is marked
-extracted. Figures of the schematic core are marked schematic. The
-SystemVerilog model does not exist yet, so no figure comes from a model.
+extracted. Figures of the schematic core are marked schematic. Figures of the
+real-number SystemVerilog model (model/) are marked model. The model is
+fitted at each corner from simulations of the blocks, and the records that
+are too long for the transistors (the beat tone, the two-tone intercept and
+the compression sweep) run on it.
 
 Pins
 ----
@@ -46,6 +49,34 @@ if_p if_n  IF output, about 1.7 V DC, into the baseband input
 vdd        2.5 V supply
 vss        ground
 =========  ========================================================================
+
+Operating conditions
+--------------------
+
+=====================================  =============================================
+condition                              range
+=====================================  =============================================
+supply vdd                             2.375 to 2.625 V, 2.5 V typical
+temperature                            -40 to 85 C
+RF input                               6 to 18 GHz, 100 ohm differential source
+LO input                               0 dBm from 100 ohm differential, 100 MHz
+                                       below the RF (-3 to +3 dBm in the LO drive
+                                       run)
+IF load                                1 kohm differential in parallel with 0.5 pF
+=====================================  =============================================
+
+The figures are simulated at the five corners below. process sets the MOS
+corner, and res, cap and hbt the kit's rppd, cap_cmim and npn13G2 corners.
+
+===========  =======  =====  =====  ===  ===  ===  =========================================
+corner       process  vdd    temp   res  cap  hbt  purpose
+===========  =======  =====  =====  ===  ===  ===  =========================================
+tt           tt       2.5    27     typ  typ  typ  typical
+slow_cold    ss       2.375  -40    wcs  wcs  wcs  headroom (highest Vbe)
+slow_hot     ss       2.375  85     wcs  wcs  wcs  gain and bandwidth
+fast_hot     ff       2.625  85     bcs  bcs  bcs  collector-emitter stress
+fast_cold    ff       2.625  -40    bcs  bcs  bcs  loop speed and peaking
+===========  =======  =====  =====  ===  ===  ===  =========================================
 
 Blocks
 ------

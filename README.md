@@ -70,6 +70,7 @@ The project needs these tools on the machine, where CI finds them too:
 | IHP SG13G2 0.3.0 under `$PDK_ROOT` | device models and the KLayout PCells (library SG13_dev) |
 | KLayout's Python module (`$PYTHON_EXE`, else python3) | drawing the core and its picture |
 | Python 3 with the packages of requirements.txt | measurement scripts and their tests |
+| Icarus Verilog (`iverilog -g2012`, `vvp`; .ci/run installs Debian's package, and the machine's own 13.0 comes first on PATH where it is installed) | the real-number SystemVerilog model in model/ |
 
 ## Use
 
@@ -79,7 +80,9 @@ build/gds/ledrix_mixer_core.gds, and every target that simulates the whole
 circuit makes it first. `make test` installs the Python packages and runs the
 measurement scripts' tests. `make signoff` runs the whole sign-off of the
 front end, and `make bench BENCH=s11 CORNER=fast_cold` runs one bench at one
-corner while designing. `make psrr-paths`, `make worst-seed`, `make lna-drive`,
+corner while designing. `make model CORNER=slow_hot` runs the model bench
+at one corner: the block runs, the fit, the model's records and the
+whole-circuit comparison. `make psrr-paths`, `make worst-seed`, `make lna-drive`,
 `make crossings` and `make lo-drive` are the design-review runs that stay
 outside CI. `make plots` and `make layout-png` redraw the datasheet's
 pictures. CI runs `.ci/run`, which signs off every configuration in signoff/.
@@ -92,5 +95,6 @@ pictures. CI runs `.ci/run`, which signs off every configuration in signoff/.
 | layout/ | the drawing script of the mixer core |
 | benches/ | ngspice decks, the command benches and the measurement scripts |
 | signoff/ | the sign-off configurations (the front end, and the drawn core of kind analog), the locked limits copy and the pending list |
-| tests/ | tests of the measurement scripts, their cases, and the planted faults |
+| model/ | the real-number SystemVerilog model of the chain, one module a file |
+| tests/ | tests of the measurement scripts, the model's fit and records, their cases, and the planted faults |
 | doc/ | datasheet, design review table, design failure notes, plots |
