@@ -2,7 +2,7 @@ CONFIG := signoff/ledrix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cg test bench signoff plots lna-drive psrr-paths worst-seed blocks crossings lo-drive clean layout layout-png
+.PHONY: all deps cg test bench signoff plots lna-drive psrr-paths worst-seed blocks crossings lo-drive cg-sweep clean layout layout-png
 
 all: test cg
 
@@ -73,6 +73,14 @@ lo-drive: layout
 	$(call logged,lo_drive_noise,$(CONFIG) noise --corner tt --at lo_dbm=$(LO_DBM) -j 2)
 	$(call logged,lo_drive_core,$(REVIEW) core --corner slow_cold$(comma)fast_hot --at lo_side=0.2$(comma)0.25$(comma)0.3 -j 2)
 	cat build/lo_drive_cg.log build/lo_drive_vce.log build/lo_drive_noise.log build/lo_drive_core.log
+
+# conversion gain from 6 to 18 GHz in 1 GHz steps, the datasheet's gain curve
+SWEEP_CORNERS := tt,slow_hot
+
+cg-sweep: layout
+	mkdir -p build
+	$(call logged,cg_sweep,$(REVIEW) cg_sweep --corner $(SWEEP_CORNERS) -j 2)
+	cat build/cg_sweep.log
 
 plots:
 	MPLCONFIGDIR=$$(mktemp -d) $(PYTHON) benches/plots.py
