@@ -82,8 +82,9 @@ cg-sweep: layout
 	$(call logged,cg_sweep,$(REVIEW) cg_sweep --corner $(SWEEP_CORNERS) -j 2)
 	cat build/cg_sweep.log
 
+# every datasheet curve, or some of them, e.g. make plots PLOTS="cg_sweep noise"
 plots:
-	MPLCONFIGDIR=$$(mktemp -d) $(PYTHON) benches/plots.py
+	MPLCONFIGDIR=$$(mktemp -d) $(PYTHON) benches/plots.py $(PLOTS)
 
 # the drawn mixer core, build/gds/ledrix_mixer_core.gds
 layout:

@@ -177,7 +177,8 @@ def lo_amplitude(record):
     return float(swing.max() - swing.min()) / 2
 
 
-def main(folder, temperature_c):
+def state_breakdowns(folder, temperature_c):
+    """Each held state's breakdown from a noise bench run folder, logging the lo level it used."""
     folder = Path(folder)
     listing = folder / "core_listing"
     if not listing.is_file():
@@ -188,16 +189,23 @@ def main(folder, temperature_c):
     share = transition_share(temperature_c, amplitude)
     print(f"lo at the quad {amplitude:.3f} V peak differential, {share:.3f} of the period in transition",
           file=sys.stderr)
-    factors = []
+    states = {}
     for state in ("1", "-1"):
         record = read_record(folder / f"zq_state{state}")
         quad_z_if, quad_z_rf = (value_at(record, "zq", hertz) for hertz in (IF_HZ, RF_HZ))
-        runs = (read_noise(folder / f"noise_rf_state{state}"), read_noise(folder / f"noise_if_state{state}"), balanced,
-                quad_z_rf, quad_z_if, share, roles)
-        factor = noise_factor(*runs)
+        states[state] = breakdown(read_noise(folder / f"noise_rf_state{state}"),
+                                  read_noise(folder / f"noise_if_state{state}"), balanced,
+                                  quad_z_rf, quad_z_if, share, roles)
+    return states
+
+
+def main(folder, temperature_c):
+    factors = []
+    for state, shares in state_breakdowns(folder, temperature_c).items():
+        factor = sum(shares.values())
         factors.append(factor)
         print(f"state {state}: noise factor {factor:.3f}", file=sys.stderr)
-        for block, value in sorted(breakdown(*runs).items(), key=lambda item: -item[1]):
+        for block, value in sorted(shares.items(), key=lambda item: -item[1]):
             print(f"  {block:24s} {value:.3f}", file=sys.stderr)
     print(f"nf_dsb_db = {10 * math.log10(max(factors)):.4f}")
 

@@ -1,6 +1,7 @@
 """Datasheet curves from a finished signoff run, written to doc/plots/."""
 
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -10,22 +11,39 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from cg_post import conversion_gain_db
+from noise_post import SIDE_AND_INDEX, state_breakdowns
 from p1db import AMPLITUDES_DBM, RF_HZ
 from s11_post import RECORDS as S11_RECORDS, s11_db
 from spectrum import MeasurementError, read_record
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "ledrix" / "spec"
+SWEEP = ROOT / "build" / "cg_sweep" / "spec" / "cg_sweep"
+# the sign-off run's noise records, else those of signoff sim signoff/ledrix.toml noise --corner tt
+NOISE_RUNS = (RUN / "noise" / "tt", ROOT / "build" / "signoff" / "ledrix.sim.noise" / "spec" / "noise" / "tt")
+LIMITS = ROOT / "signoff" / "ledrix.limits.toml"
 OUT = ROOT / "doc" / "plots"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
-NOTE = "extracted core, other blocks schematic; signoff run in build/signoff/ledrix"
+SIGNOFF_RUN = "signoff run in build/signoff/ledrix"
+
+SWEEP_CORNERS = ("tt", "slow_hot")
+SWEEP_GHZ = tuple(range(6, 19))
+
+# noise groups as the datasheet names them; anything under 1 % of the noise factor joins "other"
+GROUP_NAMES = {
+    "rrf": "source", "xlna": "LNA", "xlo": "LO buffer", "rlo": "LO source", "xbias": "bias cell",
+    "xle": "emitter coils", "xcore.quad": "quad", "xcore.if_loads": "IF loads", "xcore.bleed": "bleed",
+    "xcore.resistors": "core resistors", "xcore.cb_pair": "cb pair", "xcore.cb_replica": "cb replica",
+}
+SMALL_SHARE = 0.01
 
 
-def figure(title):
+def figure(title, run=SIGNOFF_RUN):
     fig, axes = plt.subplots(figsize=(5, 3.2), dpi=90)
     axes.set_title(title, fontsize=9)
     axes.grid(True, alpha=0.4)
-    fig.text(0.99, 0.01, NOTE, fontsize=6, ha="right", va="bottom", color="grey")
+    note = f"extracted core, other blocks schematic; {run}"
+    fig.text(0.99, 0.01, note, fontsize=6, ha="right", va="bottom", color="grey")
     return fig, axes
 
 
@@ -87,14 +105,72 @@ def compression():
     finish(fig, axes, "p1db.png", "available RF power (dBm)", "gain (dB)", legend=False)
 
 
-def main():
+def gain_curve():
+    fig, axes = figure("Conversion gain in 1 GHz steps, -30 dBm RF, 0 dBm LO", "make cg-sweep in build/cg_sweep")
+    for corner in SWEEP_CORNERS:
+        gains = [conversion_gain_db(SWEEP / corner / f"cg_{ghz}", ghz * 1e9) for ghz in SWEEP_GHZ]
+        axes.plot(SWEEP_GHZ, gains, marker="o", markersize=3, label=corner)
+    axes.axhline(8, color="red", linestyle="--", linewidth=1)
+    finish(fig, axes, "cg_sweep.png", "RF frequency (GHz)", "gain (dB)")
+
+
+def corner_temperature(name):
+    for corner in tomllib.loads(LIMITS.read_text())["corner"]:
+        if corner["name"] == name:
+            return float(corner["temp"])
+    raise MeasurementError(f"{LIMITS}: no corner {name}")
+
+
+def noise_groups(shares):
+    """Shares summed by device group, the small ones lumped together, largest first."""
+    factor = sum(shares.values())
+    groups = {}
+    for block, value in shares.items():
+        name = GROUP_NAMES.get(SIDE_AND_INDEX.sub("", block), block)
+        groups[name] = groups.get(name, 0) + value
+    small = sum(value for value in groups.values() if value < SMALL_SHARE * factor)
+    groups = {name: value for name, value in groups.items() if value >= SMALL_SHARE * factor}
+    if small:
+        groups["other"] = small
+    return sorted(groups.items(), key=lambda item: item[1])
+
+
+def noise_breakdown():
+    folder = next((folder for folder in NOISE_RUNS if folder.is_dir()), None)
+    if folder is None:
+        raise MeasurementError(f"no noise records at tt in {' or '.join(str(run) for run in NOISE_RUNS)}")
+    states = state_breakdowns(folder, corner_temperature("tt"))
+    state, shares = max(states.items(), key=lambda item: sum(item[1].values()))
+    factor = sum(shares.values())
+    groups = noise_groups(shares)
+    title = f"Noise factor F = {factor:.2f} ({10 * np.log10(factor):.2f} dB DSB) by group, tt, held state {state}"
+    fig, axes = figure(title, f"noise bench at tt in {folder.parent.parent.parent.relative_to(ROOT)}")
+    names = [name for name, value in groups]
+    percent = [100 * value / factor for name, value in groups]
+    bars = axes.barh(names, percent, color="tab:blue")
+    labels = [f"{value:.2f}" if value >= 0.01 else "< 0.01" for name, value in groups]
+    axes.bar_label(bars, labels=labels, fontsize=7, padding=2)
+    axes.set_xlim(0, max(percent) * 1.2)
+    axes.tick_params(axis="y", labelsize=7)
+    axes.yaxis.grid(False)
+    finish(fig, axes, "noise.png", "share of the noise factor F (%), labels give the part of F", "", legend=False)
+
+
+PLOTS = {"cg": conversion_gain, "s11": input_match, "psrr": supply_rejection, "p1db": compression,
+         "cg_sweep": gain_curve, "noise": noise_breakdown}
+
+
+def main(names):
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        raise MeasurementError(f"no plot named {', '.join(unknown)}; plots are {', '.join(PLOTS)}")
     OUT.mkdir(parents=True, exist_ok=True)
-    for plot in (conversion_gain, input_match, supply_rejection, compression):
-        plot()
+    for name in names or PLOTS:
+        PLOTS[name]()
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except MeasurementError as error:
         sys.exit(f"plots: {error}")
