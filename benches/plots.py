@@ -1,5 +1,6 @@
 """Datasheet curves from a finished signoff run, written to doc/plots/."""
 
+import os
 import sys
 import tomllib
 from pathlib import Path
@@ -10,21 +11,24 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from cg_post import conversion_gain_db
+from cg_post import IF_HZ, conversion_gain_db
+from model import MODEL_DRIVES_DBM
+from model_records import pin_amplitude, read_if_record, tone_amplitude
 from noise_post import SIDE_AND_INDEX, state_breakdowns
 from p1db import AMPLITUDES_DBM, RF_HZ
 from s11_post import RECORDS as S11_RECORDS, s11_db
 from spectrum import MeasurementError, read_record
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build" / "signoff" / "ledrix" / "spec"
+# another run's folder and its name in the notes, e.g. a clean clone's: RUN=.../build/signoff/ledrix RUN_NAME="..."
+RUN = Path(os.environ.get("RUN", ROOT / "build" / "signoff" / "ledrix")) / "spec"
 SWEEP = ROOT / "build" / "cg_sweep" / "spec" / "cg_sweep"
 # the sign-off run's noise records, else those of signoff sim signoff/ledrix.toml noise --corner tt
 NOISE_RUNS = (RUN / "noise" / "tt", ROOT / "build" / "signoff" / "ledrix.sim.noise" / "spec" / "noise" / "tt")
 LIMITS = ROOT / "signoff" / "ledrix.limits.toml"
 OUT = ROOT / "doc" / "plots"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
-SIGNOFF_RUN = "signoff run in build/signoff/ledrix"
+SIGNOFF_RUN = os.environ.get("RUN_NAME", "signoff run in build/signoff/ledrix")
 
 SWEEP_CORNERS = ("tt", "slow_hot")
 SWEEP_GHZ = tuple(range(6, 19))
@@ -96,13 +100,21 @@ def supply_rejection():
 
 
 def compression():
-    fig, axes = figure("Conversion gain against drive at 10 GHz, tt")
+    fig, axes = figure("Conversion gain against drive at 10 GHz: model lines, transistors at tt")
+    for corner in CORNERS:
+        gains = [model_gain_db(RUN / "model" / corner / "model" / f"drive_{level:+d}dbm", level)
+                 for level in MODEL_DRIVES_DBM]
+        axes.plot(MODEL_DRIVES_DBM, gains, linewidth=1, label=f"model, {corner}")
     gains = [conversion_gain_db(RUN / "p1db" / "tt" / f"drive_{level:+d}dbm" / "p1db_record", RF_HZ)
              for level in AMPLITUDES_DBM]
-    axes.plot(AMPLITUDES_DBM, gains, marker="o")
-    axes.axhline(gains[0] - 1, color="grey", linestyle=":", linewidth=1)
+    axes.plot(AMPLITUDES_DBM, gains, "ko", label="transistors, tt")
     axes.axvline(-18, color="red", linestyle="--", linewidth=1)
-    finish(fig, axes, "p1db.png", "available RF power (dBm)", "gain (dB)", legend=False)
+    finish(fig, axes, "p1db.png", "available RF power (dBm)", "gain (dB)")
+
+
+def model_gain_db(path, dbm):
+    samples, step = read_if_record(path)
+    return 20 * np.log10(tone_amplitude(samples, step, IF_HZ) / pin_amplitude(dbm))
 
 
 def gain_curve():
