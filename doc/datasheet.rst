@@ -105,6 +105,226 @@ ledrix_pads        estimate    40 fF of pad and feed wire on every RF, LO and IF
 ledrix_wires       estimate    Routes between blocks, from the floorplan below.
 =================  ==========  ===========================================================================
 
+Results
+-------
+
+The figures below come from @RUN@. The view column says where each comes
+from: extracted means the whole circuit with the core's extracted netlist and
+the other blocks as schematics with estimated wire loads, and model means the
+SystemVerilog model fitted at that corner. signoff prints every whole-circuit
+row as schematic, because it names the view by the blocks that stay
+schematic.
+
+======================================  ==========  =========  =========  =========  =========  =========  =========
+figure                                  limit       view       tt         slow_cold  slow_hot   fast_hot   fast_cold
+======================================  ==========  =========  =========  =========  =========  =========  =========
+conversion gain at 10 GHz (dB)          >= 8        extracted  @cg@
+gain at 6 GHz less 10 GHz (dB)          -3 to 3     extracted  @cg6@
+gain at 18 GHz less 10 GHz (dB)         -3 to 3     extracted  @cg18@
+worst S11, 6 to 18 GHz (dB)             <= -8       extracted  @s11@
+supply rejection, worst sample (dB)     >= 40       extracted  @psrr@
+largest Vce at 2.625 V (V)              <= 1.5      extracted  @vce@
+LNA phase margin (deg)                  >= 45       extracted  @pm@
+bias start-up (us)                      <= 20       extracted  @startup@
+input P1dB at 10 GHz (dBm)              >= -18      extracted  @p1db@
+DSB noise figure estimate (dB)          <= 7        extracted  @nf@
+supply current (mA)                     <= 50       extracted  @idd@
+core transimpedance, 10 GHz (ohm)       >= 100      extracted  @zt@
+model gain less transistors' (dB)       |x| <= 1    model      @err@
+beat-tone margin (dB)                   >= 10       model      @beat@
+IIP3, 10 and 10.01 GHz (dBm)            >= -8 (s)   model      @iip3@
+input P1dB at 10 GHz (dBm)              none        model      @mp1db@
+======================================  ==========  =========  =========  =========  =========  =========  =========
+
+Limits marked (s) are stretch rows, which gate nothing. The DSB noise
+estimate of @nf@ dB also misses the specification's 5.5 dB stretch row. Its
+largest shares of the noise factor (4.41 in all, 1.0 of it the source) are
+the quad in transition (1.34) and the LNA (1.26), then the IF loads (0.29),
+the bleed devices (0.23) and the core's resistors (0.14). The LO at the quad
+bases measures 0.46 V peak differential at tt, so the quad spends 0.144 of
+each period in transition. A start-up figure of 0 means that every bias
+current is within 2 % of its final value before the supply reaches 95 %. The
+core's transimpedance is the row of signoff/ledrix_mixer_core.toml (see
+Drawn core).
+
+The model's P1dB lies @P1DBDIFF@ above the transistors' at tt
+(@mp1db_tt@ against @p1db@ dBm), because its drive sweep is read from 5 to
+6 ns where the p1db bench reads from 5 to 25 ns, and the LNA's bias shifts
+slowly under heavy drive (design review case M6). Its IIP3 of @iip3@ dBm
+comes from slopes of @slopes@ between the two drives.
+
+The same benches run with the schematic core (``signoff sim
+signoff/ledrix.toml cg p1db noise s11 psrr idd vce stability startup
+--schematic`` at commit 32bf130) read within 0.15 dB of the extracted core
+in every gain, S11 and noise figure. Extraction costs 0.03 dB of gain at
+slow_hot and 0.08 to 0.15 dB of flatness at 18 GHz, and lowers the noise
+estimate from 6.54 to 6.44 dB. The supply rejection reads 49.82 to 54.34 dB
+on the schematic core. Its worst samples differ by 2.6 to 3.9 dB because
+extraction renumbers the core's devices, which draws every mismatch sample
+afresh: a schematic draw after the bias cell's capacitors were tiled reads
+46.68 dB at fast_hot (``make psrr-paths CORNER=fast_hot`` below).
+
+Model
+-----
+
+model/ holds a real-number SystemVerilog model of the chain, one module a
+file, which runs in Icarus Verilog (``iverilog -g2012``, then ``vvp``). It
+runs in discrete time at 20 samples a period of the LO (198 GS/s for a
+9.9 GHz LO), and its input is the pin voltage v of a matched 100 ohm input,
+half the source's open-circuit voltage, as for the transistors' gain.
+
+==================  ==================================================================
+module              equation
+==================  ==================================================================
+ledrix_noise        n: white Gaussian samples (``$dist_normal``, seeded) through a
+                    second-order band-pass of unit gain at 10 GHz and a Q of 1,
+                    sized so that its one-sided density at 10 GHz is F k T0 R
+                    (R = 100 ohm, T0 = 290 K): the source and the front end
+                    together, referred to the pins
+ledrix_lna          i = g1 u + g3 u^3 + g5 u^5 with u = v + n, the LNA's current into
+                    the core's emitter pins, held at its peak beyond the law's
+                    turning point
+ledrix_mixer        i_if = alpha i sgn(LO), the core's current transfer with the LO as
+                    a switching sign
+ledrix_if_load      v_if = R0 / (1 + j f / f_p) i_if + v_dd 10^(-PSRR/20), the loads
+                    and the baseband input as one pole, and supply ripple at the
+                    corner's rejection
+ledrix_model        the chain, ledrix_model_tb the sources and the record, which holds
+                    the IF averaged over each LO period (9.9 GS/s)
+==================  ==================================================================
+
+With compression and noise off, the model's conversion gain is
+g1 alpha c R0 / sqrt(1 + (f_IF / f_p)^2), where c is the fundamental of the
+sampled switching sign, 0.6392 at 20 samples a period (2/pi = 0.6366 in the
+limit). tests/test_model.py checks the model against that equation, a cubic
+law's compression against its own equation, the supply path against its
+rejection, and the IF noise density against the DSB estimate.
+
+The model bench (``benches/model.py``, the bench named model in
+signoff/ledrix.toml) fits the parameters at each corner from simulations of
+the blocks through the corner's models and netlists, with the extracted core.
+None of them reads circuits/ledrix.sp, so the comparison with the whole
+circuit tests how the blocks compose.
+
+- g1, g3, g5: the LNA with the pads, its coupling capacitors, the emitter
+  coils and the wire loads, driving the core's emitters with the quad held,
+  at -30, -20, -16, -13, -10, -7 and -4 dBm of 10 GHz (6 ns transients, the
+  tone read from 5 to 6 ns). The current into the core's emitter pins is
+  fitted by least squares on the relative error of each drive, through the
+  law's describing function g1 A + 3/4 g3 A^3 + 5/8 g5 A^5.
+- R0 and f_p: the core with the quad held, fed a small current at its
+  emitters, IF voltage over emitter-pin current from 1 MHz to 500 MHz,
+  fitted as one pole.
+- alpha: the core with the LO running at its buffer's level and amplitude,
+  fed at -30 dBm's current by a Norton source with the LNA's output
+  impedance (the core bench's fixture), the 100 MHz IF over the 10 GHz
+  emitter-pin current, divided by c R0 / sqrt(1 + (f_IF / f_p)^2).
+- F: the noise bench's DSB estimate at the corner.
+- PSRR: the psrr deck on one seeded draw of the kit's mismatch sections
+  (seed 1), the worse steered state from 1 to 200 MHz. A nominal run has no
+  mismatch and would read the symmetric circuit.
+
+Benches share no results, so the model bench also runs the whole circuit's
+10 GHz transient at -30 dBm (the cg bench's method) for the comparison, and
+the figure cg_error_db is the magnitude of the model's gain less that one.
+The model's gain comes from a 100 ns record at -30 dBm with noise off, and
+its input P1dB from records at 17 drives from -30 to -4 dBm, interpolated as
+the p1db bench does.
+
+At tt two more records run. The beat record is 10 us long, with the
+direct-path tone at -25 dBm and 10 GHz and the beat tone at -90 dBm and
+10.005 GHz, noise on (seed 1). Its IF (100 and 105 MHz) is windowed by a
+four-term Blackman-Harris window, which gives 100 kHz bins and a noise
+bandwidth of 2.0 bins. The margin is the beat tone's bin over the mean bin
+of the noise floor, which is read from 50 to 150 MHz leaving out 1 MHz on
+either side of both tones. The two-tone record puts equal tones at 10 and
+10.01 GHz, at -40 and then -30 dBm each, with noise off, and reads the
+tones (100 and 110 MHz) and the third-order products (90 and 120 MHz) on
+the 10 MHz grid of a 100 ns record. The fundamental's and the product's
+lines are fitted through both drives with their measured slopes, and the
+lower of the two products' intercepts is taken.
+
+The fitted parameters and the comparison, from @RUN_SHORT@:
+
+=====================================  =========  =========  =========  =========  =========
+parameter or figure                    tt         slow_cold  slow_hot   fast_hot   fast_cold
+=====================================  =========  =========  =========  =========  =========
+LNA g1 into the core (mS)              @g1@
+core current transfer alpha            @alpha@
+IF transimpedance R0 (ohm)             @r0@
+IF pole f_p (MHz)                      @fp@
+noise figure F, DSB estimate (dB)      @F@
+supply rejection, seed 1 (dB)          @rej@
+model gain at 10 GHz (dB)              @mcg@
+transistors' gain at 10 GHz (dB)       @ccg@
+difference, magnitude (dB)             @err@
+model input P1dB (dBm)                 @mp1db@
+=====================================  =========  =========  =========  =========  =========
+
+Area
+----
+
+The drawn mixer core measures 30258 um2 (signoff's area figure from
+``signoff run signoff/ledrix_mixer_core.toml``). The other blocks are not
+drawn, so the whole IP's area is an estimate: ``python3
+benches/area_estimate.py`` sums the devices of every netlist at their
+footprints (MIM and rppd at w times l, npn13G2 and MOS at the bounding boxes
+of the kit's PCells), doubles the sum for spacing, taps and wiring, and adds
+the coils (40 um of diameter a nH, at least 50 um, with 20 um of keep-out)
+and one pad a port at 100 um pitch. The same rule gives 31029 um2 for the
+drawn core, 1.03 times its true area. The factor of 2 was chosen with the
+core's device area known, so that agreement is not an independent check.
+
+===========================================  ==============
+block                                        estimate (um2)
+===========================================  ==============
+ledrix_lna                                   299004
+ledrix_bias                                  40463
+ledrix_lobuf                                 23702
+ledrix_mixer_core (drawn: 30258)             31029
+top level (capacitors and emitter coils)     54129
+pads, 8                                      80000
+total, an estimate                           528328
+===========================================  ==============
+
+The LNA's two 64 pF stage 2 filter capacitors and its two 5 nH load coils
+take about half of the total (286000 um2). A MIM array packs more densely
+than the factor of 2 allows, so the estimate is likely high there.
+
+Curves
+------
+
+``make plots`` (benches/plots.py) draws these from @RUN_PLOTS@. Each
+picture's note names its run. They show extracted figures, and the
+compression curve also the model at every corner.
+
+Conversion gain from 6 to 18 GHz in 1 GHz steps at tt and slow_hot, from
+``make cg-sweep`` (``signoff sim benches/review.toml cg_sweep --corner
+tt,slow_hot``, the cg bench's method) at commit 585e4b7 on the circuits of
+commit 7573386, which the model work did not change. The 10 GHz points equal
+the cg row's figures.
+
+.. image:: plots/cg_sweep.png
+
+Gain at 6, 10 and 18 GHz at every corner:
+
+.. image:: plots/cg.png
+
+Compression at 10 GHz, the model at each corner and the transistors' four
+drives at tt:
+
+.. image:: plots/p1db.png
+
+.. image:: plots/s11.png
+
+.. image:: plots/psrr.png
+
+The noise factor at tt by device group, in the worse held state:
+
+.. image:: plots/noise.png
+
+``make layout-png`` draws the core's picture from its GDS (see Drawn core).
+
 Floorplan and wire loads
 ------------------------
 
@@ -197,52 +417,6 @@ in the work tree at commit 32bf130, and the gain from the run named under
 Results. The bias cell, the only block changed between the two commits, is
 not in the core bench.
 
-Results
--------
-
-The figures below come from ``signoff run signoff/ledrix.toml`` in the work
-tree at commit 7f842f0 on 2026-12-20, verdict SIGNOFF OPEN. .ci/run on a
-clean clone of commit f337563 gave every figure equal, and the core's own row
-equal to the figures given above. Every figure is
-extracted: the core is its extracted netlist and the other blocks are
-schematics with estimated wire loads. signoff prints them as schematic,
-because it names the view by the blocks that stay schematic.
-
-=====================================  ==========  =========  =========  =========  =========  =========
-figure (extracted)                     limit       tt         slow_cold  slow_hot   fast_hot   fast_cold
-=====================================  ==========  =========  =========  =========  =========  =========
-conversion gain at 10 GHz (dB)         >= 8        11.97      11.56      10.57      12.48      12.95
-gain at 6 GHz less 10 GHz (dB)         -3 to 3     0.13       0.07       0.11       0.21       0.19
-gain at 18 GHz less 10 GHz (dB)        -3 to 3     -0.23      -0.36      -0.47      -0.14      -0.09
-worst S11, 6 to 18 GHz (dB)            <= -8       -14.05     -11.15     -9.30      -16.70     -16.42
-supply rejection, worst sample (dB)    >= 40       49.82      50.45      50.50      46.21      48.31
-largest Vce at 2.625 V (V)             <= 1.5      1.274      1.397      1.283      1.134      1.363
-LNA phase margin (deg)                 >= 45       125.7      124.3      130.1      126.4      123.0
-bias start-up (us)                     <= 20       0.40       1.64       1.49       0          0
-input P1dB at 10 GHz (dBm)             >= -18      -12.33
-DSB noise figure estimate (dB)         <= 7        6.44
-supply current (mA)                    <= 50       24.69
-=====================================  ==========  =========  =========  =========  =========  =========
-
-The noise estimate of 6.44 dB also misses the specification's 5.5 dB stretch
-row. Its largest shares of the noise factor (4.41 in all, 1.0 of it the
-source) are the quad in transition (1.34) and the LNA (1.26), then the IF
-loads (0.29), the bleed devices (0.23) and the core's resistors (0.14). The LO
-at the quad bases measures 0.46 V peak differential at tt, so the quad spends
-0.144 of each period in transition. A start-up figure of 0 means that every
-bias current is within 2 % of its final value before the supply reaches 95 %.
-
-The same benches run with the schematic core (``signoff sim
-signoff/ledrix.toml cg p1db noise s11 psrr idd vce stability startup
---schematic`` at commit 32bf130) read within 0.15 dB of the extracted core
-in every gain, S11 and noise figure. Extraction costs 0.03 dB of gain at
-slow_hot and 0.08 to 0.15 dB of flatness at 18 GHz, and lowers the noise
-estimate from 6.54 to 6.44 dB. The supply rejection reads 49.82 to 54.34 dB
-on the schematic core. Its worst samples differ by 2.6 to 3.9 dB because
-extraction renumbers the core's devices, which draws every mismatch sample
-afresh: a schematic draw after the bias cell's capacitors were tiled reads
-46.68 dB at fast_hot (``make psrr-paths CORNER=fast_hot`` below).
-
 Methods
 -------
 
@@ -289,6 +463,19 @@ loop is probed by double injection at the node between each feedback resistor
 and its coupling capacitor, in a copy of the netlist, with the whole front end
 as its load. Start-up ramps the bias cell's supply over 10 us and over 1 ms
 with each output loaded by a replica of its consumer's input device.
+
+Planted faults
+--------------
+
+Each planted fault is a patch under tests/faults/ that signoff applies to a
+copy of the project. The fault check passes only when the named item fails
+in the copy.
+
+================================  ==========================================================  ======================
+patch                             slip                                                        caught by
+================================  ==========================================================  ======================
+@FAULTROWS@
+================================  ==========================================================  ======================
 
 Design-review runs
 ------------------
@@ -407,20 +594,13 @@ loaded by the common-base input with bench bias. Stage 1 compressed 0, 0.05,
 into the emitters 0.26 dB at -18 dBm. The same run gave 30.0 mS at 10 GHz,
 -14.8 dB of S11 and a 3.52 dB noise figure for the LNA alone.
 
-Curves
-------
-
-The plots are generated by ``make plots`` (benches/plots.py) from the records
-of the signoff run named under Results, in build/signoff/ledrix. They show
-extracted figures. ``make layout-png`` draws the core's picture from its GDS.
-
-.. image:: plots/cg.png
-.. image:: plots/s11.png
-.. image:: plots/psrr.png
-.. image:: plots/p1db.png
-
 Open items
 ----------
 
-Everything that is not met or not built is listed, with its reason, in
-signoff/pending, which CI prints.
+signoff/pending lists what is not met or not built, with its reason, and CI
+prints it. At this revision it holds:
+
+- nf_stretch: the DSB noise estimate reads @nf@ dB at tt against the
+  stretch row's 5.5 dB. The quad in transition and the LNA take 1.34 and 1.26
+  of the noise factor.
+- gain_range: the controlled-feedback gain range of 0 to 12 dB is later work.

@@ -169,7 +169,7 @@ with the run that made them.
        whole-circuit transient reads the top level. Nothing is fitted to the
        whole-circuit figure.
      - model_cg row (CI); the planted fault
-       tests/faults/top_coupling_capacitor.patch
+       tests/faults/coupling_cap_side.patch
    * - M2
      - White input noise multiplied by a sampled switching sign comes out
        white with its full variance, because every odd LO harmonic folds its
