@@ -471,11 +471,27 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a
 copy of the project. The fault check passes only when the named item fails
 in the copy.
 
-================================  ==========================================================  ======================
-patch                             slip                                                        caught by
-================================  ==========================================================  ======================
-@FAULTROWS@
-================================  ==========================================================  ======================
+.. list-table::
+   :header-rows: 1
+   :widths: 25 50 25
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - quad_collector_track.patch
+     - The drawing script picks each quad collector's IF track from its base
+       net, so one switching pair is wired with its LO phase inverted.
+     - LVS of the drawn core (signoff/ledrix_mixer_core.toml)
+   * - lna_feedback_length.patch
+     - The LNA's stage 1 feedback rppd is 34.2 um long, not 3.42 um, so about
+       4.5 kohm against 480 ohm.
+     - s11 row, at every corner (-1.6 to -2.4 dB)
+   * - coupling_cap_side.patch
+     - The top level's coupling capacitors are 3.65 um a side, not 36.5 um,
+       about 20 fF. The block fits couple through 2 pF themselves and do not
+       see it. The whole circuit's gain at 10 GHz rises by 6 to 11 dB,
+       because the LNA's load coil now peaks there unloaded.
+     - model_cg row
 
 Design-review runs
 ------------------
