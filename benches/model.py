@@ -29,13 +29,13 @@ TWO_TONE_HZ = (10e9, 10.01e9)
 TWO_TONE_DBM = (-40.0, -30.0)
 MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 
-LNA_BODY = """
-.include benches/model_lna.inc
-.options method=gear reltol=1e-4
-.save v(rs_p) v(rs_n) i(Vie_p) i(Vie_n)
-.control
-set wr_singlescale
-set wr_vecnames
+def block_deck(fixture, saves, control):
+    """A block run on one of the model bench's fixtures, its records written by wrdata."""
+    return "\n".join([f".include benches/{fixture}", ".options method=gear reltol=1e-4", saves, ".control",
+                      "set wr_singlescale", "set wr_vecnames", control.strip("\n"), ".endc"])
+
+
+LNA_CONTROL = """
 foreach drive {drives}
   alterparam rf_dbm = $drive
   reset
@@ -46,27 +46,16 @@ foreach drive {drives}
   wrdata $record voc ie
   destroy all
 end
-.endc"""
+"""
 
-CORE_BODY = """
-.include benches/model_core.inc
-.options method=gear reltol=1e-4
-.save v(if_p) v(if_n) i(Vie_p) i(Vie_n)
-.control
-set wr_singlescale
-set wr_vecnames
+CORE_CONTROL = """
 tran 2p 25n 0 2p
 let vif = v(if_p) - v(if_n)
 let ie = i(Vie_p) - i(Vie_n)
 wrdata core_record vif ie
-.endc"""
+"""
 
-IF_BODY = """
-.include benches/model_core.inc
-.options method=gear reltol=1e-4
-.control
-set wr_singlescale
-set wr_vecnames
+IF_CONTROL = """
 alterparam irf_diff = 0
 alterparam lo_side = 0
 alterparam lo_hold = 0.25
@@ -77,7 +66,7 @@ let z = (v(if_p) - v(if_n)) / (i(Vie_p) - i(Vie_n))
 let zr = real(z)
 let zi = imag(z)
 wrdata if_record zr zi
-.endc"""
+"""
 
 
 def deck_body(name):
@@ -107,9 +96,10 @@ def start_runs(header, netlist, folder):
     mismatch.parent.mkdir(exist_ok=True)
     mismatch.write_text(mismatch_header(Path(header).read_text()))
     runs = {
-        "lna": (header, LNA_BODY.format(drives=" ".join(str(drive) for drive in LNA_DRIVES_DBM))),
-        "core": (header, CORE_BODY),
-        "ifresp": (header, IF_BODY),
+        "lna": (header, block_deck("model_lna.inc", ".save v(rs_p) v(rs_n) i(Vie_p) i(Vie_n)",
+                                   LNA_CONTROL.format(drives=" ".join(str(drive) for drive in LNA_DRIVES_DBM)))),
+        "core": (header, block_deck("model_core.inc", ".save v(if_p) v(if_n) i(Vie_p) i(Vie_n)", CORE_CONTROL)),
+        "ifresp": (header, block_deck("model_core.inc", "", IF_CONTROL)),
         "noise": (header, deck_body("noise.sp")),
         "psrr": (mismatch, deck_body("psrr.sp")),
         "circuit": (header, deck_body("cg_10g.sp")),
