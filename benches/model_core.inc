@@ -5,9 +5,11 @@
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.2
 
-* bench bias, ptat as the bias cell gives it
-Bcb 0 vb_cb i={200u*(temper+273.15)/300.15}
-Bbleed vb_bleed 0 i={100u*(temper+273.15)/300.15}
+* the bias cell itself, its lna and lo buffer outputs loaded by their input devices
+Xbias vdd 0 ib1 ib2 ib_lo vb_cb vb_bleed ledrix_bias
+Xql1 ib1 ib1 0 0 npn13G2 Nx=2
+Xql2 ib2 ib2 0 0 npn13G2 Nx=1
+Xqlo ib_lo ib_lo 0 0 npn13G2 Nx=1
 
 * lna stage 2 output as in the core bench: 8.7 kohm and 16 fF a side, coil to a node held at rf ground
 Vmid mid 0 {vdd-0.63}

@@ -8,11 +8,10 @@
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.2
 
-* bench bias, ptat as the bias cell gives it
-Bib1 0 ib1 i={100u*(temper+273.15)/300.15}
-Bib2 0 ib2 i={100u*(temper+273.15)/300.15}
-Bcb 0 vb_cb i={200u*(temper+273.15)/300.15}
-Bbleed vb_bleed 0 i={100u*(temper+273.15)/300.15}
+* the bias cell itself, because its currents follow the resistor corner as well as temperature;
+* the lo buffer's reference is replaced by its input device
+Xbias vdd 0 ib1 ib2 ib_lo vb_cb vb_bleed ledrix_bias
+Xqlo ib_lo ib_lo 0 0 npn13G2 Nx=1
 
 Vrf_p rs_p 0 sin(0 {rf_side} {f_rf} 0 0 0)
 Vrf_n rs_n 0 sin(0 {rf_side} {f_rf} 0 0 180)

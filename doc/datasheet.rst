@@ -204,7 +204,9 @@ The model bench (``benches/model.py``, the bench named model in
 signoff/ledrix.toml) fits the parameters at each corner from simulations of
 the blocks through the corner's models and netlists, with the extracted core.
 None of them reads circuits/ledrix.sp, so the comparison with the whole
-circuit tests how the blocks compose.
+circuit tests how the blocks compose. Every block run is biased by the bias
+cell itself, because its currents follow the rppd corner as well as
+temperature (design review case M8).
 
 - g1, g3, g5: the LNA with the pads, its coupling capacitors, the emitter
   coils and the wire loads, driving the core's emitters with the quad held,

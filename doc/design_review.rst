@@ -7,7 +7,7 @@ review. The table keeps every case that held for the plan, what was done about
 it and the bench, test or run that now covers it. Cases R1 to R11 are the
 first review's, cases S1 and S2 the second's. Cases W1 to W3 and X1 came from
 reading the netlists and waveforms of the first transistor cut, and cases M1
-to M7 from building the model. Make targets
+to M8 from building the model. Make targets
 named here run outside CI, and their figures are recorded in the datasheet
 with the run that made them.
 
@@ -221,3 +221,17 @@ with the run that made them.
        mismatch sections (seed 1) at each corner, and the model takes that
        rejection.
      - model bench (CI)
+   * - M8
+     - The model's block runs first took their bias from ideal PTAT
+       sources, while the bias cell's currents also follow the rppd corner:
+       131.6 uA against 119.3 uA at fast_hot and 109.2 uA against 119.3 uA
+       at slow_hot (``signoff sim benches/review.toml bias_block``). The model
+       then read 0.91 dB under the transistors at fast_hot and 0.87 dB at
+       fast_cold, inside the 1 dB limit by less than a tenth of a dB
+       (.ci/run on a clean clone of commit 2ae0dd9).
+     - serious
+     - Every block run of the model bench is biased by the bias cell itself,
+       its unused outputs loaded by their consumers' input devices. The
+       difference at fast_hot fell to 0.16 dB (``make model
+       CORNER=fast_hot``).
+     - model_cg row (CI)

@@ -28,10 +28,11 @@ subcircuit on the kit's devices.
 
 ## Results
 
-Figures from .ci/run on a clean clone of commit f337563 on 2026-12-20 (19 minutes on 8 cores, exit 0): `signoff run signoff/ledrix.toml` ended SIGNOFF OPEN and `signoff run signoff/ledrix_mixer_core.toml` SIGNOFF PASS. Every figure equals that of the work-tree run at commit 7f842f0 that the datasheet names.
+Figures from .ci/run on a clean clone of commit @CICOMMIT@ on 2026-12-21 (@CIMIN@ minutes on 8 cores, exit 0): `signoff run signoff/ledrix.toml` ended SIGNOFF OPEN and `signoff run signoff/ledrix_mixer_core.toml` SIGNOFF PASS.
 The mixer core is drawn, and every whole-circuit figure simulates its extracted
 netlist with the other blocks as schematics with estimated wire loads, so each
-is marked extracted. None comes from the model, which does not exist yet.
+is marked extracted. The model rows come from the real-number SystemVerilog
+model, fitted at each corner from block runs, and are marked model.
 Everything that fails is on signoff/pending.
 
 | row | limit | worst figure | where | status |
@@ -49,9 +50,10 @@ Everything that fails is on signoff/pending.
 | lna_stability, phase margin | at least 45 deg | 123.0 deg | fast_cold | met, extracted |
 | bias_startup, 10 us and 1 ms ramps | at most 20 us | 1.64 us | slow_cold | met, extracted |
 | core_zt_10g, core transimpedance at 10 GHz (own row) | at least 100 ohm | 124.83 ohm | fast_hot | met, extracted |
-| model_cg, model against transistors | at most 1 dB | not measured | | pending: no model yet |
-| beat, model beat-tone margin | at least 10 dB | not measured | | pending: no model yet |
-| iip3_stretch, model IIP3 (stretch) | at least -8 dBm | not measured | | pending: no model yet |
+| model_cg, model gain against the transistors' at 10 GHz | at most 1 dB | @ERRW@ | @ERRWC@ | met, model against extracted |
+| beat, beat tone 5 MHz from a -25 dBm tone, 10 us record | at least 10 dB | @BEAT@ dB | tt | met, model |
+| iip3_stretch, IIP3 at 10 and 10.01 GHz (stretch) | at least -8 dBm | @IIP3@ dBm | tt | met, model |
+| model input P1dB at 10 GHz (datasheet figure, no row) | none | @MP1DB@ | @MP1DBC@ | model |
 | nf_stretch, noise figure (stretch) | at most 5.5 dB | 6.44 dB | tt | missed, extracted, listed in signoff/pending |
 
 The drawn core measures 30258 um2 (signoff's area figure) with zero DRC
