@@ -57,9 +57,12 @@ Everything that fails is on signoff/pending.
 | nf_stretch, noise figure (stretch) | at most 5.5 dB | 6.44 dB | tt | missed, extracted, listed in signoff/pending |
 
 The drawn core measures 30258 um2 (signoff's area figure) with zero DRC
-errors and an LVS match, and its planted layout fault is caught by LVS.
-doc/datasheet.rst has every corner, the figures on the schematic core and the
-design-review runs.
+errors and an LVS match. The whole IP is estimated at 0.53 mm2 from its
+devices (benches/area_estimate.py, an estimate, not a drawn figure). The three
+planted faults are caught: the layout slip by LVS, the LNA feedback slip by
+the s11 row and the top-level coupling slip by the model_cg row.
+doc/datasheet.rst has every corner, the model's parameters and P1dB at every
+corner, the figures on the schematic core and the design-review runs.
 
 ## Tools
 
@@ -80,14 +83,15 @@ The project needs these tools on the machine, where CI finds them too:
 typical corner. `make layout` draws the mixer core into
 build/gds/ledrix_mixer_core.gds, and every target that simulates the whole
 circuit makes it first. `make test` installs the Python packages and runs the
-measurement scripts' tests. `make signoff` runs the whole sign-off of the
+measurement scripts' and the model's tests. `make signoff` runs the whole sign-off of the
 front end, and `make bench BENCH=s11 CORNER=fast_cold` runs one bench at one
 corner while designing. `make model CORNER=slow_hot` runs the model bench
 at one corner: the block runs, the fit, the model's records and the
 whole-circuit comparison. `make psrr-paths`, `make worst-seed`, `make lna-drive`,
-`make crossings` and `make lo-drive` are the design-review runs that stay
-outside CI. `make plots` and `make layout-png` redraw the datasheet's
-pictures. CI runs `.ci/run`, which signs off every configuration in signoff/.
+`make crossings`, `make lo-drive` and `make cg-sweep` are the design-review
+runs that stay outside CI. `make plots` and `make layout-png` redraw the
+datasheet's pictures; `make plots PLOTS="cg_sweep noise" RUN=DIR
+RUN_NAME=TEXT` draws some of them from another run's folder. CI runs `.ci/run`, which signs off every configuration in signoff/.
 
 ## Layout of the repository
 
