@@ -91,15 +91,67 @@ def mismatch_header(text):
     return "\n".join(lines) + "\n"
 
 
+BIAS_BODY = """
+Vsup vsup 0 {vdd}
+Xbias vsup 0 n_lna1 n_lna2 n_lo n_cb n_bleed ledrix_bias
+.include benches/bias_loads.inc
+.options method=gear reltol=1e-4
+.control
+op
+let lna1 = i(vi_lna1)
+let lna2 = i(vi_lna2)
+let cb = i(vi_cb)
+let bleed = i(vi_bleed)
+echo "bias i_lna1 = $&lna1"
+echo "bias i_lna2 = $&lna2"
+echo "bias i_cb = $&cb"
+echo "bias i_bleed = $&bleed"
+.endc"""
+# the bias cell's outputs at tt are 100, 100, 200 and 100 uA
+BIAS_NOMINAL_A = {"i_lna1": 100e-6, "i_lna2": 100e-6, "i_cb": 200e-6, "i_bleed": 100e-6}
+
+
+def bias_currents(log):
+    """The bias cell's output currents from its operating-point log, each within a factor of 2 of nominal."""
+    currents = {}
+    for name, nominal in BIAS_NOMINAL_A.items():
+        match = re.search(rf"^bias {name} = (\S+)\s*$", log, re.MULTILINE)
+        if not match:
+            raise MeasurementError(f"bias run printed no {name}")
+        try:
+            value = float(match.group(1))
+        except ValueError:
+            raise MeasurementError(f"bias run printed {name} = {match.group(1)}") from None
+        if not nominal / 2 < value < nominal * 2:
+            raise MeasurementError(f"bias current {name} = {value:.4g} A is not near {nominal:.4g} A")
+        currents[name] = value
+    return currents
+
+
+def bias_parameters(header, netlist, folder):
+    """.param lines with the bias cell's output currents at this corner."""
+    run_folder = folder / "bias"
+    run_folder.mkdir(exist_ok=True)
+    ngspice_run.write_spiceinit(run_folder)
+    log = ngspice_run.run(run_folder, "bias", ngspice_run.deck_text("ledrix model bench, bias", header, netlist,
+                                                                   BIAS_BODY))
+    currents = bias_currents(log)
+    print("bias currents " + ", ".join(f"{name} {value * 1e6:.2f} uA" for name, value in currents.items()),
+          file=sys.stderr)
+    return "\n".join(f".param {name}={value:.6e}" for name, value in currents.items())
+
+
 def start_runs(header, netlist, folder):
     mismatch = folder / "psrr" / "header_mismatch.spice"
     mismatch.parent.mkdir(exist_ok=True)
     mismatch.write_text(mismatch_header(Path(header).read_text()))
+    bias = bias_parameters(header, netlist, folder)
     runs = {
-        "lna": (header, block_deck("model_lna.inc", ".save v(rs_p) v(rs_n) i(Vie_p) i(Vie_n)",
+        "lna": (header, bias + "\n" + block_deck("model_lna.inc", ".save v(rs_p) v(rs_n) i(Vie_p) i(Vie_n)",
                                    LNA_CONTROL.format(drives=" ".join(str(drive) for drive in LNA_DRIVES_DBM)))),
-        "core": (header, block_deck("model_core.inc", ".save v(if_p) v(if_n) i(Vie_p) i(Vie_n)", CORE_CONTROL)),
-        "ifresp": (header, block_deck("model_core.inc", "", IF_CONTROL)),
+        "core": (header, bias + "\n" + block_deck("model_core.inc", ".save v(if_p) v(if_n) i(Vie_p) i(Vie_n)",
+                                                  CORE_CONTROL)),
+        "ifresp": (header, bias + "\n" + block_deck("model_core.inc", "", IF_CONTROL)),
         "noise": (header, deck_body("noise.sp")),
         "psrr": (mismatch, deck_body("psrr.sp")),
         "circuit": (header, deck_body("cg_10g.sp")),

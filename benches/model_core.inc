@@ -5,11 +5,9 @@
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.2
 
-* the bias cell itself, its lna and lo buffer outputs loaded by their input devices
-Xbias vdd 0 ib1 ib2 ib_lo vb_cb vb_bleed ledrix_bias
-Xql1 ib1 ib1 0 0 npn13G2 Nx=2
-Xql2 ib2 ib2 0 0 npn13G2 Nx=1
-Xqlo ib_lo ib_lo 0 0 npn13G2 Nx=1
+* bias currents of the bias cell at this corner, from the model bench's own operating point of it
+Icb 0 vb_cb dc {i_cb}
+Ibleed vb_bleed 0 dc {i_bleed}
 
 * lna stage 2 output as in the core bench: 8.7 kohm and 16 fF a side, coil to a node held at rf ground
 Vmid mid 0 {vdd-0.63}

@@ -8,10 +8,11 @@
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.2
 
-* the bias cell itself, because its currents follow the resistor corner as well as temperature;
-* the lo buffer's reference is replaced by its input device
-Xbias vdd 0 ib1 ib2 ib_lo vb_cb vb_bleed ledrix_bias
-Xqlo ib_lo ib_lo 0 0 npn13G2 Nx=1
+* bias currents of the bias cell at this corner, from the model bench's own operating point of it
+Iib1 0 ib1 dc {i_lna1}
+Iib2 0 ib2 dc {i_lna2}
+Icb 0 vb_cb dc {i_cb}
+Ibleed vb_bleed 0 dc {i_bleed}
 
 Vrf_p rs_p 0 sin(0 {rf_side} {f_rf} 0 0 0)
 Vrf_n rs_n 0 sin(0 {rf_side} {f_rf} 0 0 180)

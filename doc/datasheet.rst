@@ -204,9 +204,9 @@ The model bench (``benches/model.py``, the bench named model in
 signoff/ledrix.toml) fits the parameters at each corner from simulations of
 the blocks through the corner's models and netlists, with the extracted core.
 None of them reads circuits/ledrix.sp, so the comparison with the whole
-circuit tests how the blocks compose. Every block run is biased by the bias
-cell itself, because its currents follow the rppd corner as well as
-temperature (design review case M8).
+circuit tests how the blocks compose. The block runs take their bias
+currents from an operating point of the bias cell at the same corner, because
+those follow the rppd corner as well as temperature (design review case M8).
 
 - g1, g3, g5: the LNA with the pads, its coupling capacitors, the emitter
   coils and the wire loads, driving the core's emitters with the quad held,
@@ -219,12 +219,14 @@ temperature (design review case M8).
   fitted as one pole.
 - alpha: the core with the LO running at its buffer's level and amplitude,
   fed at -30 dBm's current by a Norton source with the LNA's output
-  impedance (the core bench's fixture), the 100 MHz IF over the 10 GHz
+  impedance (as in the core bench), the 100 MHz IF over the 10 GHz
   emitter-pin current, divided by c R0 / sqrt(1 + (f_IF / f_p)^2).
-- F: the noise bench's DSB estimate at the corner.
+- F: the noise deck's DSB estimate (the noise bench's method), run at the
+  corner on the whole circuit.
 - PSRR: the psrr deck on one seeded draw of the kit's mismatch sections
   (seed 1), the worse steered state from 1 to 200 MHz. A nominal run has no
-  mismatch and would read the symmetric circuit.
+  mismatch and would read the symmetric circuit. The draw is the psrr row's
+  sample 1 (56.23 dB at tt in both).
 
 Benches share no results, so the model bench also runs the whole circuit's
 10 GHz transient at -30 dBm (the cg bench's method) for the comparison, and

@@ -230,8 +230,11 @@ with the run that made them.
        fast_cold, inside the 1 dB limit by less than a tenth of a dB
        (.ci/run on a clean clone of commit 2ae0dd9).
      - serious
-     - Every block run of the model bench is biased by the bias cell itself,
-       its unused outputs loaded by their consumers' input devices. The
-       difference at fast_hot fell to 0.16 dB (``make model
-       CORNER=fast_hot``).
+     - The model bench first finds the bias cell's operating point at the
+       corner, each output into its consumer's input device
+       (benches/bias_loads.inc, shared with the start-up bench), and its
+       block runs take those currents. The difference at fast_hot fell to
+       0.16 dB (``make model CORNER=fast_hot``). The bias cell itself in
+       every block transient gave the same figure but made .ci/run take
+       30.2 minutes on a clean clone of commit 60def52.
      - model_cg row (CI)
