@@ -108,9 +108,11 @@ ledrix_wires       estimate    Routes between blocks, from the floorplan below.
 Results
 -------
 
-The figures below come from @RUN@. The view column says where each comes
-from: extracted means the whole circuit with the core's extracted netlist and
-the other blocks as schematics with estimated wire loads, and model means the
+The figures below come from .ci/run on a clean clone of commit a673fd8 on
+2026-12-21 (26 minutes on 8 cores, exit 0), in which both configurations
+ended SIGNOFF PASS. The view column says where each comes from: extracted
+means the whole circuit with the core's extracted netlist and the other
+blocks as schematics with estimated wire loads, and model means the
 SystemVerilog model fitted at that corner. signoff prints every whole-circuit
 row as schematic, because it names the view by the blocks that stay
 schematic.
@@ -118,26 +120,26 @@ schematic.
 ======================================  ==========  =========  =========  =========  =========  =========  =========
 figure                                  limit       view       tt         slow_cold  slow_hot   fast_hot   fast_cold
 ======================================  ==========  =========  =========  =========  =========  =========  =========
-conversion gain at 10 GHz (dB)          >= 8        extracted  @cg@
-gain at 6 GHz less 10 GHz (dB)          -3 to 3     extracted  @cg6@
-gain at 18 GHz less 10 GHz (dB)         -3 to 3     extracted  @cg18@
-worst S11, 6 to 18 GHz (dB)             <= -8       extracted  @s11@
-supply rejection, worst sample (dB)     >= 40       extracted  @psrr@
-largest Vce at 2.625 V (V)              <= 1.5      extracted  @vce@
-LNA phase margin (deg)                  >= 45       extracted  @pm@
-bias start-up (us)                      <= 20       extracted  @startup@
-input P1dB at 10 GHz (dBm)              >= -18      extracted  @p1db@
-DSB noise figure estimate (dB)          <= 7        extracted  @nf@
-supply current (mA)                     <= 50       extracted  @idd@
-core transimpedance, 10 GHz (ohm)       >= 100      extracted  @zt@
-model gain less transistors' (dB)       |x| <= 1    model      @err@
-beat-tone margin (dB)                   >= 10       model      @beat@
-IIP3, 10 and 10.01 GHz (dBm)            >= -8 (s)   model      @iip3@
-input P1dB at 10 GHz (dBm)              none        model      @mp1db@
+conversion gain at 10 GHz (dB)          >= 8        extracted  11.97      11.56      10.57      12.48      12.95
+gain at 6 GHz less 10 GHz (dB)          -3 to 3     extracted  0.13       0.07       0.11       0.21       0.19
+gain at 18 GHz less 10 GHz (dB)         -3 to 3     extracted  -0.23      -0.36      -0.47      -0.14      -0.09
+worst S11, 6 to 18 GHz (dB)             <= -8       extracted  -14.05     -11.15     -9.30      -16.70     -16.42
+supply rejection, worst sample (dB)     >= 40       extracted  49.82      50.45      50.50      46.21      48.31
+largest Vce at 2.625 V (V)              <= 1.5      extracted  1.274      1.397      1.283      1.134      1.363
+LNA phase margin (deg)                  >= 45       extracted  125.7      124.3      130.1      126.4      123.0
+bias start-up (us)                      <= 20       extracted  0.40       1.64       1.49       0.00       0.00
+input P1dB at 10 GHz (dBm)              >= -18      extracted  -12.33
+DSB noise figure estimate (dB)          <= 7        extracted  6.44
+supply current (mA)                     <= 50       extracted  24.69
+core transimpedance, 10 GHz (ohm)       >= 100      extracted  130.23     134.34     130.87     124.83     124.89
+model gain less transistors' (dB)       |x| <= 1    model      0.28       0.59       0.58       0.16       0.10
+beat-tone margin (dB)                   >= 10       model      21.79
+IIP3, 10 and 10.01 GHz (dBm)            >= -8 (s)   model      -2.52
+input P1dB at 10 GHz (dBm)              none        model      -11.80     -13.93     -11.20     -9.73      -13.71
 ======================================  ==========  =========  =========  =========  =========  =========  =========
 
 Limits marked (s) are stretch rows, which gate nothing. The DSB noise
-estimate of @nf@ dB also misses the specification's 5.5 dB stretch row. Its
+estimate of 6.44 dB also misses the specification's 5.5 dB stretch row. Its
 largest shares of the noise factor (4.41 in all, 1.0 of it the source) are
 the quad in transition (1.34) and the LNA (1.26), then the IF loads (0.29),
 the bleed devices (0.23) and the core's resistors (0.14). The LO at the quad
@@ -147,11 +149,13 @@ current is within 2 % of its final value before the supply reaches 95 %. The
 core's transimpedance is the row of signoff/ledrix_mixer_core.toml (see
 Drawn core).
 
-The model's P1dB lies @P1DBDIFF@ above the transistors' at tt
-(@mp1db_tt@ against @p1db@ dBm), because its drive sweep is read from 5 to
-6 ns where the p1db bench reads from 5 to 25 ns, and the LNA's bias shifts
-slowly under heavy drive (design review case M6). Its IIP3 of @iip3@ dBm
-comes from slopes of @slopes@ between the two drives.
+The model's P1dB lies 0.53 dB above the transistors' at tt (-11.80 against
+-12.33 dBm). The model compresses only where the LNA drives the core's
+emitters and leaves out the core's own compression at large IF swing, which
+is the likely cause, though it was not separated by a run (design review
+case M6). Its IIP3 of -2.52 dBm comes from slopes of 0.996 and
+2.996 between the two drives, and leaves out the core's third-order
+products in the same way.
 
 The same benches run with the schematic core (``signoff sim
 signoff/ledrix.toml cg p1db noise s11 psrr idd vce stability startup
@@ -226,7 +230,7 @@ those follow the rppd corner as well as temperature (design review case M8).
 - PSRR: the psrr deck on one seeded draw of the kit's mismatch sections
   (seed 1), the worse steered state from 1 to 200 MHz. A nominal run has no
   mismatch and would read the symmetric circuit. The draw is the psrr row's
-  sample 1 (56.23 dB at tt in both).
+  sample 1, whose figure it equals at every corner.
 
 Benches share no results, so the model bench also runs the whole circuit's
 10 GHz transient at -30 dBm (the cg bench's method) for the comparison, and
@@ -248,21 +252,21 @@ the 10 MHz grid of a 100 ns record. The fundamental's and the product's
 lines are fitted through both drives with their measured slopes, and the
 lower of the two products' intercepts is taken.
 
-The fitted parameters and the comparison, from @RUN_SHORT@:
+The fitted parameters and the comparison, from the same run:
 
 =====================================  =========  =========  =========  =========  =========
 parameter or figure                    tt         slow_cold  slow_hot   fast_hot   fast_cold
 =====================================  =========  =========  =========  =========  =========
-LNA g1 into the core (mS)              @g1@
-core current transfer alpha            @alpha@
-IF transimpedance R0 (ohm)             @r0@
-IF pole f_p (MHz)                      @fp@
-noise figure F, DSB estimate (dB)      @F@
-supply rejection, seed 1 (dB)          @rej@
-model gain at 10 GHz (dB)              @mcg@
-transistors' gain at 10 GHz (dB)       @ccg@
-difference, magnitude (dB)             @err@
-model input P1dB (dBm)                 @mp1db@
+LNA g1 into the core (mS)              29.53      26.82      24.49      32.85      34.83
+core current transfer alpha            0.952      0.924      0.906      0.965      0.969
+IF transimpedance R0 (ohm)             219.8      230.4      229.7      208.4      208.4
+IF pole f_p (MHz)                      448        413        410        489        492
+noise figure F, DSB estimate (dB)      6.44       6.91       7.19       5.96       5.71
+supply rejection, seed 1 (dB)          56.23      56.18      56.38      55.62      56.31
+model gain at 10 GHz (dB)              11.70      10.97      9.99       12.32      12.86
+transistors' gain at 10 GHz (dB)       11.97      11.56      10.57      12.48      12.95
+difference, magnitude (dB)             0.28       0.59       0.58       0.16       0.10
+model input P1dB (dBm)                 -11.80     -13.93     -11.20     -9.73      -13.71
 =====================================  =========  =========  =========  =========  =========
 
 Area
@@ -298,7 +302,9 @@ than the factor of 2 allows, so the estimate is likely high there.
 Curves
 ------
 
-``make plots`` (benches/plots.py) draws these from @RUN_PLOTS@. Each
+``make plots`` (benches/plots.py) draws these from the records of the run named
+under Results (``make plots RUN=... RUN_NAME=...`` on that clone's build
+folder). Each
 picture's note names its run. They show extracted figures, and the
 compression curve also the model at every corner.
 
@@ -620,7 +626,7 @@ Open items
 signoff/pending lists what is not met or not built, with its reason, and CI
 prints it. At this revision it holds:
 
-- nf_stretch: the DSB noise estimate reads @nf@ dB at tt against the
+- nf_stretch: the DSB noise estimate reads 6.44 dB at tt against the
   stretch row's 5.5 dB. The quad in transition and the LNA take 1.34 and 1.26
   of the noise factor.
 - gain_range: the controlled-feedback gain range of 0 to 12 dB is later work.

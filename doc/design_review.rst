@@ -204,14 +204,20 @@ with the run that made them.
        measurement.
      - tests/test_model_records.py
    * - M6
-     - The LNA's bias settles slowly under heavy drive (its transconductance
-       at -10 dBm moves 0.13 dB between 2 and 20 ns), so a drive sweep read
-       early and the p1db bench, which reads from 5 to 25 ns, see slightly
-       different compression.
+     - The model compresses only where the LNA drives the core's emitters.
+       The core's own compression at large IF swing, and its third-order
+       products, are left out. The model's P1dB reads 0.53 dB above the
+       transistors' at tt, likely for that reason, and its IIP3 is that of
+       the LNA into the core.
+       The LNA's bias also settles slowly under heavy drive (its
+       transconductance at -10 dBm rises 0.13 dB between 2 and 20 ns), and
+       the drive sweep reads 5 to 6 ns.
      - minor
-     - None. The sweep reads 5 to 6 ns to keep the bench short. The model's
-       P1dB is a datasheet figure, and the datasheet gives it beside the
-       transistors' at tt.
+     - None yet. The model's P1dB and IIP3 are a datasheet figure and a
+       stretch row, and the datasheet gives the model's P1dB beside the
+       transistors'. A compression law for the core, fitted to a drive
+       sweep of the core bench, is the next step if the intercept is to be
+       relied on.
      - model bench (CI), p1db row (CI)
    * - M7
      - A nominal run has no mismatch, so its supply rejection reads the

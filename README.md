@@ -28,12 +28,12 @@ subcircuit on the kit's devices.
 
 ## Results
 
-Figures from .ci/run on a clean clone of commit @CICOMMIT@ on 2026-12-21 (@CIMIN@ minutes on 8 cores, exit 0): `signoff run signoff/ledrix.toml` ended SIGNOFF OPEN and `signoff run signoff/ledrix_mixer_core.toml` SIGNOFF PASS.
+Figures from .ci/run on a clean clone of commit a673fd8 on 2026-12-21 (26 minutes on 8 cores, exit 0): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS. The two open items of signoff/pending are the project's own and gate nothing in signoff: a missed stretch row, and the gain range of later work, which has no row in the locked limits.
 The mixer core is drawn, and every whole-circuit figure simulates its extracted
 netlist with the other blocks as schematics with estimated wire loads, so each
 is marked extracted. The model rows come from the real-number SystemVerilog
 model, fitted at each corner from block runs, and are marked model.
-Everything that fails is on signoff/pending.
+Everything not met or not built is on signoff/pending.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -50,10 +50,10 @@ Everything that fails is on signoff/pending.
 | lna_stability, phase margin | at least 45 deg | 123.0 deg | fast_cold | met, extracted |
 | bias_startup, 10 us and 1 ms ramps | at most 20 us | 1.64 us | slow_cold | met, extracted |
 | core_zt_10g, core transimpedance at 10 GHz (own row) | at least 100 ohm | 124.83 ohm | fast_hot | met, extracted |
-| model_cg, model gain against the transistors' at 10 GHz | at most 1 dB | @ERRW@ | @ERRWC@ | met, model against extracted |
-| beat, beat tone 5 MHz from a -25 dBm tone, 10 us record | at least 10 dB | @BEAT@ dB | tt | met, model |
-| iip3_stretch, IIP3 at 10 and 10.01 GHz (stretch) | at least -8 dBm | @IIP3@ dBm | tt | met, model |
-| model input P1dB at 10 GHz (datasheet figure, no row) | none | @MP1DB@ | @MP1DBC@ | model |
+| model_cg, model gain against the transistors' at 10 GHz | at most 1 dB | 0.59 dB (0.10 to 0.59) | slow_cold | met, model against extracted |
+| beat, beat tone 5 MHz from a -25 dBm tone, 10 us record | at least 10 dB | 21.79 dB | tt | met, model |
+| iip3_stretch, IIP3 at 10 and 10.01 GHz (stretch) | at least -8 dBm | -2.52 dBm | tt | met, model |
+| model input P1dB at 10 GHz (datasheet figure, no row) | none | -13.93 dBm (-13.93 to -9.73) | slow_cold | model |
 | nf_stretch, noise figure (stretch) | at most 5.5 dB | 6.44 dB | tt | missed, extracted, listed in signoff/pending |
 
 The drawn core measures 30258 um2 (signoff's area figure) with zero DRC
