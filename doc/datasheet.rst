@@ -132,7 +132,7 @@ input P1dB at 10 GHz (dBm)              >= -18      extracted  -12.33
 DSB noise figure estimate (dB)          <= 7        extracted  6.44
 supply current (mA)                     <= 50       extracted  24.69
 core transimpedance, 10 GHz (ohm)       >= 100      extracted  130.23     134.34     130.87     124.83     124.89
-model gain less transistors' (dB)       |x| <= 1    model      0.28       0.59       0.58       0.16       0.10
+model gain error, magnitude (dB)        <= 1        model      0.28       0.59       0.58       0.16       0.10
 beat-tone margin (dB)                   >= 10       model      21.79
 IIP3, 10 and 10.01 GHz (dBm)            >= -8 (s)   model      -2.52
 input P1dB at 10 GHz (dBm)              none        model      -11.80     -13.93     -11.20     -9.73      -13.71
