@@ -29,6 +29,7 @@ TWO_TONE_HZ = (10e9, 10.01e9)
 TWO_TONE_DBM = (-40.0, -30.0)
 MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 
+
 def block_deck(fixture, saves, control):
     """A block run on one of the model bench's fixtures, its records written by wrdata."""
     return "\n".join([f".include benches/{fixture}", ".options method=gear reltol=1e-4", saves, ".control",

@@ -1,0 +1,33 @@
+* the core as the lna sees it: coupling capacitors, emitter coils, wire loads, the core with its bias,
+* the lo buffer's output network and the baseband input; the fixture sets lo_side and lo_hold
+.param f_lo=9.9g lo_level={vdd-0.85}
+
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.2
+
+* bias currents of the bias cell at this corner, from the model bench's own operating point of it
+Icb 0 vb_cb dc {i_cb}
+Ibleed vb_bleed 0 dc {i_bleed}
+
+Xcc_p lna_p e_p cap_cmim w=36.5u l=36.5u
+Xcc_n lna_n e_n cap_cmim w=36.5u l=36.5u
+Xle_p e_p 0 ledrix_coil l=2n
+Xle_n e_n 0 ledrix_coil l=2n
+Xwires lna_p lna_n e_p e_n lo_p lo_n if_p if_n 0 ledrix_wires
+
+* current into the core's emitter pins
+Vie_p e_p ce_p 0
+Vie_n e_n ce_n 0
+Xcore ce_p ce_n lo_p lo_n if_p if_n vb_cb vb_bleed vdd 0 ledrix_mixer_core
+
+* lo buffer output: level, 72 ohm rppd load and 100 pH peaking coil a side
+Vlo_p lot_p 0 dc {lo_level+lo_hold} sin({lo_level+lo_hold} {lo_side} {f_lo} 0 0 0)
+Vlo_n lot_n 0 dc {lo_level-lo_hold} sin({lo_level-lo_hold} {lo_side} {f_lo} 0 0 180)
+Xrlo_p lot_p lom_p 0 rppd w=4u l=0.834u
+Xrlo_n lot_n lom_n 0 rppd w=4u l=0.834u
+Xllo_p lom_p lo_p ledrix_coil l=100p
+Xllo_n lom_n lo_n ledrix_coil l=100p
+
+* baseband input
+Rbb if_p if_n 1k
+Cbb if_p if_n 0.5p
