@@ -108,8 +108,8 @@ ledrix_wires       estimate    Routes between blocks, from the floorplan below.
 Results
 -------
 
-The figures below come from .ci/run on a clean clone of commit a673fd8 on
-2026-12-21 (26 minutes on 8 cores, exit 0), in which both configurations
+The figures below come from .ci/run on a clean clone of commit 683f402 on
+2026-12-21 (25 minutes on 8 cores, exit 0), in which both configurations
 ended SIGNOFF PASS. The view column says where each comes from: extracted
 means the whole circuit with the core's extracted netlist and the other
 blocks as schematics with estimated wire loads, and model means the

@@ -28,7 +28,7 @@ subcircuit on the kit's devices.
 
 ## Results
 
-Figures from .ci/run on a clean clone of commit a673fd8 on 2026-12-21 (26 minutes on 8 cores, exit 0): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS. The two open items of signoff/pending are the project's own and gate nothing in signoff: a missed stretch row, and the gain range of later work, which has no row in the locked limits.
+Figures from .ci/run on a clean clone of commit 683f402 on 2026-12-21 (25 minutes on 8 cores, exit 0): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS. The two open items of signoff/pending are the project's own and gate nothing in signoff: a missed stretch row, and the gain range of later work, which has no row in the locked limits.
 The mixer core is drawn, and every whole-circuit figure simulates its extracted
 netlist with the other blocks as schematics with estimated wire loads, so each
 is marked extracted. The model rows come from the real-number SystemVerilog
