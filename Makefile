@@ -2,7 +2,7 @@ CONFIG := signoff/ledrix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks crossings lo-drive cg-sweep clean layout layout-png
+.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level crossings lo-drive cg-sweep clean layout layout-png
 
 all: test cg
 
@@ -51,6 +51,10 @@ blocks:
 	signoff sim $(REVIEW) bias_block --corner $(CORNER)
 	signoff sim $(REVIEW) lobuf_block --corner $(CORNER)
 	signoff sim $(REVIEW) lna_block --corner $(CORNER)
+
+# the gain-bit level shifter alone, at the two corners of the logic supply
+level:
+	signoff sim $(REVIEW) level_block --corner slow_cold,fast_cold -j 2
 
 comma := ,
 
