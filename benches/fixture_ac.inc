@@ -25,7 +25,9 @@ Vlo_n ls_n 0 dc {lo_cm-lo_state*lo_steer/2} sin({lo_cm-lo_state*lo_steer/2} {lo_
 Rlo_p ls_p lo_p {r_lo}
 Rlo_n ls_n lo_n {r_lo}
 
-Xdut rf_p rf_n lo_p lo_n if_p if_n vdd_chip 0 ledrix
+.include benches/gain_drive.inc
+
+Xdut rf_p rf_n lo_p lo_n if_p if_n g0 g1 g2 g3 vdd_logic vdd_chip 0 ledrix
 
 * baseband input, noiseless because it belongs to the baseband
 Rbb if_p if_n 1k noisy=0

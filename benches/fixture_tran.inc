@@ -26,7 +26,9 @@ Rlo_n ls_n lb_n 50
 Clo_p lb_p lo_p 10p
 Clo_n lb_n lo_n 10p
 
-Xdut rf_p rf_n lo_p lo_n if_p if_n vdd_chip 0 ledrix
+.include benches/gain_drive.inc
+
+Xdut rf_p rf_n lo_p lo_n if_p if_n g0 g1 g2 g3 vdd_logic vdd_chip 0 ledrix
 
 * baseband input
 Rbb if_p if_n 1k

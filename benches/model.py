@@ -220,7 +220,7 @@ def fit(folders, temperature_c):
         "IF_R0": r0,
         "IF_POLE_HZ": pole,
         "NF_DB": 10 * math.log10(dsb_noise_factor(folders["noise"], temperature_c)),
-        "REJECTION_DB": rejection_db(folders["psrr"]),
+        "REJECTION_DB": rejection_db(folders["psrr"], 0),
         "SEED": 1,
     }
 

@@ -16,7 +16,7 @@ from model import MODEL_DRIVES_DBM
 from model_records import pin_amplitude, read_if_record, tone_amplitude
 from noise_post import SIDE_AND_INDEX, state_breakdowns
 from p1db import AMPLITUDES_DBM, RF_HZ
-from s11_post import RECORDS as S11_RECORDS, s11_db
+from s11_post import STEERED, s11_db
 from spectrum import MeasurementError, read_record
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,6 +28,7 @@ NOISE_RUNS = (RUN / "noise" / "tt", ROOT / "build" / "signoff" / "ledrix.sim.noi
 LIMITS = ROOT / "signoff" / "ledrix.limits.toml"
 OUT = ROOT / "doc" / "plots"
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_hot", "fast_cold")
+GAIN_STATES = (0, 1, 2, 3, 4)
 SIGNOFF_RUN = os.environ.get("RUN_NAME", "signoff run in build/signoff/ledrix")
 
 SWEEP_CORNERS = ("tt", "slow_hot")
@@ -71,10 +72,10 @@ def conversion_gain():
 
 
 def input_match():
-    fig, axes = figure("Differential S11, worse steered state")
+    fig, axes = figure("Differential S11, worst steered and gain state")
     for corner in CORNERS:
         curves = []
-        for name in S11_RECORDS:
+        for name in (f"s11_gain{gain}_state{state}" for gain in GAIN_STATES for state in STEERED):
             record = read_record(RUN / "s11" / corner / name)
             curves.append(s11_db(record["frequency"], record["v_re"] + 1j * record["v_im"],
                                  record["i_re"] + 1j * record["i_im"]))
@@ -88,10 +89,11 @@ def supply_rejection():
     for corner in CORNERS:
         worst = None
         for folder in sorted((RUN / "psrr").glob(f"{corner}_sample_*")):
-            ripple = np.max([read_record(folder / f"psrr_state{state}")["ripple"] for state in ("1", "-1")], axis=0)
+            ripple = np.max([read_record(folder / f"psrr_gain{gain}_state{state}")["ripple"]
+                             for gain in (0, 4) for state in STEERED], axis=0)
             if worst is None or ripple.max() > worst.max():
                 worst = ripple
-                frequency = read_record(folder / "psrr_state1")["frequency"]
+                frequency = read_record(folder / "psrr_gain0_state1")["frequency"]
         if worst is None:
             raise MeasurementError(f"no psrr samples at {corner}")
         axes.semilogx(frequency, -20 * np.log10(worst), label=corner)

@@ -1,4 +1,4 @@
-ledrix supply to differential if rejection in both steered states
+ledrix supply to differential if rejection in both steered states, full and lowest gain
 .include benches/fixture_ac.inc
 .param sup_ac=1
 
@@ -13,14 +13,17 @@ alterparam r_lo = 50
 
 set wr_singlescale
 set wr_vecnames
+foreach gain 0 4
+alterparam gain_state = $gain
 foreach state 1 -1
   alterparam lo_state = $state
   reset
   ac dec 20 1e6 200e6
   let ripple = mag(v(if_p) - v(if_n)) / mag(v(vsup))
-  set record = "psrr_state$state"
+  set record = "psrr_gain{$gain}_state$state"
   wrdata $record ripple
   destroy all
+end
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Worst supply rejection over frequency and both steered states."""
+"""Worst supply rejection over frequency, both steered states and the gain states run."""
 
 import math
 import os
@@ -9,7 +9,7 @@ import numpy as np
 
 from spectrum import MeasurementError, read_record
 
-RECORDS = ("psrr_state1", "psrr_state-1")
+STEERED = (1, -1)
 
 
 def worst_rejection_db(ripple_gains):
@@ -20,23 +20,29 @@ def worst_rejection_db(ripple_gains):
     return -20 * math.log10(largest)
 
 
-def rejection_db(folder):
-    """Worst rejection of the psrr deck's records in folder."""
-    gains = []
-    for name in RECORDS:
+def rejection_db(folder, gain):
+    """Worst rejection of the psrr deck's records of one gain state in folder."""
+    ripples = []
+    for state in STEERED:
+        name = f"psrr_gain{gain}_state{state}"
         record = read_record(Path(folder) / name)
         if "ripple" not in record:
             raise MeasurementError(f"{name}: no column ripple")
-        gains.append(record["ripple"])
-    return worst_rejection_db(gains)
+        ripples.append(record["ripple"])
+    return worst_rejection_db(ripples)
 
 
-def main(folder):
-    print(f"psrr_min_db = {rejection_db(folder):.4f}")
+def main(folder, gains):
+    if not gains:
+        raise MeasurementError("no gain state named")
+    worst = {gain: rejection_db(folder, gain) for gain in gains}
+    for gain, value in worst.items():
+        print(f"psrr_gain{gain}_db = {value:.4f}")
+    print(f"psrr_min_db = {min(worst.values()):.4f}")
 
 
 if __name__ == "__main__":
     try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
-    except MeasurementError as error:
+        main(os.environ.get("SIGNOFF_DIR", "."), [int(gain) for gain in sys.argv[1:]])
+    except (MeasurementError, ValueError) as error:
         sys.exit(f"psrr: {error}")

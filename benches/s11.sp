@@ -1,4 +1,4 @@
-ledrix differential input match in both steered states
+ledrix differential input match in both steered states and every gain state
 .include benches/fixture_ac.inc
 .param rf_ac=1
 
@@ -13,6 +13,8 @@ alterparam r_lo = 50
 
 set wr_singlescale
 set wr_vecnames
+foreach gain 0 1 2 3 4
+alterparam gain_state = $gain
 foreach state 1 -1
   alterparam lo_state = $state
   reset
@@ -23,9 +25,10 @@ foreach state 1 -1
   let v_im = imag(vpin)
   let i_re = real(ipin)
   let i_im = imag(ipin)
-  set record = "s11_state$state"
+  set record = "s11_gain{$gain}_state$state"
   wrdata $record v_re v_im i_re i_im
   destroy all
+end
 end
 .endc
 .end

@@ -16,6 +16,9 @@ CELL = "ledrix_lna"
 # break point per side: node, and the device on the side that returns to the input
 BREAKS = (("fb_p", "xcfp"), ("fb_n", "xcfn"))
 
+# full gain, and the lowest gain, where cross steering leaves the common-mode loop at its full gain
+GAIN_STATES = (0, 4)
+
 FREQ_START = 1e5
 FREQ_STOP = 200e9
 POINTS_PER_DECADE = 50
@@ -23,6 +26,7 @@ POINTS_PER_DECADE = 50
 # a floating dc source between the lo pins holds each quad pair steered one way
 TOP_LOAD = """
 .include TOP_NETLIST
+.include GAIN_DRIVE
 Vdd vdd 0 dc {vdd}
 Rsp sp 0 50
 Rsn sn 0 50
@@ -32,7 +36,7 @@ Vlo lo_p lo_n dc 0.3
 Rif if_p if_n 1k
 Cifp if_p 0 1p
 Cifn if_n 0 1p
-Xtop rf_p rf_n lo_p lo_n if_p if_n vdd 0 ledrix
+Xtop rf_p rf_n lo_p lo_n if_p if_n g0 g1 g2 g3 vdd_logic vdd 0 ledrix
 """
 
 
@@ -183,10 +187,11 @@ def lna_path(root):
 
 
 def load_text(root):
-    return TOP_LOAD.replace("TOP_NETLIST", str(root / "circuits" / "ledrix.sp"))
+    return (TOP_LOAD.replace("TOP_NETLIST", str(root / "circuits" / "ledrix.sp"))
+            .replace("GAIN_DRIVE", str(root / "benches" / "gain_drive.inc")))
 
 
-def run_case(directory, header, netlist, path, name, injections, inject_current):
+def run_case(directory, header, netlist, path, name, injections, inject_current, gain):
     probed = directory / f"{name}_cells.spice"
     probed.write_text(probed_netlist(netlist, injections))
     out = directory / f"{name}.txt"
@@ -203,6 +208,8 @@ def run_case(directory, header, netlist, path, name, injections, inject_current)
         f".include {probed}\n"
         f"{load}\n"
         ".control\n"
+        f"alterparam gain_state = {gain}\n"
+        "reset\n"
         f"ac dec {POINTS_PER_DECADE} {FREQ_START:g} {FREQ_STOP:g}\n"
         f"wrdata {out} {vectors}\n"
         ".endc\n"
@@ -214,14 +221,14 @@ def run_case(directory, header, netlist, path, name, injections, inject_current)
     return read_wrdata(out, len(BREAKS) if inject_current else 2 * len(BREAKS))
 
 
-def measure(directory, header, netlist, path, mode):
-    """Loop gain of one mode, the sides injected in phase (cm) or in antiphase (dm)."""
+def measure(directory, header, netlist, path, mode, gain):
+    """Loop gain of one mode in one gain state, the sides injected in phase (cm) or in antiphase (dm)."""
     sign = 1 if mode == "cm" else -1
     (p, _), (n, _) = BREAKS
-    freqs, v = run_case(directory, header, netlist, path, f"{mode}_v",
-                        {p: (1, 0), n: (sign, 0)}, False)
-    freqs_i, i = run_case(directory, header, netlist, path, f"{mode}_i",
-                          {p: (0, 1), n: (0, sign)}, True)
+    freqs, v = run_case(directory, header, netlist, path, f"gain{gain}_{mode}_v",
+                        {p: (1, 0), n: (sign, 0)}, False, gain)
+    freqs_i, i = run_case(directory, header, netlist, path, f"gain{gain}_{mode}_i",
+                          {p: (0, 1), n: (0, sign)}, True, gain)
     if len(freqs_i) != len(freqs) or any(abs(a - b) > 1e-6 * a for a, b in zip(freqs, freqs_i)):
         raise StabilityError(f"{mode}: the two runs have different frequencies")
     return freqs, [combine(*values, sign) for values in zip(*v, *i)]
@@ -258,18 +265,20 @@ def main():
         ngspice_run.write_spiceinit(directory)
         path = lna_path(root)
         margins = []
-        for mode in ("dm", "cm"):
-            freqs, gains = measure(directory, header, netlist, path, mode)
-            degrees, freq = phase_margin(freqs, gains)
-            peak = max(abs(g) for g in gains)
-            print(f"{mode}: margin {degrees:.1f} deg at {freq / 1e6:.4g} MHz, peak loop gain {peak:.2f}")
-            margins.append((degrees, freq, mode))
+        for gain in GAIN_STATES:
+            for mode in ("dm", "cm"):
+                freqs, gains = measure(directory, header, netlist, path, mode, gain)
+                degrees, freq = phase_margin(freqs, gains)
+                peak = max(abs(g) for g in gains)
+                print(f"gain state {gain}, {mode}: margin {degrees:.1f} deg at {freq / 1e6:.4g} MHz, "
+                      f"peak loop gain {peak:.2f}")
+                margins.append((degrees, freq, f"gain{gain}_{mode}"))
         degrees = worst(margins)[0]
     except (OSError, StabilityError, MeasurementError) as failure:
         print(f"stability: {failure}", file=sys.stderr)
         return 1
-    print(f"lna_pm_dm_deg = {margins[0][0]:.2f}")
-    print(f"lna_pm_cm_deg = {margins[1][0]:.2f}")
+    for margin, _, label in margins:
+        print(f"lna_pm_{label}_deg = {margin:.2f}")
     print(f"lna_pm_deg = {degrees:.2f}")
     return 0
 

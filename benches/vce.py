@@ -48,6 +48,10 @@ if "SIGNOFF_LO_DBM" in os.environ:
     FIXTURE += f".param lo_dbm={float(os.environ['SIGNOFF_LO_DBM'])}\n"
 
 
+# full gain, and the lowest gain, run side by side
+GAIN_STATES = (0, 4)
+
+
 def main():
     header, netlist, folder = ngspice_run.signoff_environment()
     ngspice_run.write_spiceinit(folder)
@@ -56,21 +60,33 @@ def main():
     devices = npn_terminals(listing)
     nodes = sorted({node for _, collector, emitter in devices for node in (collector, emitter) if node != "0"})
     saves = " ".join(f"v({node})" for node in nodes)
-    body = FIXTURE + f"""
+    runs = []
+    for gain in GAIN_STATES:
+        run_folder = folder / f"gain{gain}"
+        run_folder.mkdir(exist_ok=True)
+        ngspice_run.write_spiceinit(run_folder)
+        body = FIXTURE + f"""
 .save {saves}
 .control
 set wr_singlescale
 set wr_vecnames
 alterparam rf_dbm = -18
+alterparam gain_state = {gain}
 reset
 tran 2p 20n 0 2p
 wrdata vce_record {saves}
 .endc"""
-    ngspice_run.run(folder, "vce", ngspice_run.deck_text("ledrix vce at -18 dBm", header, netlist, body))
-    record = read_record(folder / "vce_record")
-    peak, device = worst_vce(devices, record)
-    print(f"{len(devices)} npn13G2 devices, largest collector-emitter voltage on {device}", file=sys.stderr)
-    print(f"vce_max_v = {peak:.4f}")
+        text = ngspice_run.deck_text(f"ledrix vce at -18 dBm, gain state {gain}", header, netlist, body)
+        runs.append((gain, run_folder, ngspice_run.start(run_folder, "vce", text)))
+    peaks = []
+    for gain, run_folder, process in runs:
+        ngspice_run.finish(run_folder, "vce", process)
+        peak, device = worst_vce(devices, read_record(run_folder / "vce_record"))
+        print(f"gain state {gain}: {len(devices)} npn13G2 devices, largest collector-emitter voltage on {device}",
+              file=sys.stderr)
+        print(f"vce_gain{gain}_v = {peak:.4f}")
+        peaks.append(peak)
+    print(f"vce_max_v = {max(peaks):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,16 @@
-.subckt ledrix rf_p rf_n lo_p lo_n if_p if_n vdd vss
+.subckt ledrix rf_p rf_n lo_p lo_n if_p if_n g0 g1 g2 g3 vdd_logic vdd vss
 
 Xpads rf_p rf_n lo_p lo_n if_p if_n vss ledrix_pads
 Xbias vdd vss ib_lna1 ib_lna2 ib_lo ib_cb ib_bleed ledrix_bias
 
+* gain bits from the logic supply into 2.5 v levels
+Xlev0 g0 gh0 vdd_logic vdd vss ledrix_level
+Xlev1 g1 gh1 vdd_logic vdd vss ledrix_level
+Xlev2 g2 gh2 vdd_logic vdd vss ledrix_level
+Xlev3 g3 gh3 vdd_logic vdd vss ledrix_level
+
 * rf path
-Xlna rf_p rf_n lna_p lna_n vdd vss ib_lna1 ib_lna2 ledrix_lna
+Xlna rf_p rf_n lna_p lna_n vdd vss ib_lna1 ib_lna2 gh0 gh1 gh2 gh3 ledrix_lna
 * coupling into the cb emitters
 Xcc_p lna_p e_p cap_cmim w=36.5u l=36.5u $ 2 pF, 13 ohm at 6 GHz in series with a current source
 Xcc_n lna_n e_n cap_cmim w=36.5u l=36.5u

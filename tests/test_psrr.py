@@ -19,13 +19,33 @@ def test_dead_bench_fails():
 
 
 def test_missing_record_fails(tmp_path):
-    (tmp_path / "psrr_state1").write_text(" frequency ripple\n 1e6 1e-3\n 2e6 1e-3\n")
+    (tmp_path / "psrr_gain0_state1").write_text(" frequency ripple\n 1e6 1e-3\n 2e6 1e-3\n")
     with pytest.raises(MeasurementError):
-        psrr_post.main(tmp_path)
+        psrr_post.main(tmp_path, [0])
 
 
-def test_main_prints_the_worst(tmp_path, capsys):
-    (tmp_path / "psrr_state1").write_text(" frequency ripple\n 1e6 1e-3\n 2e6 1e-2\n")
-    (tmp_path / "psrr_state-1").write_text(" frequency ripple\n 1e6 1e-4\n 2e6 1e-3\n")
-    psrr_post.main(tmp_path)
-    assert capsys.readouterr().out.strip() == "psrr_min_db = 40.0000"
+def test_missing_gain_state_fails(tmp_path):
+    write_records(tmp_path, 0, 1e-3)
+    with pytest.raises(MeasurementError):
+        psrr_post.main(tmp_path, [0, 4])
+
+
+def test_no_gain_state_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        psrr_post.main(tmp_path, [])
+
+
+def write_records(folder, gain, peak):
+    (folder / f"psrr_gain{gain}_state1").write_text(f" frequency ripple\n 1e6 {peak / 10}\n 2e6 {peak}\n")
+    (folder / f"psrr_gain{gain}_state-1").write_text(f" frequency ripple\n 1e6 {peak / 100}\n 2e6 {peak / 10}\n")
+
+
+@pytest.mark.parametrize("full, lowest", [(1e-2, 1e-3), (1e-3, 1e-2)])
+def test_main_prints_each_gain_state_and_the_worst(tmp_path, capsys, full, lowest):
+    write_records(tmp_path, 0, full)
+    write_records(tmp_path, 4, lowest)
+    psrr_post.main(tmp_path, [0, 4])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(printed["psrr_gain0_db"]) == pytest.approx(-20 * np.log10(full))
+    assert float(printed["psrr_gain4_db"]) == pytest.approx(-20 * np.log10(lowest))
+    assert float(printed["psrr_min_db"]) == pytest.approx(40.0)
