@@ -22,14 +22,18 @@ def conversion_gain_db(record_path, rf_hz):
     return gain_db(output, source)
 
 
-def main(folder, bands=(6, 10, 18)):
-    gains = {ghz: conversion_gain_db(Path(folder) / f"cg_{ghz}", ghz * 1e9) for ghz in bands}
+def print_figures(gains):
+    """The 10 GHz gain and every other band's difference from it, from gains in dB by GHz."""
     if 10 not in gains:
         raise MeasurementError("the 10 GHz run is missing")
     print(f"cg_10g_db = {gains[10]:.4f}")
-    for ghz in bands:
+    for ghz, gain in gains.items():
         if ghz != 10:
-            print(f"cg_{ghz}g_delta_db = {gains[ghz] - gains[10]:.4f}")
+            print(f"cg_{ghz}g_delta_db = {gain - gains[10]:.4f}")
+
+
+def main(folder, bands=(6, 10, 18)):
+    print_figures({ghz: conversion_gain_db(Path(folder) / f"cg_{ghz}", ghz * 1e9) for ghz in bands})
 
 
 if __name__ == "__main__":

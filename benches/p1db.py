@@ -2,12 +2,12 @@
 
 import sys
 
-import ngspice_run
-from cg_post import conversion_gain_db
+from cg import Run, run_side_by_side
 from spectrum import MeasurementError
 
 RF_HZ = 10e9
 AMPLITUDES_DBM = (-30, -20, -16, -12)
+RUNS = tuple(Run(f"drive_{rf_dbm:+d}dbm", RF_HZ / 1e9, {"rf_dbm": rf_dbm}) for rf_dbm in AMPLITUDES_DBM)
 
 
 def input_p1db_dbm(powers_dbm, gains_db):
@@ -35,40 +35,10 @@ def input_p1db_dbm(powers_dbm, gains_db):
     return pairs[-1][0], False
 
 
-def deck_body(rf_dbm):
-    return f"""
-.include {ngspice_run.ROOT}/benches/fixture_tran.inc
-.options method=gear reltol=1e-4
-.save v(if_p) v(if_n) v(rs_p) v(rs_n)
-.control
-set wr_singlescale
-set wr_vecnames
-alterparam rf_ghz = {RF_HZ / 1e9:g}
-alterparam rf_dbm = {rf_dbm}
-reset
-tran 2p 25n 0 2p
-let vif = v(if_p) - v(if_n)
-let voc = v(rs_p) - v(rs_n)
-wrdata p1db_record vif voc
-.endc"""
-
-
 def main():
-    header, netlist, folder = ngspice_run.signoff_environment()
-    ngspice_run.write_spiceinit(folder)
-    runs = []
-    for rf_dbm in AMPLITUDES_DBM:
-        run_folder = folder / f"drive_{rf_dbm:+d}dbm"
-        run_folder.mkdir(exist_ok=True)
-        ngspice_run.write_spiceinit(run_folder)
-        text = ngspice_run.deck_text(f"ledrix p1db drive {rf_dbm} dBm", header, netlist, deck_body(rf_dbm))
-        runs.append((rf_dbm, run_folder, ngspice_run.start(run_folder, "p1db", text)))
-    gains = []
-    for rf_dbm, run_folder, process in runs:
-        ngspice_run.finish(run_folder, "p1db", process)
-        gain = conversion_gain_db(run_folder / "p1db_record", RF_HZ)
+    gains = list(run_side_by_side("ledrix p1db", RUNS).values())
+    for rf_dbm, gain in zip(AMPLITUDES_DBM, gains):
         print(f"drive {rf_dbm} dBm, gain {gain:.3f} dB", file=sys.stderr)
-        gains.append(gain)
     power, reached = input_p1db_dbm(list(AMPLITUDES_DBM), gains)
     if not reached:
         print(f"less than 1 dB compression at {power} dBm, so that drive is printed as a lower bound",

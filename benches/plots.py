@@ -11,11 +11,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+import cg
+import p1db
 from cg_post import IF_HZ, conversion_gain_db
 from model import MODEL_DRIVES_DBM
 from model_records import pin_amplitude, read_if_record, tone_amplitude
 from noise_post import SIDE_AND_INDEX, state_breakdowns
-from p1db import AMPLITUDES_DBM, RF_HZ
 from s11_post import RECORDS as S11_RECORDS, s11_db
 from spectrum import MeasurementError, read_record
 
@@ -64,8 +65,8 @@ def finish(fig, axes, name, xlabel, ylabel, legend=True):
 def conversion_gain():
     fig, axes = figure("Conversion gain, -30 dBm RF, 0 dBm LO")
     for corner in CORNERS:
-        gains = [conversion_gain_db(RUN / "cg" / corner / f"cg_{ghz}", ghz * 1e9) for ghz in (6, 10, 18)]
-        axes.plot((6, 10, 18), gains, marker="o", label=corner)
+        gains = cg.gains_db(RUN / "cg" / corner, cg.RUNS)
+        axes.plot([run.rf_ghz for run in cg.RUNS], list(gains.values()), marker="o", label=corner)
     axes.axhline(8, color="red", linestyle="--", linewidth=1)
     finish(fig, axes, "cg.png", "RF frequency (GHz)", "gain (dB)")
 
@@ -105,9 +106,8 @@ def compression():
         gains = [model_gain_db(RUN / "model" / corner / "model" / f"drive_{level:+d}dbm", level)
                  for level in MODEL_DRIVES_DBM]
         axes.plot(MODEL_DRIVES_DBM, gains, linewidth=1, label=f"model, {corner}")
-    gains = [conversion_gain_db(RUN / "p1db" / "tt" / f"drive_{level:+d}dbm" / "p1db_record", RF_HZ)
-             for level in AMPLITUDES_DBM]
-    axes.plot(AMPLITUDES_DBM, gains, "ko", label="transistors, tt")
+    gains = cg.gains_db(RUN / "p1db" / "tt", p1db.RUNS)
+    axes.plot(p1db.AMPLITUDES_DBM, list(gains.values()), "ko", label="transistors, tt")
     axes.axvline(-18, color="red", linestyle="--", linewidth=1)
     finish(fig, axes, "p1db.png", "available RF power (dBm)", "gain (dB)")
 
