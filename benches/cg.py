@@ -11,14 +11,18 @@ from spectrum import MeasurementError
 # a transient of cg_run.inc in its own folder, with more alterparam settings by name
 Run = namedtuple("Run", "name rf_ghz settings")
 
+# run settings that signoff's --at may give and the fixture sets again
+RESTATED = ("lo_dbm", "gain_state")
+
 RUNS = tuple(Run(f"{ghz}ghz", ghz, {}) for ghz in (6, 10, 18))
 
 
 def deck_body(run):
     settings = dict(run.settings)
-    # the fixture's default lo drive comes after the header's and would override it
-    if "SIGNOFF_LO_DBM" in os.environ:
-        settings.setdefault("lo_dbm", float(os.environ["SIGNOFF_LO_DBM"]))
+    # the fixture's defaults come after the header's run settings and would override them
+    for name in RESTATED:
+        if f"SIGNOFF_{name.upper()}" in os.environ:
+            settings.setdefault(name, float(os.environ[f"SIGNOFF_{name.upper()}"]))
     lines = [".control", f"set cg_ghz = ( {run.rf_ghz:g} )"]
     lines += [f"alterparam {name} = {value}" for name, value in settings.items()]
     lines += [".endc", f".include {ngspice_run.ROOT}/benches/cg_run.inc"]

@@ -19,6 +19,9 @@ BREAKS = (("fb_p", "xcfp"), ("fb_n", "xcfn"))
 # full gain, and the lowest gain, where cross steering leaves the common-mode loop at its full gain
 GAIN_STATES = (0, 4)
 
+# below this peak loop gain the probes are taken to be outside the loop
+LEAST_LOOP_GAIN = 0.1
+
 FREQ_START = 1e5
 FREQ_STOP = 200e9
 POINTS_PER_DECADE = 50
@@ -82,6 +85,13 @@ def phase_margin(freqs, gains):
             raise StabilityError("loop gain is not finite")
     found = crossings(freqs, gains)
     if not found:
+        # a loop whose gain stays below 1 cannot oscillate, so its margin is the whole 180 degrees;
+        # one far below 1 means the probes are not in the loop
+        peak = max(abs(g) for g in gains)
+        if peak < LEAST_LOOP_GAIN:
+            raise StabilityError(f"loop gain peaks at {peak:.3g}, so the probes are not in the loop")
+        if peak < 1:
+            return 180.0, None
         raise StabilityError("loop gain never crosses unity")
     margins = []
     for f, phase in found:
@@ -270,8 +280,8 @@ def main():
                 freqs, gains = measure(directory, header, netlist, path, mode, gain)
                 degrees, freq = phase_margin(freqs, gains)
                 peak = max(abs(g) for g in gains)
-                print(f"gain state {gain}, {mode}: margin {degrees:.1f} deg at {freq / 1e6:.4g} MHz, "
-                      f"peak loop gain {peak:.2f}")
+                where = "no unity crossing" if freq is None else f"at {freq / 1e6:.4g} MHz"
+                print(f"gain state {gain}, {mode}: margin {degrees:.1f} deg {where}, peak loop gain {peak:.2f}")
                 margins.append((degrees, freq, f"gain{gain}_{mode}"))
         degrees = worst(margins)[0]
     except (OSError, StabilityError, MeasurementError) as failure:

@@ -43,8 +43,8 @@ Xq2n_x1 n1p bx1 c1n vss npn13G2 Nx=1
 * stage 1 loads
 Xrl1p vdd pkp vss rppd w=6u l=3.0u $ 142 ohm, loop gain for a 50 ohm input
 Xrl1n vdd pkn vss rppd w=6u l=3.0u $ 142 ohm, side n
-Xpkp pkp n1p ledrix_coil l=1n $ shunt peaking, holds the loop gain at 18 GHz against the steering collectors
-Xpkn pkn n1n ledrix_coil l=1n
+Xpkp pkp n1p ledrix_coil l=0.5n $ shunt peaking, holds the loop gain at 18 GHz against the steering collectors
+Xpkn pkn n1n ledrix_coil l=0.5n
 
 * cascode base selection at dc, each line decoupled to vss
 * an off unit's base sits at voff, 0.45 V below its emitter, so it neither conducts nor
@@ -99,11 +99,11 @@ Xrg2p g2 sg2p vss rppd w=0.5u l=39u
 Xsw2n fo_n sg2n m2n vss sg13_hv_nmos w=16.71u l=0.45u ng=3
 Xrs2n m2n fb_n vss rppd w=1u l=1.40u
 Xrg2n g2 sg2n vss rppd w=0.5u l=39u
-Xsw3p fo_p sg3p m3p vss sg13_hv_nmos w=20.41u l=0.45u ng=4 $ on with g3, about 118 ohm at tt
-Xrs3p m3p fb_p vss rppd w=1u l=1.10u $ 353 ohm, with the switch a segment of about 470 ohm
+Xsw3p fo_p sg3p m3p vss sg13_hv_nmos w=21.8u l=0.45u ng=4 $ on with g3, about 110 ohm at tt
+Xrs3p m3p fb_p vss rppd w=1u l=1.01u $ 330 ohm, with the switch a segment of about 440 ohm
 Xrg3p g3 sg3p vss rppd w=0.5u l=39u
-Xsw3n fo_n sg3n m3n vss sg13_hv_nmos w=20.41u l=0.45u ng=4
-Xrs3n m3n fb_n vss rppd w=1u l=1.10u
+Xsw3n fo_n sg3n m3n vss sg13_hv_nmos w=21.8u l=0.45u ng=4
+Xrs3n m3n fb_n vss rppd w=1u l=1.01u
 Xrg3n g3 sg3n vss rppd w=0.5u l=39u
 
 * stage 2 tail reference

@@ -27,6 +27,7 @@ def write_gain_record(folder, run, gain_db):
 
 def test_deck_sets_the_band_and_each_setting_before_the_runs_include(monkeypatch):
     monkeypatch.delenv("SIGNOFF_LO_DBM", raising=False)
+    monkeypatch.delenv("SIGNOFF_GAIN_STATE", raising=False)
     body = cg.deck_body(cg.Run("strong", 18, {"rf_dbm": -20, "lo_dbm": 3}))
     lines = body.splitlines()
     assert "set cg_ghz = ( 18 )" in lines
@@ -86,3 +87,10 @@ def test_runs_need_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasurementError):
         cg.run_side_by_side("ledrix conversion gain", cg.RUNS)
+
+
+def test_gain_state_is_restated(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_LO_DBM", raising=False)
+    monkeypatch.setenv("SIGNOFF_GAIN_STATE", "4")
+    assert "alterparam gain_state = 4.0" in cg.deck_body(cg.RUNS[1]).splitlines()
+    assert "alterparam gain_state = 0" in cg.deck_body(cg.Run("own", 10, {"gain_state": 0})).splitlines()

@@ -118,10 +118,23 @@ def test_worst_of_two_in_either_order():
     assert stability.worst([cm, dm]) == cm
 
 
-def test_no_crossing_fails():
+def test_loop_gain_below_one_has_the_whole_margin():
+    freqs = log_sweep(1e6, 1e9)
+    assert stability.phase_margin(freqs, [0.5 + 0j for _ in freqs]) == (180.0, None)
+    freqs, gains = two_pole(0.9, 1e6, 1e8)
+    assert stability.phase_margin(freqs, gains) == (180.0, None)
+
+
+def test_loop_gain_far_below_one_fails():
     freqs = log_sweep(1e6, 1e9)
     with pytest.raises(stability.StabilityError):
-        stability.phase_margin(freqs, [0.5 + 0j for _ in freqs])
+        stability.phase_margin(freqs, [0.05 + 0j for _ in freqs])
+
+
+def test_loop_gain_above_one_everywhere_fails():
+    freqs = log_sweep(1e6, 1e9)
+    with pytest.raises(stability.StabilityError):
+        stability.phase_margin(freqs, [2.0 + 0j for _ in freqs])
 
 
 def test_nan_fails():
