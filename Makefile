@@ -2,7 +2,7 @@ CONFIG := signoff/ledrix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level crossings lo-drive cg-sweep clean layout layout-png
+.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level crossings lo-drive cg-sweep clean layout layout-png gain-states low-gain idd-states gain-change
 
 all: test cg
 
@@ -100,3 +100,28 @@ layout:
 
 layout-png: layout
 	$(or $(PYTHON_EXE),python3) benches/layout_png.py
+
+# gain at 6, 10 and 18 GHz in every gain state at tt and slow_hot
+gain-states: layout
+	mkdir -p build
+	$(call logged,gain_states,$(CONFIG) cg --corner tt$(comma)slow_hot --at gain_state=0$(comma)1$(comma)2$(comma)3$(comma)4 -j 2)
+	cat build/gain_states.log
+
+# p1db and the noise estimate in the lowest gain state at tt
+low-gain: layout
+	mkdir -p build
+	$(call logged,low_gain,$(CONFIG) p1db noise --corner tt --at gain_state=4 -j 2)
+	cat build/low_gain.log
+
+# supply current in every gain state at tt
+idd-states: layout
+	mkdir -p build
+	$(call logged,idd_states,$(CONFIG) idd --corner tt --at gain_state=0$(comma)1$(comma)2$(comma)3$(comma)4 -j 5)
+	cat build/idd_states.log
+
+# a gain change from state 0 to 4 and back with the quad held, at tt and slow_cold
+gain-change: layout
+	mkdir -p build
+	$(call logged,gain_change,$(REVIEW) gain_change --corner tt$(comma)slow_cold -j 2)
+	cat build/gain_change.log
+

@@ -5,9 +5,10 @@ The plan was reviewed twice before design work, by reading it against the
 specification and the kit's model files. Nothing was simulated in either
 review. The table keeps every case that held for the plan, what was done about
 it and the bench, test or run that now covers it. Cases R1 to R11 are the
-first review's, cases S1 and S2 the second's. Cases W1 to W3 and X1 came from
-reading the netlists and waveforms of the first transistor cut, and cases M1
-to M8 from building the model. Make targets
+first review's, cases S1 and S2 the second's. Cases W1 to W4 and X1 came from
+reading the netlists and waveforms of the first transistor cut, cases M1
+to M8 from building the model, and cases G1 to G4 from the review of the
+gain-range plan. Make targets
 named here run outside CI, and their figures are recorded in the datasheet
 with the run that made them.
 
@@ -244,3 +245,59 @@ with the run that made them.
        every block transient gave the same figure but made .ci/run take
        30.2 minutes on a clean clone of commit 60def52.
      - model_cg row (CI)
+   * - G1
+     - Cascode units steered into vdd would see vdd - vcas + Vbe, 1.54 to
+       1.62 V collector-emitter at 2.625 V, and the load's falling DC current
+       would lift the stage 2 base by 0.26 V.
+     - serious
+     - The units are steered into the other side's load, so each load keeps
+       its DC current and every collector its level in every state. The
+       common-mode loop then keeps its full forward gain, so stability is
+       shown in states 0 and 4, differential and common mode.
+     - vce_max row in states 0 and 4 (CI); lna_stability row in states 0
+       and 4, both modes (CI)
+   * - G2
+     - NMOS feedback switches on the input side would put 25 to 72 fF on the
+       input when on and lose the match in the lower states, and at
+       slow_cold their overdrive would be only 0.35 to 0.5 V.
+     - serious
+     - The plan's PMOS switches at the stage 1 output were built first and
+       missed S11 at slow_hot in states 1 to 4 (down to -5.5 dB on the LNA
+       block), because 50 um of PMOS a side loads the loop whichever end it
+       sits at. The feedback network is now AC-coupled at both ends and held
+       at voff (0.55 V), so the switches are NMOS with their gates at the
+       2.5 V bit, a fifth of the PMOS width for the same resistance, each a
+       quarter of its segment and with its gate floating at RF behind its
+       own 20 kohm. Their capacitance lands on the network, not on the
+       input pin. Shunt peaking (0.5 nH) at the stage 1 loads and a series
+       input coil (0.2 nH) take up the steering units' collectors and the
+       switches.
+     - s11 row in every gain state (CI); failure note
+       lna_feedback_switches
+   * - G3
+     - The plan's gain formula left out the signal fed forward through the
+       feedback resistor, so its table gave steps of 3.2 to 3.9 dB.
+     - minor
+     - The cross fractions come from unit areas (1 of 9, 2 of 10, 2 of 8,
+       2 of 7) and the segments were set on the transistors for steps of
+       about 3.4 dB at tt, so that the range stays above 12 dB at slow_hot.
+     - steps bench at every corner, gain_range row (CI)
+   * - G4
+     - Five whole-circuit transients a corner would take CI near 33
+       minutes, and a full RF record through a gain change about 100 CPU
+       minutes a corner.
+     - serious
+     - The whole circuit runs only states 0 and 4, side by side, and the
+       middle steps come from an AC run of the LNA loaded by the core. The
+       cg bench's three transients now run side by side as well. The gain
+       change runs 2 us with the quad held and no RF tone, outside CI.
+     - gain and steps benches (CI); ``make gain-change``; CI time in the
+       README
+   * - W4
+     - The bleed gate line sits near 0.31 V at slow_hot, and one of the
+       psrr row's 20 samples takes it to 0.17 V, where the bias cell's npn
+       sink saturates.
+     - minor
+     - W4FIX
+     - W4COVER
+
