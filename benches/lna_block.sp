@@ -18,7 +18,8 @@ Csn sn in_n 10p
 Cpadp in_p 0 40f
 Cpadn in_n 0 40f
 
-Xlna in_p in_n out_p out_n vdd 0 ib1 ib2 ledrix_lna
+* full gain: the gain bits at 0
+Xlna in_p in_n out_p out_n vdd 0 ib1 ib2 0 0 0 0 ledrix_lna
 
 * coupling capacitors and emitter coils
 Xccp out_p ep cap_cmim w=36.5u l=36.5u

@@ -18,4 +18,5 @@ Crf_p rb_p rf_p 10p
 Crf_n rb_n rf_n 10p
 Xpads rf_p rf_n 0 0 if_p if_n 0 ledrix_pads
 
-Xlna rf_p rf_n lna_p lna_n vdd 0 ib1 ib2 ledrix_lna
+* full gain: the gain bits at 0
+Xlna rf_p rf_n lna_p lna_n vdd 0 ib1 ib2 0 0 0 0 ledrix_lna

@@ -22,8 +22,8 @@ Xrbn ib1 b1n vss rppd w=1u l=7.4u $ 2k, side n
 Xrc1 vdd vcas vss rppd w=0.5u l=9.6u $ divider at 0.75 of vdd, 125 uA
 Xrc2 vcas voff vss rppd w=0.5u l=20.4u $ off level at 0.22 of vdd, 0.55 V at tt
 Xrc3 voff vss vss rppd w=0.5u l=8.4u $ lower leg of the divider
-Xccas vcas vss cap_cmim w=37u l=37u $ 2 pF, cascode bases at rf ground
-Xcoff voff vss cap_cmim w=26u l=26u $ 1 pF, off bases and switch channels at rf ground
+Xccas vcas vss cap_cmim w=52u l=52u $ 4 pF, cascode bases at rf ground, and takes the base lines' charge at a gain change
+Xcoff voff vss cap_cmim w=52u l=52u $ 4 pF, as xccas for the off level
 
 * stage 1 cascodes, split for cross steering
 * with g rising the units on the other side's load go 0, 1 of 9, 2 of 10, 2 of 8 and 2 of 7,
@@ -55,16 +55,16 @@ Xmi1n g1b g1 vss vss sg13_hv_nmos w=1u l=0.45u
 Xmi1p g1b g1 vdd vdd sg13_hv_pmos w=2u l=0.45u
 Xmx0p bx0 g0b vcas vdd sg13_hv_pmos w=4u l=0.45u $ about 3 kohm to vcas, under 1 mV of base-current drop
 Xmx0n bx0 g0b voff vss sg13_hv_nmos w=1u l=0.45u $ carries no dc current
-Xcx0 bx0 vss cap_cmim w=26u l=26u $ 1 pF, base at rf ground
+Xcx0 bx0 vss cap_cmim w=18u l=18u $ 0.5 pF, base at rf ground
 Xmx1p bx1 g1b vcas vdd sg13_hv_pmos w=4u l=0.45u
 Xmx1n bx1 g1b voff vss sg13_hv_nmos w=1u l=0.45u
-Xcx1 bx1 vss cap_cmim w=26u l=26u
+Xcx1 bx1 vss cap_cmim w=18u l=18u
 Xms2p bs2 g2 vcas vdd sg13_hv_pmos w=4u l=0.45u
 Xms2n bs2 g2 voff vss sg13_hv_nmos w=1u l=0.45u
-Xcs2 bs2 vss cap_cmim w=26u l=26u
+Xcs2 bs2 vss cap_cmim w=18u l=18u
 Xms3p bs3 g3 vcas vdd sg13_hv_pmos w=4u l=0.45u
 Xms3n bs3 g3 voff vss sg13_hv_nmos w=1u l=0.45u
-Xcs3 bs3 vss cap_cmim w=26u l=26u
+Xcs3 bs3 vss cap_cmim w=18u l=18u
 
 * stage 1 shunt feedback, ac coupled at both ends
 * the network sits at voff, so the segment switches are nmos with their gates at the bit itself,
