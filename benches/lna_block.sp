@@ -18,8 +18,13 @@ Csn sn in_n 10p
 Cpadp in_p 0 40f
 Cpadn in_n 0 40f
 
-* full gain: the gain bits at 0
-Xlna in_p in_n out_p out_n vdd 0 ib1 ib2 0 0 0 0 ledrix_lna
+* gain bits at 2.5 V levels, full gain unless a run sets gain_state
+.param gain_state=0
+Vg0 g0 0 {gain_state>=1 ? vdd : 0}
+Vg1 g1 0 {gain_state>=2 ? vdd : 0}
+Vg2 g2 0 {gain_state>=3 ? vdd : 0}
+Vg3 g3 0 {gain_state>=4 ? vdd : 0}
+Xlna in_p in_n out_p out_n vdd 0 ib1 ib2 g0 g1 g2 g3 ledrix_lna
 
 * coupling capacitors and emitter coils
 Xccp out_p ep cap_cmim w=36.5u l=36.5u
@@ -123,18 +128,21 @@ delete all
 save v(xlna.n1p) v(xlna.n1n) v(xlna.c1p) v(xlna.c1n) v(out_p) v(out_n) v(xlna.e3p) v(xlna.e3n)
 save v(xlna.tail) v(xlna.e4) v(ib1) v(xlna.er1) v(ib2) v(xlna.er2) v(iout)
 
-* large signal at 10 GHz: -30, -24, -18, -15 dBm available from 100 ohm
+* large signal at 10 GHz: -30 to -6 dBm available from 100 ohm
 setplot const
-let pin = vector(4)
+let pin = vector(7)
 let pin[0] = -30
 let pin[1] = -24
 let pin[2] = -18
 let pin[3] = -15
-let g1 = vector(4)
-let gtot = vector(4)
-let vce = vector(4)
+let pin[4] = -12
+let pin[5] = -9
+let pin[6] = -6
+let g1 = vector(7)
+let gtot = vector(7)
+let vce = vector(7)
 let k = 0
-while k < 4
+while k < 7
   let amp = sqrt(8*100*1e-3*10^(pin[k]/10))/2
   let amp_n = -amp
   alter @Vsp[sin] = [ 0 $&amp 10e9 ]
@@ -172,12 +180,24 @@ let c1_m18 = c1[2]
 let c1_m15 = c1[3]
 let ct_m18 = ct[2]
 let ct_m15 = ct[3]
+let c1_m12 = c1[4]
+let c1_m9 = c1[5]
+let c1_m6 = c1[6]
+let ct_m12 = ct[4]
+let ct_m9 = ct[5]
+let ct_m6 = ct[6]
 echo "lna_s1_comp_m30_db = $&c1_m30"
 echo "lna_s1_comp_m24_db = $&c1_m24"
 echo "lna_s1_comp_m18_db = $&c1_m18"
 echo "lna_s1_comp_m15_db = $&c1_m15"
 echo "lna_gm_comp_m18_db = $&ct_m18"
 echo "lna_gm_comp_m15_db = $&ct_m15"
+echo "lna_s1_comp_m12_db = $&c1_m12"
+echo "lna_s1_comp_m9_db = $&c1_m9"
+echo "lna_s1_comp_m6_db = $&c1_m6"
+echo "lna_gm_comp_m12_db = $&ct_m12"
+echo "lna_gm_comp_m9_db = $&ct_m9"
+echo "lna_gm_comp_m6_db = $&ct_m6"
 let vce_m18 = vce[2]
 echo "lna_vce_max_m18_v = $&vce_m18"
 .endc

@@ -1,4 +1,4 @@
-"""Input 1 dB compression point at 10 GHz from four transients run side by side."""
+"""Input 1 dB compression point at 10 GHz from five transients run side by side."""
 
 import sys
 
@@ -6,7 +6,8 @@ from cg import Run, run_side_by_side
 from spectrum import MeasurementError
 
 RF_HZ = 10e9
-AMPLITUDES_DBM = (-30, -20, -16, -12)
+# the -8 dBm drive reaches 1 dB of compression in every gain state, so the figure is not a bound
+AMPLITUDES_DBM = (-30, -20, -16, -12, -8)
 RUNS = tuple(Run(f"drive_{rf_dbm:+d}dbm", RF_HZ / 1e9, {"rf_dbm": rf_dbm}) for rf_dbm in AMPLITUDES_DBM)
 
 
