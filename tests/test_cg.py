@@ -68,12 +68,13 @@ def test_figures_from_known_records(tmp_path, monkeypatch, capsys):
 
 
 def test_gains_follow_the_run_names(tmp_path):
-    for run, gain in zip(p1db.RUNS, (11.0, 10.5, 9.0, 7.0)):
+    for run, gain in zip(p1db.RUNS, (11.0, 10.5, 9.0, 7.0, 5.5)):
         write_gain_record(tmp_path, run, gain)
     gains = cg.gains_db(tmp_path, p1db.RUNS[::-1])
     assert list(gains) == [run.name for run in p1db.RUNS[::-1]]
     assert gains["drive_-30dbm"] == pytest.approx(11.0, abs=0.05)
     assert gains["drive_-12dbm"] == pytest.approx(7.0, abs=0.05)
+    assert gains["drive_-8dbm"] == pytest.approx(5.5, abs=0.05)
 
 
 def test_a_missing_record_fails(tmp_path):
