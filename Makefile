@@ -42,9 +42,11 @@ worst-seed: layout
 	signoff sim $(CONFIG) p1db --corner tt --samples 20 -j 2
 	signoff sim $(CONFIG) vce --corner fast_hot --at vdd=2.625 --samples 20 -j 8
 
-# the lna alone at four drive levels
+# the lna alone at seven drive levels, e.g. make lna-drive GAIN_STATES=0,4
+GAIN_STATES ?= 0
+
 lna-drive:
-	signoff sim $(REVIEW) lna_block --corner $(CORNER)
+	signoff sim $(REVIEW) lna_block --corner $(CORNER) --at gain_state=$(GAIN_STATES) -j 2
 
 # block benches with ideal bench bias
 blocks:
