@@ -2,7 +2,7 @@ CONFIG := signoff/ledrix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks crossings lo-drive cg-sweep clean layout layout-png
+.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks crossings lo-drive cg-sweep bleed-headroom clean layout layout-png
 
 all: test cg
 
@@ -85,6 +85,14 @@ cg-sweep: layout
 	mkdir -p build
 	$(call logged,cg_sweep,$(REVIEW) cg_sweep --corner $(SWEEP_CORNERS) -j 2)
 	cat build/cg_sweep.log
+
+# the bleed line and the sink's room above saturation, every sample of the psrr row's draw
+HEADROOM_CORNERS := tt,slow_cold,slow_hot,fast_hot,fast_cold
+
+bleed-headroom: layout
+	mkdir -p build
+	$(call logged,bleed_headroom,$(REVIEW) bleed_headroom --corner $(HEADROOM_CORNERS) --samples 20 -j 2)
+	cat build/bleed_headroom.log
 
 # every datasheet curve, or some of them, e.g. make plots PLOTS="cg_sweep noise"
 plots:
