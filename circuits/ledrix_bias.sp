@@ -52,8 +52,9 @@ XMP6 d6 pbf vdd vdd sg13_hv_pmos w=320u l=2u ng=32 $ 2:1
 XMP6c ib_cb pcf d6 vdd sg13_hv_pmos w=160u l=1u ng=16 $ 2:1
 
 * bleed sink
-* the bleed gate line sits near 0.3 v at slow_hot, where a cascoded nmos sink is in
-* triode, so the sink is an npn mirror that keeps its output resistance down to 0.3 v
+* the bleed gate line sits near 0.45 v at slow_hot, 0.37 v in the worst sample, where a cascoded
+* nmos sink is in triode, so the sink is an npn mirror, within 1 % of its current down to
+* 0.13 v of collector-emitter at 85 c
 XMP7 d7 pbf vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
 XMP7c sb pcf d7 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
 XQs1a sb sb es1 vss npn13G2 Nx=1 $ four units a side average the area draws

@@ -33,14 +33,16 @@ Xq4a if_n lo_p qe_n vss npn13G2 Nx=2
 Xq4b if_n lo_p qe_n vss npn13G2 Nx=2
 
 * bleed, half of the cb current
+* each bleed device and the replica sits in its own well tied to its source, which takes the
+* body effect of the 0.3 V source drop off the threshold and lifts the gate line 0.09 to 0.15 V
 Xr_bl_p vdd bs_p vss rppd w=4u l=1.9u $ 141 ohm of degeneration lowers the bleed noise current
-Xm_bl_p qe_p vb_bleed bs_p vdd sg13_hv_pmos w=80u l=0.45u ng=16 $ 2 mA at 1.5 V of gate drive
+Xm_bl_p qe_p vb_bleed bs_p bs_p sg13_hv_pmos w=80u l=0.45u ng=16 $ 2 mA at 1.4 V of gate drive
 Xr_bl_n vdd bs_n vss rppd w=4u l=1.9u
-Xm_bl_n qe_n vb_bleed bs_n vdd sg13_hv_pmos w=80u l=0.45u ng=16
+Xm_bl_n qe_n vb_bleed bs_n bs_n sg13_hv_pmos w=80u l=0.45u ng=16
 
 * bleed replica, sunk 100 uA by the bias cell
 Xr_bl_rep vdd bs_rep vss rppd w=1u l=11u $ 20 x the bleed source resistor
-Xm_bl_rep vb_bleed vb_bleed bs_rep vdd sg13_hv_pmos w=4u l=0.45u ng=1 $ 1/20 of a bleed device
+Xm_bl_rep vb_bleed vb_bleed bs_rep bs_rep sg13_hv_pmos w=4u l=0.45u ng=1 $ 1/20 of a bleed device
 Xc_bl vdd vb_bleed cap_cmim w=58u l=58u $ 5 pF, gate follows vdd above a few mhz against the sink and gate-drain load
 
 * if loads and shunt capacitors

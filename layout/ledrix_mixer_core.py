@@ -393,22 +393,31 @@ while tap_x < CELL_RIGHT - 2.0:
 
 
 def bleed():
-    """Draws the bleed pair with the replica between them, their source resistors, body ties and gate capacitor."""
-    gap = 2.0
+    """Draws the bleed pair with the replica between them, their source resistors, wells and gate capacitor."""
+    # each device sits in its own well, tied to its source by a tap beside it; NW.b1 asks for
+    # 1.8 um between wells on different nets
+    tap_height = min(size["w"] / size["ng"] for size in bleed_devices)
+    well_space = 2.0
     parts = []
-    x = BLEED_LEFT + 2.6
+    well_right = None
     for role, size, resistor in zip(("p", "replica", "n"), bleed_devices, bleed_resistors):
-        cell = place("pmosHV", {"w": microns(size["w"]), "l": microns(size["l"]), "ng": size["ng"]}, x, BLEED_Y)
+        cell = device("pmosHV", {"w": microns(size["w"]), "l": microns(size["l"]), "ng": size["ng"]})
+        own_well = shapes_of(cell, "NWell")[0]
+        x = BLEED_LEFT + 2.6 if well_right is None else well_right + well_space - own_well.left
+        place("pmosHV", {"w": microns(size["w"]), "l": microns(size["l"]), "ng": size["ng"]}, x, BLEED_Y)
         stripes = [box.moved(x, BLEED_Y) for box in shapes_of(cell, "Metal1")]
         fingers = [box.moved(x, BLEED_Y) for box in shapes_of(cell, "GatPoly")]
-        parts.append((role, resistor, stripes, fingers, BLEED_Y + size["w"] / size["ng"]))
-        x = stripes[-1].right + 0.07 + gap
-    right = x - gap
+        tap_x = x - 2.6 if role == "p" else stripes[-1].right + 1.67
+        active_top = BLEED_Y + size["w"] / size["ng"]
+        well = (min(own_well.left + x, tap_x - 0.62), max(own_well.right + x, tap_x + 1.62))
+        parts.append((role, resistor, stripes, fingers, active_top, tap_x, well))
+        well_right = well[1]
+    right = parts[-1][2][-1].right + 0.07
     gate_bottom = min(part[4] for part in parts) + 0.1
     gate_top = max(part[4] for part in parts) + 0.6
     drain_bar = (BLEED_Y - 0.7, BLEED_Y - 0.3)
 
-    for role, resistor, stripes, fingers, active_top in parts:
+    for role, resistor, stripes, fingers, active_top, tap_x, well in parts:
         gate = (active_top + 0.1, active_top + 0.4)
         source_bar = (active_top + 0.55, active_top + 0.95)
 
@@ -437,6 +446,14 @@ def bleed():
         rect("Metal1", sources[0].left, source_bar[0], sources[-1].right, source_bar[1])
         rect("Metal1", drains[0].left, drain_bar[0], drains[-1].right, drain_bar[1])
 
+        # well tap up to a strap over the gate pad and into the source bar
+        strap = (active_top + 0.8, active_top + 1.25)
+        place("ntap1", {"w": "1u", "l": microns(tap_height)}, tap_x, BLEED_Y)
+        rect("Metal1", tap_x + 0.08, BLEED_Y + 0.03, tap_x + 0.92, strap[1])
+        rect("Metal1", min(tap_x + 0.08, sources[0].left), strap[0], max(tap_x + 0.92, sources[-1].right), strap[1])
+        for name in ("NWell", "ThickGateOx"):
+            rect(name, well[0], BLEED_Y - 0.62, well[1], active_top + 0.62)
+
         # source resistor centred above, vdd end up to the rail
         centre = (stripes[0].left + stripes[-1].right) / 2
         bottom, top_contact = rppd(resistor["w"], resistor["l"], snap(centre - resistor["w"] / 2), BLEED_RESISTOR_Y)
@@ -461,17 +478,6 @@ def bleed():
     # gate line
     rect("Metal2", BLEED_LEFT + 1.4, gate_bottom, right + 1.2, gate_top)
     label("Metal2", "vb_bleed", right + 0.9, gate_bottom + 0.25)
-
-    # body ties at both ends, one well and one thick-oxide box over all three
-    tap_height = min(part[4] for part in parts) - BLEED_Y
-    for tap_x in (BLEED_LEFT, right + 1.6):
-        place("ntap1", {"w": "1u", "l": microns(tap_height)}, tap_x, BLEED_Y)
-        rect("Metal1", tap_x + 0.08, BLEED_Y + 0.03, tap_x + 0.92, BLEED_Y + tap_height - 0.03)
-        via_array("Via1", tap_x + 0.08, BLEED_Y + 0.03, tap_x + 0.92, BLEED_Y + tap_height - 0.03)
-        rect("Metal2", tap_x + 0.08, BLEED_Y + 0.03, tap_x + 0.92, VDD_RAIL[1])
-    well_top = max(part[4] for part in parts) + 0.62
-    for name in ("NWell", "ThickGateOx"):
-        rect(name, BLEED_LEFT - 0.62, BLEED_Y - 0.62, right + 3.22, well_top)
 
     # quad emitter tracks run on to the drains
     track("Metal3", ARRAY_LEFT + 1.0, qe_end, QE_P)
