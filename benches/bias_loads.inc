@@ -15,7 +15,7 @@ XQc3 cb cb ecb 0 npn13G2 Nx=1
 XQc4 cb cb ecb 0 npn13G2 Nx=1
 XRcb ecb 0 0 rppd w=1u l=2u
 
-* mixer bleed replica
+* mixer bleed replica, in its own well tied to its source as in the core
 Vi_bleed bl n_bleed 0
 XRbl vsup sbl 0 rppd w=1u l=7.5u
-XMbl bl bl sbl vsup sg13_hv_pmos w=20u l=0.5u ng=2
+XMbl bl bl sbl sbl sg13_hv_pmos w=20u l=0.5u ng=2

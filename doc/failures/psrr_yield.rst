@@ -69,3 +69,7 @@ and with it the quad emitters follow vdd. Note that the npn sink saturates
 when the bleed gate line falls below about 0.25 V. One slow_hot sample, with
 6 % more core current and 4.7 % of sink mismatch, takes the line to 0.17 V,
 and its bleed path reads 53.4 dB, the worst bleed figure at that corner.
+
+The bleed devices and their replica were later moved into wells of their own
+tied to their sources, which lifts the line by 0.09 to 0.15 V
+(bleed_sink_headroom.rst).
