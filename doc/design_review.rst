@@ -298,6 +298,13 @@ with the run that made them.
        psrr row's 20 samples takes it to 0.17 V, where the bias cell's npn
        sink saturates.
      - minor
-     - W4FIX
-     - W4COVER
+     - The line is set by the bleed devices' own gate drive, not by the
+       bias cell, so the bleed devices and their replica were moved into
+       wells of their own tied to their sources, which takes the body effect
+       off their thresholds. The line rose by 0.09 to 0.15 V, and the sink
+       keeps at least 0.19 V above saturation (1 % below its straight-line
+       characteristic) at the worst of 20 samples at every corner, with the
+       noise estimate 0.03 dB lower and the bleed current within 0.2 %.
+     - ``make bleed-headroom``; failure note bleed_sink_headroom; psrr row
+       (CI)
 
