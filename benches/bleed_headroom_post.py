@@ -6,39 +6,16 @@ collector-emitter voltage. The line follows the Early slope, so the slope
 alone never reads as saturation.
 """
 
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from spectrum import MeasurementError, read_record
+from spectrum import MeasurementError, read_record, read_values
 
 FIT_VCE_V = (0.7, 1.1)
 DROP = 0.01
-
-
-def read_values(path, names):
-    """Named values from an ngspice print of scalars, one 'name = value' a line."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: record missing")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        name, separator, value = line.partition(" = ")
-        try:
-            values[name.strip()] = float(value)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: unreadable line") from None
-        if not separator or not math.isfinite(values[name.strip()]):
-            raise MeasurementError(f"{path}:{number}: unreadable line")
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasurementError(f"{path}: no " + ", ".join(missing))
-    return {name: values[name] for name in names}
 
 
 def saturation_vce(vce, current, fit=FIT_VCE_V, drop=DROP):

@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from spectrum import MeasurementError, read_record
+from spectrum import MeasurementError, read_record, read_values
 
 SOURCE = ("rrf_p", "rrf_n")
 CORE = "xdut.xcore."
@@ -37,22 +37,7 @@ SIDE_AND_INDEX = re.compile(r"(_[pn])?([0-9]+[ab]?)?$")
 
 def read_noise(path):
     """Per-device output noise densities (V/sqrt(Hz)) from an ngspice 'print all' of a noise plot."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: noise record missing")
-    values = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        name, separator, value = line.partition(" = ")
-        try:
-            values[name.strip()] = float(value)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: unreadable line") from None
-        if not separator:
-            raise MeasurementError(f"{path}:{number}: unreadable line")
-    if "onoise_spectrum" not in values:
-        raise MeasurementError(f"{path}: no onoise_spectrum")
+    values = read_values(path, ("onoise_spectrum",))
     totals = {}
     names = [name for name in values if name.startswith("onoise_") and name != "onoise_spectrum"]
     for name in names:

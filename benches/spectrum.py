@@ -36,6 +36,28 @@ def read_record(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
+def read_values(path, names):
+    """Every value of an ngspice print of scalars, one 'name = value' a line; names must be among them."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: record missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, separator, value = line.partition(" = ")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: unreadable line") from None
+        if not separator or not math.isfinite(values[name.strip()]):
+            raise MeasurementError(f"{path}:{number}: unreadable line")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no " + ", ".join(missing))
+    return values
+
+
 def tone_amplitude(time, value, frequency, start, periods_of, count, points=8192):
     """Peak amplitude at frequency over count periods of periods_of, from start.
 

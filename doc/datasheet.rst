@@ -14,18 +14,21 @@ Shunt coils from the emitters to vss carry the pair's bias. The pair feeds a
 switching quad with rppd loads and cap_cmim shunt capacitors to vdd, and a
 bleed current source supplies half of the pair's current into the quad's
 emitters. An LO buffer drives the quad, and a self-biased PTAT cell feeds every
-block.
+block. Stage 1 of the LNA carries a controlled-feedback gain range of 0 to
+12 dB in five 3 dB states (see Gain control), set by a thermometer code on
+four pins at the 1.2 V logic level, each through a level shifter.
 
 ::
 
-                +------------------ ledrix_lna -------------------+     coils to vss
-    rf_p/n -----| stage 1: shunt-feedback cascode | stage 2: gm   |--Cc--+--e_p/n--+
-    (pads)      | pseudo-differential, x8.4       | shared tail   |                 |
-                +-------------------------------------------------+   ledrix_mixer_core (drawn)
-                                                                      cb pair -> quad -> loads -> if_p/n
-    lo_p/n -----[ ledrix_lobuf: 100 ohm termination, pair, level ]--> quad bases
-    (pads)                                                            bleed into quad emitters
-                [ ledrix_bias: PTAT core, start-up, cascoded mirrors ] --> every block
+                +---------------------- ledrix_lna ----------------------+     coils to vss
+    rf_p/n -----| stage 1: shunt-feedback cascode,  | stage 2: gm        |--Cc--+--e_p/n--+
+    (pads)      | x8.2, cross-steered units and     | shared tail        |                 |
+                | switched feedback segments        |                    |   ledrix_mixer_core (drawn)
+                +--------------------------------------------------------+   cb pair -> quad -> loads -> if_p/n
+    g0..g3 -----[ ledrix_level x4: 1.2 V to 2.5 V ]--> gain bits of stage 1
+    lo_p/n -----[ ledrix_lobuf: 100 ohm termination, pair, level ]----------> quad bases
+    (pads)                                                                    bleed into quad emitters
+                [ ledrix_bias: PTAT core, start-up, cascoded mirrors ] -------> every block
 
 The mixer core is drawn. Every whole-circuit figure in this datasheet comes
 from simulation of its extracted netlist (capacitance only) together with the
@@ -46,6 +49,9 @@ rf_p rf_n  RF input, 100 ohm differential, biased internally (AC-couple the sour
 lo_p lo_n  LO input, 100 ohm differential, 0 dBm, DC-coupled to an internal
            termination at about 1.5 V (AC-couple the source)
 if_p if_n  IF output, about 1.7 V DC, into the baseband input
+g0 to g3   gain state as a thermometer code at vdd_logic levels (0000 full gain,
+           0001, 0011, 0111, 1111 each 3 dB lower), static inputs
+vdd_logic  1.2 V supply of the level shifters' input side, shared with the logic
 vdd        2.5 V supply
 vss        ground
 =========  ========================================================================
@@ -57,6 +63,7 @@ Operating conditions
 condition                              range
 =====================================  =============================================
 supply vdd                             2.375 to 2.625 V, 2.5 V typical
+logic supply vdd_logic                 1.08 to 1.32 V, 1.2 V typical
 temperature                            -40 to 85 C
 RF input                               6 to 18 GHz, 100 ohm differential source
 LO input                               0 dBm from 100 ohm differential, 100 MHz
@@ -67,6 +74,8 @@ IF load                                1 kohm differential in parallel with 0.5 
 
 The figures are simulated at the five corners below. process sets the MOS
 corner, and res, cap and hbt the kit's rppd, cap_cmim and npn13G2 corners.
+vdd_logic is 1.2 V at tt, 1.08 V at the slow corners and 1.32 V at the fast
+ones.
 
 ===========  =======  =====  =====  ===  ===  ===  =========================================
 corner       process  vdd    temp   res  cap  hbt  purpose
@@ -84,15 +93,22 @@ Blocks
 =================  ==========  ===========================================================================
 block              view        contents
 =================  ==========  ===========================================================================
-ledrix_lna         schematic   Stage 1: pseudo-differential common-emitter npn13G2 (Nx 10 a side) with
-                               cascode, 142 ohm load and 480 ohm AC-coupled shunt feedback, 3.1 mA a side,
-                               about x8.4 from the pin. Stage 2: degenerated pair (260 ohm a side) on a
-                               shared tail, 1.9 mA a side, loaded by 5 nH coils from an RC-filtered node.
+ledrix_lna         schematic   Stage 1: pseudo-differential common-emitter npn13G2 (Nx 10 a side) behind
+                               0.2 nH series input coils, a cascode split into five units a side for
+                               cross steering, 142 ohm loads with 0.5 nH shunt peaking, and 480 ohm shunt
+                               feedback AC-coupled at both ends with four NMOS-switched segments in
+                               parallel, 3.1 mA a side, about x8.2 from the pin in full gain. Stage 2:
+                               degenerated pair (260 ohm a side) on a shared tail, 1.9 mA a side, loaded
+                               by 5 nH coils from an RC-filtered node.
 ledrix_mixer_core  drawn       Common-base pair (four Nx 2 instances a side, 4 mA a side) with its
                                replica and a two-pole base filter, quad (two Nx 2 instances a device),
                                PMOS bleed with rppd source degeneration, replica and a 5 pF gate
-                               capacitor to vdd (2 mA a side), 400 ohm rppd IF loads and 0.5 pF shunt
+                               capacitor to vdd (2 mA a side), each bleed device and the replica in a
+                               well tied to its source, 400 ohm rppd IF loads and 0.5 pF shunt
                                capacitors to vdd.
+ledrix_level       schematic   1.2 V to 2.5 V level shifter of one gain bit: input inverter on vdd_logic,
+                               cross-coupled sg13_hv PMOS latch set by NMOS pull-downs, output inverter
+                               on vdd. No DC current once settled.
 ledrix_lobuf       schematic   50 ohm plus 50 ohm termination to an internal common-mode node, one pair
                                (Nx 3 each) on a 5.9 mA tail mirrored from the PTAT current, 72 ohm loads
                                with 100 pH peaking coils under a 125 ohm level-setting drop.
@@ -360,9 +376,11 @@ blocks are drawn. The routes between blocks stay in ledrix_wires.
 node                                                  route (um)  load (fF)
 ====================================================  ==========  =========
 LNA stage 1 bases, pad feed to both input halves      40          6
-LNA stage 1 collectors to the cascodes                15          2
-LNA stage 1 outputs (load, feedback, stage 2 base)    60          6
-LNA feedback resistor to its capacitor                40          4
+LNA stage 1 collectors along the five cascode units   25          4
+LNA stage 1 outputs (load, units, feedback, stage 2)  90          9
+LNA feedback network, coupling capacitor to switches  40          4
+LNA feedback network, five paths to its capacitor     50          5
+LNA each feedback switch to its segment resistor      10          2
 LNA stage 2 emitters                                  15          2
 LNA stage 2 collectors to the 5 nH coil tap           80          8
 LO buffer inputs to termination and bases             40          4
@@ -433,20 +451,21 @@ Methods
 Conversion gain is the differential IF voltage at the baseband load divided
 by half the RF source's open-circuit voltage, which is the pin voltage of a
 matched input. A mismatched input therefore reads lower gain, and the loss is
-not hidden. Each of the three transients (6, 10 and 18 GHz at -30 dBm, LO at
-0 dBm 100 MHz below) runs 25 ns, and both the IF tone and the source tone are
-read by one DFT bin after resampling the window from 5 to 25 ns, which holds
-two IF periods. Every mixing product lies on the 50 MHz grid of that window.
+not hidden. The three transients (6, 10 and 18 GHz at -30 dBm, LO at 0 dBm
+100 MHz below) run 25 ns each, side by side, and both the IF tone and the
+source tone are read by one DFT bin after resampling the window from 5 to
+25 ns, which holds two IF periods. Every mixing product lies on the 50 MHz grid of that window.
 
-The input 1 dB compression point comes from four such transients at 10 GHz
-(-30, -20, -16 and -12 dBm) run side by side. The gain at the weakest drive is
+The input 1 dB compression point comes from five such transients at 10 GHz
+(-30, -20, -16, -12 and -8 dBm) run side by side. The gain at the weakest drive is
 the reference, and the point is interpolated linearly in dB between the two
 drives that bracket a 1 dB drop.
 
-S11 is the differential input impedance at the pins in each steered state,
-reduced against 100 ohm with scikit-rf, and the worse state is taken. The
-supply rejection is the differential IF voltage per volt on the supply source
-from 1 to 200 MHz in each steered state. The quad is held by a DC LO of the
+S11 is the differential input impedance at the pins in each steered state and
+each of the five gain states, reduced against 100 ohm with scikit-rf, and the
+worst is taken. The supply rejection is the differential IF voltage per volt
+on the supply source from 1 to 200 MHz in each steered state, in gain states
+0 and 4. The quad is held by a DC LO of the
 0 dBm peak level around the buffer's own input common mode.
 
 The noise figure is a DSB estimate from .noise, because ngspice has no periodic
@@ -468,10 +487,20 @@ numbers its devices afresh.
 
 The supply current is the mean over two IF periods of a transient with the LO
 running. The collector-emitter figure is the largest over every npn13G2 of the
-whole circuit, at -18 dBm RF with the LO running and vdd at 2.625 V. The LNA's
-loop is probed by double injection at the node between each feedback resistor
-and its coupling capacitor, in a copy of the netlist, with the whole front end
-as its load. Start-up ramps the bias cell's supply over 10 us and over 1 ms
+whole circuit, at -18 dBm RF with the LO running and vdd at 2.625 V, in gain
+states 0 and 4 run side by side. The LNA's loop is probed by double injection
+at the node between the feedback network and its coupling capacitor to the
+base, in a copy of the netlist, with the whole front end as its load, in gain
+states 0 and 4. A loop whose gain never reaches 1 cannot oscillate, and its
+margin is printed as 180 degrees; one whose gain stays below 0.1 fails,
+because the probes are then not in the loop.
+
+The gain range is the conversion gain at 10 GHz in state 0 less that in
+state 4, from two transients of the cg bench's method run side by side
+(benches/gain.py). The steps come from one .ac point at 10 GHz in each state
+of the whole circuit with the quad held, as the differential voltage at the
+common-base emitters over the differential pin voltage, so the LNA is loaded
+by the core exactly as in operation. Start-up ramps the bias cell's supply over 10 us and over 1 ms
 with each output loaded by a replica of its consumer's input device.
 
 Planted faults
