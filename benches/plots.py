@@ -1,6 +1,7 @@
 """Datasheet curves from a finished signoff run, written to doc/plots/."""
 
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -158,7 +159,8 @@ def noise_breakdown():
     factor = sum(shares.values())
     groups = noise_groups(shares)
     title = f"Noise factor F = {factor:.2f} ({10 * np.log10(factor):.2f} dB DSB) by group, tt, held state {state}"
-    fig, axes = figure(title, f"noise bench at tt in {folder.parent.parent.parent.relative_to(ROOT)}")
+    where = SIGNOFF_RUN if RUN in folder.parents else folder.parent.parent.parent.relative_to(ROOT)
+    fig, axes = figure(title, f"noise bench at tt in {where}")
     names = [name for name, value in groups]
     percent = [100 * value / factor for name, value in groups]
     bars = axes.barh(names, percent, color="tab:blue")
@@ -170,8 +172,34 @@ def noise_breakdown():
     finish(fig, axes, "noise.png", "share of the noise factor F (%), labels give the part of F", "", legend=False)
 
 
+def state_gains(log, states=(1, 2, 3, 4)):
+    """Each gain state's LNA gain against full gain, from the lines a steps run printed."""
+    path = Path(log)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: missing")
+    printed = dict(re.findall(r"^lna_gain(\d)_db = (\S+)$", path.read_text(errors="replace"), re.MULTILINE))
+    missing = [state for state in states if str(state) not in printed]
+    if missing:
+        raise MeasurementError(f"{path}: no gain for state {', '.join(map(str, missing))}")
+    try:
+        return [0.0] + [float(printed[str(state)]) for state in states]
+    except ValueError:
+        raise MeasurementError(f"{path}: unreadable gain") from None
+
+
+def gain_states():
+    fig, axes = figure("LNA gain in each gain state at 10 GHz, loaded by the core")
+    for corner in CORNERS:
+        gains = state_gains(RUN / "steps" / corner / "run.log")
+        axes.plot(range(len(gains)), gains, marker="o", label=corner)
+    axes.plot(range(5), [-3 * state for state in range(5)], color="grey", linestyle=":", linewidth=1,
+              label="3 dB steps")
+    axes.set_xticks(range(5))
+    finish(fig, axes, "gain_states.png", "gain state (g = 0000, 0001, 0011, 0111, 1111)", "gain from full (dB)")
+
+
 PLOTS = {"cg": conversion_gain, "s11": input_match, "psrr": supply_rejection, "p1db": compression,
-         "cg_sweep": gain_curve, "noise": noise_breakdown}
+         "cg_sweep": gain_curve, "noise": noise_breakdown, "gain_states": gain_states}
 
 
 def main(names):
