@@ -47,13 +47,13 @@ Xpkp pkp n1p ledrix_coil l=0.5n $ shunt peaking, holds the loop gain at 18 GHz a
 Xpkn pkn n1n ledrix_coil l=0.5n
 
 * cascode base selection at dc, each line decoupled to vss
-* an off unit's base sits at voff, 0.45 V below its emitter, so it neither conducts nor
-* sees more than half a volt of reverse base-emitter bias
+* an off unit's base sits at voff, 0.45 to 0.6 V below its emitter, so it neither conducts nor
+* sees much more than half a volt of reverse base-emitter bias
 Xmi0n g0b g0 vss vss sg13_hv_nmos w=1u l=0.45u $ bit inverters, static
 Xmi0p g0b g0 vdd vdd sg13_hv_pmos w=2u l=0.45u
 Xmi1n g1b g1 vss vss sg13_hv_nmos w=1u l=0.45u
 Xmi1p g1b g1 vdd vdd sg13_hv_pmos w=2u l=0.45u
-Xmx0p bx0 g0b vcas vdd sg13_hv_pmos w=4u l=0.45u $ about 3 kohm to vcas, under 1 mV of base-current drop
+Xmx0p bx0 g0b vcas vdd sg13_hv_pmos w=4u l=0.45u $ a few kohm to vcas, carries one unit's base current
 Xmx0n bx0 g0b voff vss sg13_hv_nmos w=1u l=0.45u $ carries no dc current
 Xcx0 bx0 vss cap_cmim w=18u l=18u $ 0.5 pF, base at rf ground
 Xmx1p bx1 g1b vcas vdd sg13_hv_pmos w=4u l=0.45u
@@ -71,7 +71,7 @@ Xcs3 bs3 vss cap_cmim w=18u l=18u
 * a fifth of the pmos width for the same resistance and so a fifth of its capacitance
 Xcnp n1p fo_p cap_cmim w=37u l=37u $ 2 pF, takes the network off the load's dc level
 Xcnn n1n fo_n cap_cmim w=37u l=37u
-Xrfp fo_p fb_p vss rppd w=2u l=3.42u $ 480 ohm, gain near 8.5 from the pin in full gain
+Xrfp fo_p fb_p vss rppd w=2u l=3.42u $ 480 ohm, gain near 8.2 from the pin in full gain
 Xrfn fo_n fb_n vss rppd w=2u l=3.42u $ 480 ohm, side n
 Xcfp fb_p b1p cap_cmim w=37u l=37u $ 2 pF, the input keeps its own bias
 Xcfn fb_n b1n cap_cmim w=37u l=37u

@@ -124,65 +124,288 @@ ledrix_wires       estimate    Routes between blocks, from the floorplan below.
 Results
 -------
 
-The figures below come from .ci/run on a clean clone of commit 683f402 on
-2026-12-21 (25 minutes on 8 cores, exit 0), in which both configurations
-ended SIGNOFF PASS. The view column says where each comes from: extracted
-means the whole circuit with the core's extracted netlist and the other
-blocks as schematics with estimated wire loads, and model means the
-SystemVerilog model fitted at that corner. signoff prints every whole-circuit
-row as schematic, because it names the view by the blocks that stay
-schematic.
+The figures below come from .ci/run on a clean clone of commit 07d22fc on
+2026-12-21 (54 minutes on 8 cores, exit 0, 183 tests). signoff/ledrix_mixer_core.toml
+ended SIGNOFF PASS and signoff/ledrix.toml SIGNOFF OPEN, because the five
+rows of the gain-control logic are not built and stand on signoff/pending.
+The commit after it changes only documents, pictures, three comments of
+circuits/ledrix_lna.sp and the context lines of the LNA fault patch.
+The view column says where each figure comes from: extracted means the whole
+circuit with the core's extracted netlist and the other blocks as schematics
+with estimated wire loads, and model means the SystemVerilog model fitted at
+that corner. signoff prints every whole-circuit row as schematic, because it
+names the view by the blocks that stay schematic. Every row is judged in full
+gain (state 0), and the rows that name gain states in each of them.
 
 ======================================  ==========  =========  =========  =========  =========  =========  =========
 figure                                  limit       view       tt         slow_cold  slow_hot   fast_hot   fast_cold
 ======================================  ==========  =========  =========  =========  =========  =========  =========
-conversion gain at 10 GHz (dB)          >= 8        extracted  11.97      11.56      10.57      12.48      12.95
-gain at 6 GHz less 10 GHz (dB)          -3 to 3     extracted  0.13       0.07       0.11       0.21       0.19
-gain at 18 GHz less 10 GHz (dB)         -3 to 3     extracted  -0.23      -0.36      -0.47      -0.14      -0.09
-worst S11, 6 to 18 GHz (dB)             <= -8       extracted  -14.05     -11.15     -9.30      -16.70     -16.42
-supply rejection, worst sample (dB)     >= 40       extracted  49.82      50.45      50.50      46.21      48.31
-largest Vce at 2.625 V (V)              <= 1.5      extracted  1.274      1.397      1.283      1.134      1.363
-LNA phase margin (deg)                  >= 45       extracted  125.7      124.3      130.1      126.4      123.0
+conversion gain at 10 GHz (dB)          >= 8        extracted  11.93      11.34      10.31      12.60      13.06
+gain at 6 GHz less 10 GHz (dB)          -3 to 3     extracted  0.27       0.31       0.38       0.27       0.26
+gain at 18 GHz less 10 GHz (dB)         -3 to 3     extracted  -0.91      -1.30      -1.48      -0.58      -0.50
+worst S11, 6 to 18 GHz, any state (dB)  <= -8       extracted  -18.36     -13.25     -10.92     -18.27     -15.58
+supply rejection, worst sample (dB)     >= 40       extracted  52.00      51.84      52.30      49.81      51.63
+largest Vce at 2.625 V (V)              <= 1.5      extracted  1.291      1.424      1.290      1.167      1.363
+LNA phase margin (deg)                  >= 45       extracted  96.3       112.2      128.5      65.7       50.2
 bias start-up (us)                      <= 20       extracted  0.40       1.64       1.49       0.00       0.00
-input P1dB at 10 GHz (dBm)              >= -18      extracted  -12.33
-DSB noise figure estimate (dB)          <= 7        extracted  6.44
-supply current (mA)                     <= 50       extracted  24.69
-core transimpedance, 10 GHz (ohm)       >= 100      extracted  130.23     134.34     130.87     124.83     124.89
-model gain error, magnitude (dB)        <= 1        model      0.28       0.59       0.58       0.16       0.10
-beat-tone margin (dB)                   >= 10       model      21.79
-IIP3, 10 and 10.01 GHz (dBm)            >= -8 (s)   model      -2.52
-input P1dB at 10 GHz (dBm)              none        model      -11.80     -13.93     -11.20     -9.73      -13.71
+gain range, state 0 less state 4 (dB)   >= 12       extracted  13.59      14.05      12.88      13.20      13.86
+smallest and largest step (dB)          2 to 4      extracted  3.29/3.45  3.39/3.61  2.99/3.25  3.23/3.32  3.41/3.50
+input P1dB at 10 GHz (dBm)              >= -18      extracted  -11.44
+DSB noise figure estimate (dB)          <= 7        extracted  6.52
+supply current (mA)                     <= 50       extracted  24.71
+core transimpedance, 10 GHz (ohm)       >= 100      extracted  130.86     135.07     131.80     125.42     125.40
+model gain error, magnitude (dB)        <= 1        model      0.24       0.54       0.58       0.16       0.02
+beat-tone margin (dB)                   >= 10       model      21.71
+IIP3, 10 and 10.01 GHz (dBm)            >= -8 (s)   model      -1.73
+input P1dB at 10 GHz (dBm)              none        model      -11.02     -13.21     -9.98      -8.76      -13.56
 ======================================  ==========  =========  =========  =========  =========  =========  =========
 
-Limits marked (s) are stretch rows, which gate nothing. The DSB noise
-estimate of 6.44 dB also misses the specification's 5.5 dB stretch row. Its
-largest shares of the noise factor (4.41 in all, 1.0 of it the source) are
-the quad in transition (1.34) and the LNA (1.26), then the IF loads (0.29),
-the bleed devices (0.23) and the core's resistors (0.14). The LO at the quad
-bases measures 0.46 V peak differential at tt, so the quad spends 0.144 of
-each period in transition. A start-up figure of 0 means that every bias
-current is within 2 % of its final value before the supply reaches 95 %. The
-core's transimpedance is the row of signoff/ledrix_mixer_core.toml (see
-Drawn core).
+Limits marked (s) are stretch rows, which gate nothing. The step limits are
+the project's own rows for the design target of 3 dB steps within 1 dB. The
+DSB noise estimate of 6.52 dB also misses the specification's 5.5 dB stretch
+row. Its largest shares of the noise factor (4.49 in all, 1.0 of it the
+source) are the quad in transition (1.36) and the LNA (1.34), then the IF
+loads (0.30), the bleed devices (0.25) and the core's resistors (0.09). The
+LO at the quad bases measures 0.46 V peak differential at tt, so the quad
+spends 0.144 of each period in transition. A start-up figure of 0 means that
+every bias current is within 2 % of its final value before the supply
+reaches 95 %. The core's transimpedance is the row of
+signoff/ledrix_mixer_core.toml (see Drawn core).
 
-The model's P1dB lies 0.53 dB above the transistors' at tt (-11.80 against
--12.33 dBm). The model compresses only where the LNA drives the core's
-emitters and leaves out the core's own compression at large IF swing, which
-is the likely cause, though it was not separated by a run (design review
-case M6). Its IIP3 of -2.52 dBm comes from slopes of 0.996 and
-2.996 between the two drives, and leaves out the core's third-order
+The worst S11 is in state 2 at slow_hot, the supply rejection's in state 4 at
+fast_hot (49.86 dB in state 0 there), the Vce's on an off crossed cascode
+unit (xq2p_x0) in state 0 at slow_cold, and the phase margin's in the common
+mode of state 4 at fast_cold. In state 4 the differential loop gain stays
+below 1 at every corner and the margin reads 180 degrees. The p1db bench
+reached 1 dB of compression between -12 and -8 dBm (0.81 dB at -12 dBm).
+
+Against the LNA before the gain range (.ci/run on a clean clone of commit
+683f402), the full-gain S11 improved at every corner (slow_hot -9.30 to
+-13.33 dB), the 10 GHz gain moved by -0.26 to +0.12 dB, the 18 GHz flatness
+moved from -0.47 to -1.48 dB at slow_hot, the noise estimate rose from 6.44
+to 6.52 dB with the series input coils, and the worst Vce rose from 1.397 to
+1.424 V on a crossed unit.
+
+The model's P1dB lies 0.42 dB above the transistors' at tt (-11.02 against
+-11.44 dBm). The model compresses only where the LNA drives the core's
+emitters and leaves out the core's own compression at large IF swing (design
+review case M6). Its IIP3 of -1.73 dBm leaves out the core's third-order
 products in the same way.
 
-The same benches run with the schematic core (``signoff sim
-signoff/ledrix.toml cg p1db noise s11 psrr idd vce stability startup
---schematic`` at commit 32bf130) read within 0.15 dB of the extracted core
-in every gain, S11 and noise figure. Extraction costs 0.03 dB of gain at
-slow_hot and 0.08 to 0.15 dB of flatness at 18 GHz, and lowers the noise
-estimate from 6.54 to 6.44 dB. The supply rejection reads 49.82 to 54.34 dB
-on the schematic core. Its worst samples differ by 2.6 to 3.9 dB because
-extraction renumbers the core's devices, which draws every mismatch sample
-afresh: a schematic draw after the bias cell's capacitors were tiled reads
-46.68 dB at fast_hot (``make psrr-paths CORNER=fast_hot`` below).
+The figures on the schematic core were last taken before the gain range
+(``signoff sim signoff/ledrix.toml cg p1db noise s11 psrr idd vce stability
+startup --schematic`` at commit 32bf130), where every gain, S11 and noise
+figure lay within 0.15 dB of the extracted core. They were not repeated on
+this LNA.
+
+Gain control
+------------
+
+Stage 1 of the LNA carries a controlled-feedback gain range of five states
+in 3 dB steps, selected by the thermometer code g[3:0]. State 0 (g = 0000) is
+full gain, the state in which every other row is judged. Each bit does two
+things at once. It moves cascode units of stage 1 so that their collectors
+join the other side's load, which leaves a fraction k of the differential
+signal current on the loads while each load keeps its 3.1 mA and every
+collector its DC level. It also connects one feedback segment in parallel
+with the 480 ohm resistor, which holds the input match as the loop gain falls
+with k. The input devices keep their bias in every state.
+
+=====  =======  ====================  =====  ================================
+state  g[3:0]   crossed cascode area  k      feedback in parallel (tt)
+=====  =======  ====================  =====  ================================
+0      0000     0 of 8 units          1.00   480 ohm
+1      0001     1 of 9                0.78   480 ohm and 1160 ohm
+2      0011     2 of 10               0.60   and 1030 ohm
+3      0111     2 of 8                0.50   and 570 ohm
+4      1111     2 of 7                0.43   and 440 ohm
+=====  =======  ====================  =====  ================================
+
+Each cascode side holds one always-straight unit of Nx 5, two straight units
+(Nx 2 and Nx 1) that g2 and g3 turn off, and two crossed units (Nx 1 each)
+that g0 and g1 turn on. A unit is off when its base sits at voff (0.55 V at
+tt), 0.45 V below its emitter. The base lines are selected at DC by small
+sg13_hv inverters between vcas and voff and decoupled to vss.
+
+The feedback network is AC-coupled at both ends (2 pF to the stage 1 output,
+2 pF to the base) and held at voff through 20 kohm, so each segment's switch
+is an sg13_hv NMOS whose gate is the 2.5 V bit itself. Each switch is a
+quarter of its segment, and each gate floats at RF behind its own 20 kohm.
+Shunt peaking of 0.5 nH in series with each 142 ohm load and a 0.2 nH series
+coil at each input carry the match and the 18 GHz gain against the added
+collectors and switches (doc/failures/lna_feedback_switches.rst).
+
+The bits come from the gain-control logic on vdd_logic through one level
+shifter each (ledrix_level), a static latch of sg13_hv MOS with no DC current
+once settled. Until the logic is built, every whole-circuit bench holds each
+g pin at 0 or vdd_logic through 2.93 kohm (benches/gain_drive.inc with
+benches/logic_drive.inc). That is the output resistance of sg13g2_buf_1 in
+the kit's typical 1.2 V library, the slope of its cell_rise table over the
+two smallest loads ((115.3 - 49.7) ps over (23.4 - 1) fF). cell_fall gives
+2.46 kohm. The edge of 25 ps is that library's rise_transition of 14.8 ps at
+1 fF, taken 20 to 80 %, over the full ramp.
+
+Gain in every state
+~~~~~~~~~~~~~~~~~~~
+
+The LNA's gain in each state, loaded by the core as in operation, and the
+whole circuit's conversion gain in states 0 and 4 come from the steps and gain
+benches of the run named under Results (extracted). The range row reads the
+whole circuit. The LNA's range is 0.06 to 0.26 dB smaller, because the whole
+circuit's input match also moves with the state.
+
+=================================  =========  =========  =========  =========  =========
+LNA gain from full, 10 GHz (dB)    tt         slow_cold  slow_hot   fast_hot   fast_cold
+=================================  =========  =========  =========  =========  =========
+state 1 (0001)                     -3.33      -3.39      -3.17      -3.29      -3.45
+state 2 (0011)                     -6.70      -6.82      -6.42      -6.59      -6.86
+state 3 (0111)                     -9.99      -10.21     -9.41      -9.82      -10.30
+state 4 (1111)                     -13.44     -13.83     -12.62     -13.14     -13.80
+smallest step                      3.29       3.39       2.99       3.23       3.41
+largest step                       3.45       3.61       3.25       3.32       3.50
+=================================  =========  =========  =========  =========  =========
+
+=================================  =========  =========  =========  =========  =========
+conversion gain, 10 GHz (dB)       tt         slow_cold  slow_hot   fast_hot   fast_cold
+=================================  =========  =========  =========  =========  =========
+state 0                            11.93      11.34      10.31      12.60      13.06
+state 4                            -1.66      -2.72      -2.57      -0.59      -0.80
+range                              13.59      14.05      12.88      13.20      13.86
+=================================  =========  =========  =========  =========  =========
+
+The range is smallest at slow_hot, where the loop gain is lowest and the
+switches' resistance highest, and it stays 0.88 dB above the 12 dB limit.
+At the crossings of benches/review.toml the LNA's steps lie between 2.94 and
+3.54 dB and its range between 12.40 dB (slow devices with bcs passives, hot,
+2.375 V) and 13.81 dB (``signoff sim benches/review.toml s11 steps`` at the
+five crossing corners at commit cd14d28, circuits of commit c6494d8).
+
+``make gain-states`` gives the gain at 6, 10 and 18 GHz in every state at tt
+and slow_hot. It ran at commit dc79d8f on the circuits of commit c6494d8,
+before the bleed wells of design-review case W4, which raised the 10 GHz
+gain by 0.03 dB at tt and 0.05 dB at slow_hot. The flatness improves as the
+gain falls, because the heavier feedback of the lower states widens stage 1's
+bandwidth.
+
+=====  =======================  =======================
+state  tt: 6 / 10 / 18 GHz      slow_hot: 6 / 10 / 18
+       (dB)                     GHz (dB)
+=====  =======================  =======================
+0      12.19 / 11.90 / 10.98    10.67 / 10.26 / 8.75
+1      8.96 / 8.73 / 8.07       7.58 / 7.26 / 6.02
+2      5.78 / 5.56 / 5.00       4.45 / 4.15 / 3.05
+3      2.25 / 2.00 / 1.59       1.14 / 0.88 / 0.08
+4      -1.34 / -1.69 / -2.08    -2.33 / -2.63 / -3.23
+=====  =======================  =======================
+
+.. image:: plots/gain_states.png
+
+Match, supply current and linearity in each state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+S11 is held in every state at every corner (s11 bench of the run named under
+Results, worst of the two steered states, extracted):
+
+=====  =========  =========  =========  =========  =========
+state  tt         slow_cold  slow_hot   fast_hot   fast_cold
+=====  =========  =========  =========  =========  =========
+0      -26.45     -16.48     -13.33     -21.51     -17.40
+1      -21.90     -14.77     -11.99     -21.95     -17.56
+2      -18.36     -13.25     -10.92     -24.56     -18.82
+3      -20.54     -14.87     -12.36     -20.44     -16.73
+4      -23.70     -17.12     -14.36     -18.27     -15.58
+=====  =========  =========  =========  =========  =========
+
+The same run gives the supply rejection at the worst of 20 samples in states
+0 and 4 (52.00 and 52.61 dB at tt, 49.86 and 49.81 dB at fast_hot), the
+largest Vce at 2.625 V in states 0 and 4 (1.424 and 1.391 V at slow_cold) and
+the phase margin in both (see Results).
+
+The supply current at tt is 24.711, 24.712, 24.715, 24.709 and 24.706 mA in
+states 0 to 4 (``make idd-states`` at commit e1b767a), a spread of 0.04 %,
+because every load keeps its DC current and the switches and level shifters
+carry none.
+
+Stage 1 sets the 1 dB point in full gain and in the lowest gain. The LNA
+alone, loaded by the common-base input (``make lna-drive GAIN_STATES=0,4`` at
+commit 4aa771c, tt), compresses 0.73 dB at -12 dBm in stage 1 and 0.84 dB in
+all in full gain, and 1.17 and 1.18 dB in state 4. The 1 dB point therefore
+does not rise at the lowest gain. Stage 1 compresses a little more there,
+because its gain from the pin, (k gm RF - 1) RL / (RF + RL), is then a smaller
+difference of the compressing term k gm RF and the linear feed-through, so a
+loss of gm costs about 1.25 times as much of it as in full gain.
+
+===========================================  ===============  ===============
+figure at tt (extracted)                     state 0          state 4
+===========================================  ===============  ===============
+input P1dB at 10 GHz (dBm)                   -11.44           -12.22
+DSB noise figure estimate (dB)               6.52             18.39
+===========================================  ===============  ===============
+
+State 0 is the run named under Results. The state 4 figures come from
+``signoff sim signoff/ledrix.toml p1db --corner tt --at gain_state=0,4`` at
+commit 4aa771c (five drives, -30 to -8 dBm, the same -11.44 dBm in state 0)
+and from ``signoff sim signoff/ledrix.toml noise --corner tt --at
+gain_state=4`` on the circuits of commit c6494d8, before the bleed wells of
+case W4, which lowered the full-gain estimate by 0.03 dB. ``make low-gain``
+runs both. In state 4 the LNA gives 13.6 dB less gain, so the mixer's noise
+dominates the estimate, and the feedback switches are on. The noise row holds
+at full gain only.
+
+Gain change
+~~~~~~~~~~~
+
+``make gain-change`` runs the review bench gain_change (2 us, quad held by a
+DC LO, RF pins terminated with no tone) at tt and slow_cold. All four bits
+step from 0 to vdd_logic at 0.5 us and back at 1.25 us, from one pulse source
+with the logic cell's 25 ps edge through 2.93 kohm each. The source stands in
+for the gain-control logic, which is not built yet, and the bench says so.
+The settling time is the last time after the edge that a node lies outside
+its band about its value at the end of the window: 1 mV for the IF and the
+bias lines, 2.9 mV (1 dB of gm) for the input devices' Vbe. The run is on the
+circuits of commit e1b767a, schematic LNA with the extracted core.
+
+===============================================  ==================  ==================
+node, settling from 0 to 4 / from 4 to 0 (ns)    tt                  slow_cold
+===============================================  ==================  ==================
+IF, each side and differential (1 mV)            0 / 0               0 / 0
+LNA stage 1 bias line ib_lna1 (1 mV)             44 / 9              50 / 9
+other bias-cell outputs (1 mV)                   0 / 0               0 / 0
+input devices' Vbe, b1p and b1n (2.9 mV)         35 / 7              38 / 6
+cascode base line vcas (1 mV)                    333 / 155           366 / 143
+off level voff (1 mV)                            367 / 234           418 / 197
+===============================================  ==================  ==================
+
+The IF moves by at most 0.22 mV a side and 0.0002 mV differentially, because
+the LNA reaches the core through coupling capacitors. The slowest node is
+the off level voff, which the base lines' charge moves by 0.18 V and the
+cascode divider restores, 0.42 us at slow_cold, inside the 1 us gap between
+chirps. vcas moves by 0.17 V, which shifts no bias current, because the
+cascode emitters follow it.
+
+Level shifter
+~~~~~~~~~~~~~
+
+``make level`` runs the review bench level_block, one level shifter driven
+through 2.93 kohm with 25 ps edges into 12 um of sg13_hv gate, at slow_cold
+(vdd_logic 1.08 V) and fast_cold (1.32 V). The figures are schematic, from
+the run at commit 2240a8c. logic_min is the lowest vdd_logic at which the
+output still follows both edges within 40 ns.
+
+==============================================  ===============  ================  ===============
+figure                                          slow_cold        slow_cold, vdd    fast_cold
+                                                                 2.625 V
+==============================================  ===============  ================  ===============
+output high / low (V)                           2.375 / 0.000    2.625 / 0.000     2.625 / 0.000
+delay, rise / fall (ps)                         489 / 2218       502 / 2059        237 / 1180
+static current, worst supply (nA)               0.00001          0.00001           0.0006
+logic_min (V)                                   0.855            0.855             0.72
+==============================================  ===============  ================  ===============
+
+The fall is slow because the latch's PMOS is weak, so that the pull-downs
+win at 1.08 V. The bits change at DC between chirps. With vdd up and
+vdd_logic down both pull-downs are off and the output is undefined, so
+vdd_logic must be up before a gain state is relied on.
 
 Model
 -----
@@ -302,18 +525,22 @@ core's device area known, so that agreement is not an independent check.
 ===========================================  ==============
 block                                        estimate (um2)
 ===========================================  ==============
-ledrix_lna                                   299004
+ledrix_lna                                   349419
 ledrix_bias                                  40463
 ledrix_lobuf                                 23702
 ledrix_mixer_core (drawn: 30258)             31029
+ledrix_level, four                           744
 top level (capacitors and emitter coils)     54129
-pads, 8                                      80000
-total, an estimate                           528328
+pads, 13                                     130000
+total, an estimate                           629486
 ===========================================  ==============
 
 The LNA's two 64 pF stage 2 filter capacitors and its two 5 nH load coils
-take about half of the total (286000 um2). A MIM array packs more densely
-than the factor of 2 allows, so the estimate is likely high there.
+take about 45 % of the total (286000 um2). The gain range added about
+50000 um2 to the LNA (the series input and shunt peaking coils, the feedback
+network's coupling capacitors and the decoupled base lines) and five pads.
+A MIM array packs more densely than the factor of 2 allows, so the estimate
+is likely high there.
 
 Curves
 ------
@@ -327,8 +554,9 @@ compression curve also the model at every corner.
 Conversion gain from 6 to 18 GHz in 1 GHz steps at tt and slow_hot, from
 ``make cg-sweep`` (``signoff sim benches/review.toml cg_sweep --corner
 tt,slow_hot``, the cg bench's method) at commit 585e4b7 on the circuits of
-commit 7573386, which the model work did not change. The 10 GHz points equal
-the cg row's figures.
+commit 7573386, before the gain range, and it was not repeated on the
+gain-range LNA. Its 10 GHz points equal the cg row's figures of that time.
+The picture after it shows the run named under Results.
 
 .. image:: plots/cg_sweep.png
 
@@ -336,7 +564,7 @@ Gain at 6, 10 and 18 GHz at every corner:
 
 .. image:: plots/cg.png
 
-Compression at 10 GHz, the model at each corner and the transistors' four
+Compression at 10 GHz, the model at each corner and the transistors' five
 drives at tt:
 
 .. image:: plots/p1db.png
@@ -524,13 +752,15 @@ in the copy.
    * - lna_feedback_length.patch
      - The LNA's stage 1 feedback rppd is 34.2 um long, not 3.42 um, so about
        4.5 kohm against 480 ohm.
-     - s11 row, at every corner (-1.6 to -2.4 dB)
+     - s11 row, at every corner (-3.66 to -2.61 dB in the run named under
+       Results)
    * - coupling_cap_side.patch
      - The top level's coupling capacitors are 3.65 um a side, not 36.5 um,
        about 20 fF. The block fits couple through 2 pF themselves and do not
-       see it. The whole circuit's gain at 10 GHz rises by 6 to 11 dB,
-       because the LNA's load coil now peaks there unloaded.
-     - model_cg row
+       see it, while the LNA's load coil now peaks unloaded in the whole
+       circuit.
+     - model_cg row, at every corner (5.97 to 10.80 dB in the run named
+       under Results)
 
 Design-review runs
 ------------------
@@ -546,11 +776,13 @@ The psrr row's limit is 40 dB, and the design target is 46 dB at the worst of
 42.56 dB at slow_hot. doc/failures/psrr_yield.rst gives the cause and the fix
 (filtered output gate lines in the bias cell, an npn13G2 sink for the bleed
 replica and a 5 pF bleed gate capacitor), reached in one recorded attempt
-with two corrections. The extracted run under Results reads 46.21 dB at its
-worst corner (fast_hot). A second draw there, ``signoff sim
+with two corrections. The extracted run under Results reads 49.81 dB at its
+worst corner (fast_hot, state 4), against 46.21 dB before the gain range and
+the bleed wells. A second draw there before both, ``signoff sim
 signoff/ledrix.toml psrr --corner fast_hot --samples 20 --seed 11`` at
-commit 7f842f0 (extracted), reads 47.30 to 60.55 dB.
+commit 7f842f0 (extracted), read 47.30 to 60.55 dB.
 
+The path run below is from before the gain range and was not repeated.
 ``make psrr-paths CORNER=fast_hot`` on the circuits of commit 7f842f0 moves the vdd
 connections of one path at a time onto a supply node of its own and prints
 each path's rejection over 20 samples. It finds the paths by device name, so
@@ -570,6 +802,30 @@ stage 2 loads                                          60.29 to 77.28
 stage 1 cascode bias divider                           99.58 to 119.55
 remainder                                              103.72 to 119.79
 =====================================================  ===========================
+
+Bleed sink headroom
+~~~~~~~~~~~~~~~~~~~
+
+The bleed gate line is the collector of the bias cell's npn13G2 sink, and
+its level is set by the bleed devices' own gate drive. ``make bleed-headroom``
+runs the review bench bleed_headroom at 20 samples at every corner (the psrr
+row's seeds) and prints each sample's line level and the sink's room above
+saturation, which it takes from the sink's own output characteristic in the
+same sample (saturated where the current falls 1 % below the straight line
+through 0.7 to 1.1 V). doc/failures/bleed_sink_headroom.rst gives the cause
+and the fix, wells tied to the sources of the bleed devices and their
+replica. The figures are extracted, from the run at commit ec2bfe4, whose LNA
+is the one before the gain range. The line involves no LNA device.
+
+==========  =================  =================
+corner      lowest line (V)    least room (V)
+==========  =================  =================
+tt          0.711              0.562
+slow_cold   0.717              0.601
+slow_hot    0.372              0.193
+fast_hot    0.711              0.533
+fast_cold   1.076              0.960
+==========  =================  =================
 
 Crossings
 ~~~~~~~~~
@@ -604,6 +860,13 @@ fast_devices_slow_passives  1.16      39.9    -17.8    0.275       140.2    13.2
 slow_mos_fast_hbt           1.52      39.9    -17.8    0.275       140.2    13.27  -16.28  1.359
 fast_mos_slow_hbt           0         22.2    -10.6    0.207       114.2    10.27  -12.01  1.286
 ==========================  ========  ======  =======  ==========  =======  =====  ======  =======
+
+The table above ran before the gain range. On the gain-range LNA, S11 in
+every state and the LNA's steps were run again at the five crossings
+(``signoff sim benches/review.toml s11 steps`` at commit cd14d28, extracted
+core): the worst S11 is -16.53 dB (slow devices with bcs passives, state 2),
+the steps lie between 2.94 and 3.54 dB and the LNA's range between 12.40 and
+13.81 dB.
 
 No block stopped working and no row was missed. The lowest gain, 10.23 dB,
 is at slow devices with bcs passives, 0.35 dB under slow_hot, and the core's
@@ -655,7 +918,14 @@ Open items
 signoff/pending lists what is not met or not built, with its reason, and CI
 prints it. At this revision it holds:
 
-- nf_stretch: the DSB noise estimate reads 6.44 dB at tt against the
-  stretch row's 5.5 dB. The quad in transition and the LNA take 1.34 and 1.26
-  of the noise factor.
-- gain_range: the controlled-feedback gain range of 0 to 12 dB is later work.
+- nf_stretch: the DSB noise estimate reads 6.52 dB at tt in full gain against
+  the stretch row's 5.5 dB. The quad in transition and the LNA take 1.36 and
+  1.34 of the noise factor.
+- logic_bench, logic_reset, flow_violations, flow_setup_slack and
+  flow_hold_slack: the gain-control logic is not built. Until it is, the
+  gain pins are held by a logic cell's output resistance in every bench, and
+  a pulse source stands in for the logic in the gain-change run.
+- ci_time: CI took 54 minutes on 8 cores against its 30-minute aim. The gain
+  and vce benches add fifteen whole-circuit transients of about 4 CPU
+  minutes each, and the planted model fault reruns the model bench at every
+  corner.
