@@ -31,7 +31,7 @@ clean:
 	rm -rf build
 
 # design-review runs, outside CI; their figures go into the datasheet with the run named
-REVIEW := benches/review.toml
+REVIEW := benches/review/review.toml
 
 # each supply path's share at 20 mismatch samples; the paths are found by device name, so on the schematic core
 psrr-paths:

@@ -12,6 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
 import cg
 import p1db
 from cg_post import IF_HZ, conversion_gain_db

@@ -275,9 +275,9 @@ range                              13.59      14.05      12.88      13.20      1
 
 The range is smallest at slow_hot, where the loop gain is lowest and the
 switches' resistance highest, and it stays 0.88 dB above the 12 dB limit.
-At the crossings of benches/review.toml the LNA's steps lie between 2.94 and
+At the crossings of benches/review/review.toml the LNA's steps lie between 2.94 and
 3.54 dB and its range between 12.40 dB (slow devices with bcs passives, hot,
-2.375 V) and 13.81 dB (``signoff sim benches/review.toml s11 steps`` at the
+2.375 V) and 13.81 dB (``signoff sim benches/review/review.toml s11 steps`` at the
 five crossing corners at commit cd14d28, circuits of commit c6494d8).
 
 ``make gain-states`` gives the gain at 6, 10 and 18 GHz in every state at tt
@@ -552,7 +552,7 @@ picture's note names its run. They show extracted figures, and the
 compression curve also the model at every corner.
 
 Conversion gain from 6 to 18 GHz in 1 GHz steps at tt and slow_hot, from
-``make cg-sweep`` (``signoff sim benches/review.toml cg_sweep --corner
+``make cg-sweep`` (``signoff sim benches/review/review.toml cg_sweep --corner
 tt,slow_hot``, the cg bench's method) at commit 585e4b7 on the circuits of
 commit 7573386, before the gain range, and it was not repeated on the
 gain-range LNA. Its 10 GHz points equal the cg row's figures of that time.
@@ -832,7 +832,7 @@ Crossings
 
 ``make crossings`` runs each block's shortest bench, the whole-circuit gain at
 10 GHz alone, S11 and the collector-emitter bench (at 2.625 V) at six corners
-of benches/review.toml that cross the specification's ranges. "process" sets
+of benches/review/review.toml that cross the specification's ranges. "process" sets
 the MOS corner and "hbt" the npn13G2 corner. The block benches feed the LNA
 and the LO buffer from bench bias, so their MOS crossings read as the passive
 crossings with the same npn13G2, passives, supply and temperature. The run
@@ -863,7 +863,7 @@ fast_mos_slow_hbt           0         22.2    -10.6    0.207       114.2    10.2
 
 The table above ran before the gain range. On the gain-range LNA, S11 in
 every state and the LNA's steps were run again at the five crossings
-(``signoff sim benches/review.toml s11 steps`` at commit cd14d28, extracted
+(``signoff sim benches/review/review.toml s11 steps`` at commit cd14d28, extracted
 core): the worst S11 is -16.53 dB (slow devices with bcs passives, state 2),
 the steps lie between 2.94 and 3.54 dB and the LNA's range between 12.40 and
 13.81 dB.

@@ -232,7 +232,7 @@ with the run that made them.
      - The model's block runs first took their bias from ideal PTAT
        sources, while the bias cell's currents also follow the rppd corner:
        131.6 uA against 119.3 uA at fast_hot and 109.2 uA against 119.3 uA
-       at slow_hot (``signoff sim benches/review.toml bias_block``). The model
+       at slow_hot (``signoff sim benches/review/review.toml bias_block``). The model
        then read 0.91 dB under the transistors at fast_hot and 0.87 dB at
        fast_cold, inside the 1 dB limit by less than a tenth of a dB
        (.ci/run on a clean clone of commit 2ae0dd9).

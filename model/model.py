@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
 import ngspice_run
 from cg_post import IF_HZ, IF_PERIODS, SETTLE_S, conversion_gain_db
 from model_fit import if_pole_fit, law_peak, mixer_alpha, model_gain, odd_law_fit
@@ -32,7 +34,7 @@ MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "co
 
 def block_deck(fixture, saves, control):
     """A block run on one of the model bench's fixtures, its records written by wrdata."""
-    return "\n".join([f".include benches/{fixture}", ".options method=gear reltol=1e-4", saves, ".control",
+    return "\n".join([f".include model/{fixture}", ".options method=gear reltol=1e-4", saves, ".control",
                       "set wr_singlescale", "set wr_vecnames", control.strip("\n"), ".endc"])
 
 

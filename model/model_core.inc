@@ -1,7 +1,7 @@
 * core fixture: the lna's output as a norton source, lo running
 .param f_rf=10g irf_diff=0.42m inj_ac=0
 .param lo_side=0.25 lo_hold=0
-.include benches/model_core_load.inc
+.include model/model_core_load.inc
 
 * lna stage 2 output as in the core bench: 8.7 kohm and 16 fF a side, coil to a node held at rf ground
 Vmid mid 0 {vdd-0.63}

@@ -11,8 +11,11 @@ transfer that the psrr bench reads.
 import math
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import ngspice_run
 from psrr_post import worst_rejection_db

@@ -4,7 +4,7 @@
 .param rf_side={sqrt(8*100*1e-3*pwr(10,rf_dbm/10))/2}
 * lo buffer output held in one steered state
 .param lo_side=0 lo_hold=0.25
-.include benches/model_core_load.inc
+.include model/model_core_load.inc
 
 Iib1 0 ib1 dc {i_lna1}
 Iib2 0 ib2 dc {i_lna2}
