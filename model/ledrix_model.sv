@@ -6,6 +6,10 @@ module ledrix_model #(
     parameter real LNA_G3 = 0.0,
     parameter real LNA_G5 = 0.0,
     parameter real LNA_V_PEAK = 1.0e3,
+    parameter real LNA_STATE_GAIN_1 = 1.0,
+    parameter real LNA_STATE_GAIN_2 = 1.0,
+    parameter real LNA_STATE_GAIN_3 = 1.0,
+    parameter real LNA_STATE_GAIN_4 = 1.0,
     parameter real MIXER_ALPHA = 1.0,
     parameter real IF_R0 = 0.0,
     parameter real IF_POLE_HZ = 1.0e9,
@@ -13,12 +17,13 @@ module ledrix_model #(
     parameter real REJECTION_DB = 200.0,
     parameter integer SEED = 1
 ) (
-    input  logic clk,
-    input  logic noise_enable,
-    input  real  v_rf,
-    input  real  v_lo,
-    input  real  v_supply,
-    output real  v_if
+    input  logic       clk,
+    input  logic [3:0] g,
+    input  logic       noise_enable,
+    input  real        v_rf,
+    input  real        v_lo,
+    input  real        v_supply,
+    output real        v_if
 );
 
   real v_noise, v_lna, i_rf, i_if;
@@ -39,8 +44,13 @@ module ledrix_model #(
       .G1(LNA_G1),
       .G3(LNA_G3),
       .G5(LNA_G5),
-      .V_PEAK(LNA_V_PEAK)
+      .V_PEAK(LNA_V_PEAK),
+      .STATE_GAIN_1(LNA_STATE_GAIN_1),
+      .STATE_GAIN_2(LNA_STATE_GAIN_2),
+      .STATE_GAIN_3(LNA_STATE_GAIN_3),
+      .STATE_GAIN_4(LNA_STATE_GAIN_4)
   ) lna (
+      .g    (g),
       .v_in (v_lna),
       .i_out(i_rf)
   );

@@ -7,6 +7,10 @@ module ledrix_model_tb #(
     parameter real LNA_G3 = 0.0,
     parameter real LNA_G5 = 0.0,
     parameter real LNA_V_PEAK = 1.0e3,
+    parameter real LNA_STATE_GAIN_1 = 1.0,
+    parameter real LNA_STATE_GAIN_2 = 1.0,
+    parameter real LNA_STATE_GAIN_3 = 1.0,
+    parameter real LNA_STATE_GAIN_4 = 1.0,
     parameter real MIXER_ALPHA = 1.0,
     parameter real IF_R0 = 0.0,
     parameter real IF_POLE_HZ = 1.0e9,
@@ -20,6 +24,7 @@ module ledrix_model_tb #(
   localparam real T_SAMPLE = 1.0 / (SAMPLES_PER_LO * LO_HZ);
 
   logic clk = 1'b0;
+  logic [3:0] g = 4'b0000;
   logic noise_enable = 1'b0;
   real v_rf = 0.0, v_lo = 0.0, v_supply = 0.0, v_if;
 
@@ -29,6 +34,10 @@ module ledrix_model_tb #(
       .LNA_G3(LNA_G3),
       .LNA_G5(LNA_G5),
       .LNA_V_PEAK(LNA_V_PEAK),
+      .LNA_STATE_GAIN_1(LNA_STATE_GAIN_1),
+      .LNA_STATE_GAIN_2(LNA_STATE_GAIN_2),
+      .LNA_STATE_GAIN_3(LNA_STATE_GAIN_3),
+      .LNA_STATE_GAIN_4(LNA_STATE_GAIN_4),
       .MIXER_ALPHA(MIXER_ALPHA),
       .IF_R0(IF_R0),
       .IF_POLE_HZ(IF_POLE_HZ),
@@ -37,6 +46,7 @@ module ledrix_model_tb #(
       .SEED(SEED)
   ) dut (
       .clk(clk),
+      .g(g),
       .noise_enable(noise_enable),
       .v_rf(v_rf),
       .v_lo(v_lo),
@@ -47,7 +57,7 @@ module ledrix_model_tb #(
   // stimulus from plusargs
   real tone1_dbm, tone1_hz, tone2_dbm, tone2_hz, ripple_v, ripple_hz, settle_s, record_s;
   real amplitude1, amplitude2, time_s, average;
-  integer noise, settle_samples, record_samples, n, file;
+  integer noise, gain_state, settle_samples, record_samples, n, file;
   string out;
 
   // pin amplitude of a matched input from the available power
@@ -65,10 +75,17 @@ module ledrix_model_tb #(
     if (!$value$plusargs("settle_s=%f", settle_s)) settle_s = 5.0e-9;
     if (!$value$plusargs("record_s=%f", record_s)) record_s = 100.0e-9;
     if (!$value$plusargs("noise=%d", noise)) noise = 0;
+    if (!$value$plusargs("gain_state=%d", gain_state)) gain_state = 0;
     if (!$value$plusargs("out=%s", out)) begin
       $display("ledrix_model_tb: +out=FILE is required");
       $fatal(1);
     end
+
+    if (gain_state < 0 || gain_state > 4) begin
+      $display("ledrix_model_tb: gain_state %0d is not 0 to 4", gain_state);
+      $fatal(1);
+    end
+    g = 4'((1 << gain_state) - 1);
 
     amplitude1 = pin_amplitude(tone1_dbm);
     amplitude2 = pin_amplitude(tone2_dbm);

@@ -95,3 +95,17 @@ def test_noise_density_at_the_if_is_the_dsb_estimate(tmp_path):
     # two sidebands at the pins' density, F k T0 R
     expected = 2 * 10 ** (nf_db / 10) * 1.380649e-23 * 290 * 100
     assert 10 * math.log10(at_input / expected) == pytest.approx(0.0, abs=0.4)
+
+
+def test_gain_state_scales_the_lna(tmp_path):
+    executable = compile_model(tmp_path, dict(LINEAR, LNA_STATE_GAIN_2=0.5, LNA_STATE_GAIN_4=0.25))
+    full = gain_db(executable, tmp_path, -30)
+    assert gain_db(executable, tmp_path, -30, gain_state=4) - full == pytest.approx(-12.04, abs=0.01)
+    assert gain_db(executable, tmp_path, -30, gain_state=2) - full == pytest.approx(-6.02, abs=0.01)
+    assert gain_db(executable, tmp_path, -30, gain_state=1) == pytest.approx(full, abs=0.001)
+
+
+def test_gain_state_out_of_range_fails(tmp_path):
+    executable = compile_model(tmp_path, LINEAR)
+    with pytest.raises(MeasurementError):
+        gain_db(executable, tmp_path, -30, gain_state=5)
