@@ -2,5 +2,5 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-for folder in ("benches", "benches/review", "model"):
+for folder in ("benches", "benches/review", "model", "logic"):
     sys.path.insert(0, str(ROOT / folder))

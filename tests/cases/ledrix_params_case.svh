@@ -1,0 +1,23 @@
+// a hand-written test case in the form of the generated model/ledrix_params_tt.svh, near the tt fit; GAIN_DB_n from model_fit.model_gain and the one-period average
+localparam real LO_HZ = 9.9e9;
+localparam integer SAMPLES_PER_LO = 20;
+localparam real T_SAMPLE = 5.05050505050505e-12;
+localparam real LNA_G1 = 0.02953;
+localparam real LNA_G3 = -0.325;
+localparam real LNA_G5 = 0.5;
+localparam real LNA_V_PEAK = 0.181922256152;
+localparam real LNA_STATE_GAIN_1 = 0.684;
+localparam real LNA_STATE_GAIN_2 = 0.462;
+localparam real LNA_STATE_GAIN_3 = 0.312;
+localparam real LNA_STATE_GAIN_4 = 0.209;
+localparam real MIXER_ALPHA = 0.952;
+localparam real IF_R0 = 219.8;
+localparam real IF_POLE_HZ = 448.0e6;
+localparam real NF_DB = 6.44;
+localparam real REJECTION_DB = 56.23;
+localparam integer SEED = 1;
+localparam real GAIN_DB_0 = 11.719291;
+localparam real GAIN_DB_1 = 8.420413;
+localparam real GAIN_DB_2 = 5.012131;
+localparam real GAIN_DB_3 = 1.602383;
+localparam real GAIN_DB_4 = -1.877783;
