@@ -2,7 +2,7 @@ CONFIG := signoff/ledrix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level crossings lo-drive cg-sweep bleed-headroom clean layout layout-png gain-states low-gain idd-states gain-change
+.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level crossings lo-drive cg-sweep bleed-headroom clean layout layout-png gain-states low-gain idd-states gain-change logic flow flow-png
 
 all: test cg
 
@@ -26,6 +26,21 @@ model: layout
 
 signoff: layout
 	signoff run $(CONFIG)
+
+# the gain register's testbench around the model and its reset test,
+# e.g. make logic PARAMS=tests/cases/ledrix_params_case.svh
+PARAMS ?= model/ledrix_params_tt.svh
+
+logic:
+	$(PYTHON) logic/logic_bench.py --params $(PARAMS)
+
+# the gain register through the kit's stock OpenROAD flow into build/flow
+flow:
+	$(PYTHON) logic/flow.py
+
+# the routed gain register, doc/plots/ledrix_gain_ctrl_routing.png from the flow's own picture
+flow-png: flow
+	$(PYTHON) logic/flow.py picture
 
 clean:
 	rm -rf build
