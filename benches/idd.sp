@@ -1,6 +1,6 @@
 ledrix supply current with the lo running
 .include benches/fixture_tran.inc
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .save i(vsup)
 
 .control

@@ -41,7 +41,7 @@ def worst_vce(devices, record):
 
 FIXTURE = f"""
 .include {ngspice_run.ROOT}/benches/fixture_tran.inc
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 """
 # the header's lo drive comes before the fixture's default, so it is restated after it
 if "SIGNOFF_LO_DBM" in os.environ:
