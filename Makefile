@@ -2,7 +2,7 @@ CONFIG := signoff/ledrix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level crossings lo-drive cg-sweep bleed-headroom clean layout layout-png gain-states low-gain idd-states gain-change
+.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level crossings lo-drive cg-sweep bleed-headroom clean layout layout-png gain-states low-gain idd-states gain-change gain-change-rf
 
 all: test cg
 
@@ -129,9 +129,15 @@ idd-states: layout
 	$(call logged,idd_states,$(CONFIG) idd --corner tt --at gain_state=0$(comma)1$(comma)2$(comma)3$(comma)4 -j 5)
 	cat build/idd_states.log
 
-# a gain change from state 0 to 4 and back with the quad held, at tt and slow_cold
+# a gain change from state 0 to 4 and back through the gain register with the quad held, at tt and slow_cold
 gain-change: layout
 	mkdir -p build
 	$(call logged,gain_change,$(REVIEW) gain_change --corner tt$(comma)slow_cold -j 2)
 	cat build/gain_change.log
+
+# the gain before and after a change from state 0 to 4 with the rf tone and lo running, at tt
+gain-change-rf: layout
+	mkdir -p build
+	$(call logged,gain_change_rf,$(REVIEW) gain_change_rf --corner tt)
+	cat build/gain_change_rf.log
 

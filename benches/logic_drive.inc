@@ -4,3 +4,6 @@
 * for the full ramp of a pulse source.
 .param logic_r = 2.93k
 .param logic_edge = 25p
+* logic_clk_q is the clock-to-Q rise delay of the reset flip-flop sg13g2_dfrbp_1 in the same library, at the
+* same input transition and 1 fF, 190 ps (172 ps falling), for the gain register's flip-flop outputs.
+.param logic_clk_q = 190p
