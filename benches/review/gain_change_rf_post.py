@@ -15,7 +15,7 @@ RF_HZ = 10e9
 SETTLE_S = 5e-9
 IF_PERIODS = 2
 BITS = ("g0", "g1", "g2", "g3")
-# the after window starts this long after the last bit has switched, for the bias to follow
+# the window after the change starts at least this long after the last bit has switched
 MIN_AFTER_S = 15e-9
 LOGIC_HIGH_MIN_V = 0.5
 
