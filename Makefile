@@ -2,7 +2,7 @@ CONFIG := signoff/ledrix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level crossings lo-drive cg-sweep bleed-headroom clean layout layout-png gain-states low-gain idd-states gain-change
+.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level crossings lo-drive cg-sweep bleed-headroom clean layout layout-png gain-states low-gain idd-states gain-change two-tone model-params
 
 all: test cg
 
@@ -23,6 +23,12 @@ bench: layout
 # block runs, the fit, the model's records and the whole-circuit comparison at one corner
 model: layout
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the model's tt parameters for the gain-control logic's testbench
+model-params: layout
+	mkdir -p build
+	$(call logged,model_params,$(CONFIG) model --corner tt)
+	cp build/model_params/spec/model/tt/ledrix_params.svh model/ledrix_params_tt.svh
 
 signoff: layout
 	signoff run $(CONFIG)
@@ -135,3 +141,9 @@ gain-change: layout
 	$(call logged,gain_change,$(REVIEW) gain_change --corner tt$(comma)slow_cold -j 2)
 	cat build/gain_change.log
 
+
+# two tones at 10 and 10.01 GHz, -25 dBm each, on the whole circuit at tt, one 100 ns record
+two-tone: layout
+	mkdir -p build
+	$(call logged,two_tone,$(REVIEW) two_tone --corner tt)
+	cat build/two_tone.log

@@ -11,6 +11,9 @@ module ledrix_model #(
     parameter real LNA_STATE_GAIN_3 = 1.0,
     parameter real LNA_STATE_GAIN_4 = 1.0,
     parameter real MIXER_ALPHA = 1.0,
+    parameter real MIXER_C3 = 0.0,
+    parameter real MIXER_C5 = 0.0,
+    parameter real MIXER_I_PEAK = 1.0e3,
     parameter real IF_R0 = 0.0,
     parameter real IF_POLE_HZ = 1.0e9,
     parameter real NF_DB = 0.0,
@@ -56,7 +59,10 @@ module ledrix_model #(
   );
 
   ledrix_mixer #(
-      .ALPHA(MIXER_ALPHA)
+      .ALPHA(MIXER_ALPHA),
+      .C3(MIXER_C3),
+      .C5(MIXER_C5),
+      .I_PEAK(MIXER_I_PEAK)
   ) mixer (
       .i_rf(i_rf),
       .v_lo(v_lo),

@@ -9,11 +9,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import ngspice_run
-from cg_post import IF_HZ, IF_PERIODS, SETTLE_S, conversion_gain_db
-from model_fit import if_pole_fit, law_peak, mixer_alpha, model_gain, odd_law_fit
+from cg_post import IF_HZ, SETTLE_S, conversion_gain_db
+from model_fit import core_law_fit, if_pole_fit, law_peak, mixer_alpha, model_gain, odd_law_fit, state_gains
 from model_records import (beat_margin_db, pin_amplitude, read_if_record, tone_amplitude as model_tone,
                            worst_intercept_dbm)
-from model_run import SAMPLES_PER_LO, compile_model, run_model
+from model_run import SAMPLES_PER_LO, compile_model, params_include, run_model
 from noise_post import dsb_noise_factor
 from p1db import input_p1db_dbm
 from psrr_post import rejection_db
@@ -24,6 +24,12 @@ LO_HZ = RF_HZ - IF_HZ
 LNA_DRIVES_DBM = (-30, -20, -16, -13, -10, -7, -4)
 # the lna's tone is read over ten periods after its coupling networks settle
 LNA_SETTLE_S = 5e-9
+GAIN_STATES = (0, 1, 2, 3, 4)
+STATE_DRIVE_DBM = -30
+# peak differential current of the core fixture's norton source; the lna gives up to about 5 mA
+CORE_DRIVES_UA = (420, 1500, 2500, 3500, 4500, 5500)
+CORE_RECORD_S = 15e-9
+CORE_IF_PERIODS = 1
 MODEL_DRIVES_DBM = (-30, -25, -20, -18, -16, -15, -14, -13, -12, -11, -10, -9, -8, -7, -6, -5, -4)
 MODEL_RECORD_S = 100e-9
 BEAT = {"tone1_dbm": -25.0, "tone1_hz": 10e9, "tone2_dbm": -90.0, "tone2_hz": 10.005e9, "record_s": 10e-6}
@@ -49,18 +55,37 @@ foreach drive {drives}
   wrdata $record voc ie
   destroy all
 end
+
+* gain states at one small drive
+alterparam rf_dbm = {state_dbm}
+foreach state {states}
+  alterparam gain_state = $state
+  reset
+  tran 2p 6n 0 2p
+  let voc = v(rs_p) - v(rs_n)
+  let ie = i(Vie_p) - i(Vie_n)
+  set record = "lna_state$state"
+  wrdata $record voc ie
+  destroy all
+end
 """
 
 CORE_CONTROL = """
-tran 2p 25n 0 2p
-let vif = v(if_p) - v(if_n)
-let ie = i(Vie_p) - i(Vie_n)
-wrdata core_record vif ie
+foreach current {currents}
+  alterparam irf_ua = $current
+  reset
+  tran 2p {stop} 0 2p
+  let vif = v(if_p) - v(if_n)
+  let ie = i(Vie_p) - i(Vie_n)
+  set record = "core_$current"
+  wrdata $record vif ie
+  destroy all
+end
 """
 
 IF_CONTROL = """
-alterparam irf_diff = 0
-alterparam lo_side = 0
+alterparam irf_ua = 0
+alterparam lo_on = 0
 alterparam lo_hold = 0.25
 alterparam inj_ac = 1
 reset
@@ -109,9 +134,11 @@ echo "bias i_lna1 = $&lna1"
 echo "bias i_lna2 = $&lna2"
 echo "bias i_cb = $&cb"
 echo "bias i_bleed = $&bleed"
+let lo = i(vi_lo)
+echo "bias i_lo = $&lo"
 .endc"""
-# the bias cell's outputs at tt are 100, 100, 200 and 100 uA
-BIAS_NOMINAL_A = {"i_lna1": 100e-6, "i_lna2": 100e-6, "i_cb": 200e-6, "i_bleed": 100e-6}
+# the bias cell's outputs at tt are 100, 100, 200, 100 and 100 uA
+BIAS_NOMINAL_A = {"i_lna1": 100e-6, "i_lna2": 100e-6, "i_cb": 200e-6, "i_bleed": 100e-6, "i_lo": 100e-6}
 
 
 def bias_currents(log):
@@ -149,11 +176,13 @@ def start_runs(header, netlist, folder):
     mismatch.parent.mkdir(exist_ok=True)
     mismatch.write_text(mismatch_header(Path(header).read_text()))
     bias = bias_parameters(header, netlist, folder)
+    lna = LNA_CONTROL.format(drives=" ".join(str(drive) for drive in LNA_DRIVES_DBM), state_dbm=STATE_DRIVE_DBM,
+                             states=" ".join(str(state) for state in GAIN_STATES[1:]))
+    core = CORE_CONTROL.format(currents=" ".join(str(current) for current in CORE_DRIVES_UA),
+                               stop=f"{CORE_RECORD_S * 1e9:g}n")
     runs = {
-        "lna": (header, bias + "\n" + block_deck("model_lna.inc", ".save v(rs_p) v(rs_n) i(Vie_p) i(Vie_n)",
-                                   LNA_CONTROL.format(drives=" ".join(str(drive) for drive in LNA_DRIVES_DBM)))),
-        "core": (header, bias + "\n" + block_deck("model_core.inc", ".save v(if_p) v(if_n) i(Vie_p) i(Vie_n)",
-                                                  CORE_CONTROL)),
+        "lna": (header, bias + "\n" + block_deck("model_lna.inc", ".save v(rs_p) v(rs_n) i(Vie_p) i(Vie_n)", lna)),
+        "core": (header, bias + "\n" + block_deck("model_core.inc", ".save v(if_p) v(if_n) i(Vie_p) i(Vie_n)", core)),
         "ifresp": (header, bias + "\n" + block_deck("model_core.inc", "", IF_CONTROL)),
         "noise": (header, deck_body("noise.sp")),
         "psrr": (mismatch, deck_body("psrr.sp")),
@@ -171,31 +200,54 @@ def start_runs(header, netlist, folder):
     return {name: run_folder for name, (run_folder, _) in started.items()}
 
 
+def lna_record(folder, name):
+    """Pin amplitude and emitter current of one lna record."""
+    record = read_record(folder / name)
+    for column in ("time", "voc", "ie"):
+        if column not in record:
+            raise MeasurementError(f"{name}: no column {column}")
+    source = tone_amplitude(record["time"], record["voc"], RF_HZ, LNA_SETTLE_S, 1e9, 1)
+    current = tone_amplitude(record["time"], record["ie"], RF_HZ, LNA_SETTLE_S, 1e9, 1)
+    return source / 2, current
+
+
 def lna_sweep(folder):
     amplitudes, currents = [], []
     for drive in LNA_DRIVES_DBM:
-        record = read_record(folder / f"lna_{drive}")
-        for column in ("time", "voc", "ie"):
-            if column not in record:
-                raise MeasurementError(f"lna_{drive}: no column {column}")
-        source = tone_amplitude(record["time"], record["voc"], RF_HZ, LNA_SETTLE_S, 1e9, 1)
-        current = tone_amplitude(record["time"], record["ie"], RF_HZ, LNA_SETTLE_S, 1e9, 1)
-        amplitudes.append(source / 2)
+        amplitude, current = lna_record(folder, f"lna_{drive}")
+        amplitudes.append(amplitude)
         currents.append(current)
-        print(f"lna drive {drive} dBm: {current / (source / 2) * 1e3:.3f} mS into the core", file=sys.stderr)
+        print(f"lna drive {drive} dBm: {current / amplitude * 1e3:.3f} mS into the core", file=sys.stderr)
     return amplitudes, currents
 
 
-def core_transimpedance(folder):
-    record = read_record(folder / "core_record")
-    for column in ("time", "vif", "ie"):
-        if column not in record:
-            raise MeasurementError(f"core_record: no column {column}")
-    output = tone_amplitude(record["time"], record["vif"], IF_HZ, SETTLE_S, IF_HZ, IF_PERIODS)
-    current = tone_amplitude(record["time"], record["ie"], RF_HZ, SETTLE_S, IF_HZ, IF_PERIODS)
-    if not (output > 0 and current > 0):
-        raise MeasurementError("core_record: no tone at the if or at the emitters")
-    return output / current
+def lna_states(folder):
+    """Each gain state's lna current as a ratio to full gain's, both at STATE_DRIVE_DBM."""
+    amplitude, full = lna_record(folder, f"lna_{STATE_DRIVE_DBM}")
+    currents = {}
+    for state in GAIN_STATES[1:]:
+        state_amplitude, currents[state] = lna_record(folder, f"lna_state{state}")
+        if abs(state_amplitude / amplitude - 1) > 1e-3:
+            raise MeasurementError(f"lna_state{state}: drive differs from the full-gain record's")
+    return state_gains(full, currents)
+
+
+def core_sweep(folder):
+    """Emitter current and if amplitudes of the core at each drive."""
+    currents, outputs = [], []
+    for drive in CORE_DRIVES_UA:
+        record = read_record(folder / f"core_{drive}")
+        for column in ("time", "vif", "ie"):
+            if column not in record:
+                raise MeasurementError(f"core_{drive}: no column {column}")
+        output = tone_amplitude(record["time"], record["vif"], IF_HZ, SETTLE_S, IF_HZ, CORE_IF_PERIODS)
+        current = tone_amplitude(record["time"], record["ie"], RF_HZ, SETTLE_S, IF_HZ, CORE_IF_PERIODS)
+        if not (output > 0 and current > 0):
+            raise MeasurementError(f"core_{drive}: no tone at the if or at the emitters")
+        currents.append(current)
+        outputs.append(output)
+        print(f"core drive {current * 1e3:.3f} mA: {output / current:.2f} ohm", file=sys.stderr)
+    return currents, outputs
 
 
 def if_response(folder):
@@ -209,16 +261,21 @@ def if_response(folder):
 def fit(folders, temperature_c):
     amplitudes, currents = lna_sweep(folders["lna"])
     g1, g3, g5 = odd_law_fit(amplitudes, currents)
+    states = lna_states(folders["lna"])
     r0, pole = if_response(folders["ifresp"])
-    transimpedance = core_transimpedance(folders["core"])
+    transimpedance, c3, c5 = core_law_fit(*core_sweep(folders["core"]))
     return {
-        "SAMPLES_PER_LO": SAMPLES_PER_LO,
         "LO_HZ": LO_HZ,
+        "SAMPLES_PER_LO": SAMPLES_PER_LO,
         "LNA_G1": g1,
         "LNA_G3": g3,
         "LNA_G5": g5,
         "LNA_V_PEAK": law_peak(g1, g3, g5),
+        **{f"LNA_STATE_GAIN_{state}": gain for state, gain in states.items()},
         "MIXER_ALPHA": mixer_alpha(transimpedance, r0, pole, IF_HZ, SAMPLES_PER_LO),
+        "MIXER_C3": c3,
+        "MIXER_C5": c5,
+        "MIXER_I_PEAK": law_peak(1.0, c3, c5),
         "IF_R0": r0,
         "IF_POLE_HZ": pole,
         "NF_DB": 10 * math.log10(dsb_noise_factor(folders["noise"], temperature_c)),
@@ -227,8 +284,9 @@ def fit(folders, temperature_c):
     }
 
 
-def model_gain_db(executable, folder, name, dbm):
-    record = run_model(executable, folder, name, tone1_dbm=float(dbm), tone1_hz=RF_HZ, record_s=MODEL_RECORD_S)
+def model_gain_db(executable, folder, name, dbm, gain_state=0):
+    record = run_model(executable, folder, name, tone1_dbm=float(dbm), tone1_hz=RF_HZ, record_s=MODEL_RECORD_S,
+                       gain_state=gain_state)
     samples, step = read_if_record(record)
     return 20 * math.log10(model_tone(samples, step, IF_HZ) / pin_amplitude(dbm))
 
@@ -269,6 +327,11 @@ def main():
     executable = compile_model(model_folder, parameters)
     gains = [model_gain_db(executable, model_folder, f"drive_{dbm:+d}dbm", dbm) for dbm in MODEL_DRIVES_DBM]
     model_cg = gains[0]
+    state_gains_db = {0: model_cg}
+    for state in GAIN_STATES[1:]:
+        state_gains_db[state] = model_gain_db(executable, model_folder, f"state{state}_{MODEL_DRIVES_DBM[0]:+d}dbm",
+                                              MODEL_DRIVES_DBM[0], state)
+    (folder / "ledrix_params.svh").write_text(params_include(parameters, state_gains_db, corner))
     p1db, reached = input_p1db_dbm(list(MODEL_DRIVES_DBM), gains)
     if not reached:
         raise MeasurementError(f"the model does not compress by 1 dB up to {MODEL_DRIVES_DBM[-1]} dBm")
@@ -278,6 +341,8 @@ def main():
     print(f"model_cg_10g_db = {model_cg:.4f}")
     print(f"circuit_cg_10g_db = {circuit_cg:.4f}")
     print(f"cg_error_db = {abs(model_cg - circuit_cg):.4f}")
+    for state, gain in state_gains_db.items():
+        print(f"model_cg_state{state}_db = {gain:.4f}")
     print(f"ip1db_dbm = {p1db:.3f}")
     print(f"lna_gm_ms = {parameters['LNA_G1'] * 1e3:.4f}")
     print(f"core_alpha = {parameters['MIXER_ALPHA']:.4f}")

@@ -1,6 +1,8 @@
 * core fixture: the lna's output as a norton source, lo running
-.param f_rf=10g irf_diff=0.42m inj_ac=0
-.param lo_side=0.25 lo_hold=0
+* irf_ua is the source's peak differential current in uA
+.param f_rf=10g irf_ua=420 inj_ac=0
+.param irf_diff={irf_ua*1e-6}
+.param lo_on=1 lo_hold=0
 .include model/model_core_load.inc
 
 * lna stage 2 output as in the core bench: 8.7 kohm and 16 fF a side, coil to a node held at rf ground
@@ -18,5 +20,5 @@ Irf_n lna_n 0 dc 1.9m sin(1.9m {irf_diff/2} {f_rf} 0 0 180)
 Iinj_p 0 e_p dc 0 ac {inj_ac/2}
 Iinj_n 0 e_n dc 0 ac {inj_ac/2} 180
 
-* if pads
-Xpads 0 0 0 0 if_p if_n 0 ledrix_pads
+* lo and if pads
+Xpads 0 0 lpad_p lpad_n if_p if_n 0 ledrix_pads

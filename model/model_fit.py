@@ -42,6 +42,29 @@ def law_peak(g1, g3, g5, ceiling=1.0e3):
     return min([math.sqrt(square) for square in squares] + [ceiling])
 
 
+def core_law_fit(currents, if_amplitudes):
+    """Small-signal transimpedance z1 and the law's c3, c5 from a drive sweep of the core.
+
+    The law i + c3 i^3 + c5 i^5 acts on the emitter current before the quad, so
+    an emitter tone of amplitude I gives an IF fundamental of
+    z1 (I + 3/4 c3 I^3 + 5/8 c5 I^5), the odd law of the drive sweep divided by z1.
+    """
+    z1, z3, z5 = odd_law_fit(currents, if_amplitudes)
+    return z1, z3 / z1, z5 / z1
+
+
+def state_gains(full, states):
+    """Each gain state's LNA current as an amplitude ratio to the full-gain current at the same drive."""
+    if not (math.isfinite(full) and full > 0):
+        raise MeasurementError(f"full-gain current {full} is not positive")
+    ratios = {}
+    for state, current in states.items():
+        if not (math.isfinite(current) and current > 0):
+            raise MeasurementError(f"gain state {state}: current {current} is not positive")
+        ratios[state] = current / full
+    return ratios
+
+
 def if_pole_fit(frequencies, impedances, highest=500e6):
     """Low-frequency transimpedance r0 and pole of z = r0 / (1 + j f / pole).
 

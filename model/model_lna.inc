@@ -2,8 +2,8 @@
 .param rf_dbm=-30 f_rf=10g
 * open-circuit amplitude a side; no spaces inside the braces (see fixture_tran.inc)
 .param rf_side={sqrt(8*100*1e-3*pwr(10,rf_dbm/10))/2}
-* lo buffer output held in one steered state
-.param lo_side=0 lo_hold=0.25
+* lo buffer held in one steered state
+.param lo_on=0 lo_hold=0.25
 .include model/model_core_load.inc
 
 Iib1 0 ib1 dc {i_lna1}
@@ -16,7 +16,12 @@ Rrf_n rs_n rb_n 50
 * bench dc blocks
 Crf_p rb_p rf_p 10p
 Crf_n rb_n rf_n 10p
-Xpads rf_p rf_n 0 0 if_p if_n 0 ledrix_pads
+Xpads rf_p rf_n lpad_p lpad_n if_p if_n 0 ledrix_pads
 
-* full gain: the gain bits at 0
-Xlna rf_p rf_n lna_p lna_n vdd 0 ib1 ib2 0 0 0 0 ledrix_lna
+* gain bits at 2.5 V levels, 0 full gain to 4 lowest
+.param gain_state=0
+Vg0 g0 0 {gain_state>=1 ? vdd : 0}
+Vg1 g1 0 {gain_state>=2 ? vdd : 0}
+Vg2 g2 0 {gain_state>=3 ? vdd : 0}
+Vg3 g3 0 {gain_state>=4 ? vdd : 0}
+Xlna rf_p rf_n lna_p lna_n vdd 0 ib1 ib2 g0 g1 g2 g3 ledrix_lna

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model_fit import (if_pole_fit, law_peak, mixer_alpha, model_gain, odd_law_fit,
-                       sampled_sign_conversion)
+from model_fit import (core_law_fit, if_pole_fit, law_peak, mixer_alpha, model_gain, odd_law_fit,
+                       sampled_sign_conversion, state_gains)
 from spectrum import MeasurementError
 
 AMPLITUDES = [0.014, 0.045, 0.07, 0.1, 0.14, 0.2, 0.28]
@@ -87,3 +87,48 @@ def test_alpha_gives_back_the_core_transimpedance():
     alpha = mixer_alpha(130.0, 220.0, 450e6, 100e6, 20)
     assert model_gain(0.03, alpha, 220.0, 450e6, 100e6, 20) == pytest.approx(0.03 * 130.0, rel=1e-12)
     assert alpha == pytest.approx(130.0 / (sampled_sign_conversion(20) * 220 / math.hypot(1, 100 / 450)))
+
+
+CORE_CURRENTS = [0.4e-3, 1.4e-3, 2.3e-3, 3.2e-3, 4.1e-3, 5.0e-3]
+
+
+def test_core_law_is_recovered():
+    def law(i):
+        return i - 1.5e4 * i ** 3 + 2e8 * i ** 5
+    outputs = [130.0 * fundamental(law, current) for current in CORE_CURRENTS]
+    transimpedance, c3, c5 = core_law_fit(CORE_CURRENTS, outputs)
+    assert transimpedance == pytest.approx(130.0, rel=1e-6)
+    assert c3 == pytest.approx(-1.5e4, rel=1e-6)
+    assert c5 == pytest.approx(2e8, rel=1e-6)
+
+
+def test_core_law_of_a_linear_core_is_flat():
+    transimpedance, c3, c5 = core_law_fit(CORE_CURRENTS, [125.0 * current for current in CORE_CURRENTS])
+    assert transimpedance == pytest.approx(125.0, rel=1e-9)
+    assert abs(c3) * CORE_CURRENTS[-1] ** 2 < 1e-9
+    assert abs(c5) * CORE_CURRENTS[-1] ** 4 < 1e-9
+
+
+def test_bad_core_sweeps_fail():
+    with pytest.raises(MeasurementError):
+        core_law_fit(CORE_CURRENTS[:3], [0.05, 0.18, 0.28])
+    with pytest.raises(MeasurementError):
+        core_law_fit(CORE_CURRENTS, [0.05, 0.18, 0.28, math.nan, 0.5, 0.6])
+
+
+def test_state_gains_against_full_gain():
+    gains = state_gains(4e-4, {1: 2.8e-4, 2: 2e-4, 3: 1.4e-4, 4: 8.5e-5})
+    assert gains == pytest.approx({1: 0.7, 2: 0.5, 3: 0.35, 4: 0.2125})
+    assert state_gains(2e-4, {1: 4e-4}) == pytest.approx({1: 2.0})
+
+
+@pytest.mark.parametrize("full, states", [
+    (0.0, {1: 2e-4}),
+    (math.nan, {1: 2e-4}),
+    (4e-4, {1: 2e-4, 2: 0.0}),
+    (4e-4, {1: 2e-4, 2: -1e-4}),
+    (4e-4, {1: math.inf}),
+])
+def test_bad_state_currents_fail(full, states):
+    with pytest.raises(MeasurementError):
+        state_gains(full, states)
