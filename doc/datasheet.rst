@@ -424,11 +424,13 @@ ledrix_noise        n: white Gaussian samples (``$dist_normal``, seeded) through
                     sized so that its one-sided density at 10 GHz is F k T0 R
                     (R = 100 ohm, T0 = 290 K): the source and the front end
                     together, referred to the pins
-ledrix_lna          i = g1 u + g3 u^3 + g5 u^5 with u = v + n, the LNA's current into
-                    the core's emitter pins, held at its peak beyond the law's
-                    turning point
-ledrix_mixer        i_if = alpha i sgn(LO), the core's current transfer with the LO as
-                    a switching sign
+ledrix_lna          i = s_k (g1 u + g3 u^3 + g5 u^5) with u = v + n, the LNA's current
+                    into the core's emitter pins, held at its peak beyond the law's
+                    turning point, where s_k is gain state k's gain against full
+                    gain (s_0 = 1), selected by the thermometer code g[3:0]
+ledrix_mixer        i_if = alpha (i + c3 i^3 + c5 i^5) sgn(LO), the core's current
+                    transfer and its own compression, with i held at the law's
+                    turning point and the LO as a switching sign
 ledrix_if_load      v_if = R0 / (1 + j f / f_p) i_if + v_dd 10^(-PSRR/20), the loads
                     and the baseband input as one pole, and supply ripple at the
                     corner's rejection
@@ -443,7 +445,7 @@ limit). tests/test_model.py checks the model against that equation, a cubic
 law's compression against its own equation, the supply path against its
 rejection, and the IF noise density against the DSB estimate.
 
-The model bench (``benches/model.py``, the bench named model in
+The model bench (``model/model.py``, the bench named model in
 signoff/ledrix.toml) fits the parameters at each corner from simulations of
 the blocks through the corner's models and netlists, with the extracted core.
 None of them reads circuits/ledrix.sp, so the comparison with the whole
@@ -460,10 +462,24 @@ those follow the rppd corner as well as temperature (design review case M8).
 - R0 and f_p: the core with the quad held, fed a small current at its
   emitters, IF voltage over emitter-pin current from 1 MHz to 500 MHz,
   fitted as one pole.
-- alpha: the core with the LO running at its buffer's level and amplitude,
-  fed at -30 dBm's current by a Norton source with the LNA's output
-  impedance (as in the core bench), the 100 MHz IF over the 10 GHz
-  emitter-pin current, divided by c R0 / sqrt(1 + (f_IF / f_p)^2).
+- s_1 to s_4: the same LNA fixture with the gain bits at 2.5 V, one 6 ns
+  transient a state at -30 dBm, the emitter-pin current over full gain's
+  at the same drive.
+- alpha, c3 and c5: the core fed by a Norton source with the LNA's output
+  impedance (as in the core bench) at 0.42, 1.5, 2.5, 3.5, 4.5 and 5.5 mA
+  peak differential, 15 ns transients read over one IF period from 5 ns.
+  The 100 MHz IF against the 10 GHz emitter-pin current is fitted as the
+  LNA's law is, which gives the small-signal transimpedance z1 and the
+  law's c3 and c5, and alpha is z1 divided by c R0 / sqrt(1 + (f_IF / f_p)^2).
+  The LNA reaches about 3.6 mA at -4 dBm at slow_cold, so the sweep covers
+  the model's drives.
+- The LO in every core and LNA fixture comes from the LO buffer itself, fed
+  0 dBm from 100 ohm through DC blocks and the LO pads with the bias cell's
+  LO current, as in the whole circuit. A sine source at the buffer's typical
+  level and amplitude left out the buffer's sharp edges and read the gain
+  0.5 dB low at the slow corners (doc/failures/model_lo_stand_in.rst). Where
+  the quad is held, a DC current through the buffer's termination steers its
+  pair fully.
 - F: the noise deck's DSB estimate (the noise bench's method), run at the
   corner on the whole circuit.
 - PSRR: the psrr deck on one seeded draw of the kit's mismatch sections
@@ -476,7 +492,12 @@ Benches share no results, so the model bench also runs the whole circuit's
 the figure cg_error_db is the magnitude of the model's gain less that one.
 The model's gain comes from a 100 ns record at -30 dBm with noise off, and
 its input P1dB from records at 17 drives from -30 to -4 dBm, interpolated as
-the p1db bench does.
+the p1db bench does. The same -30 dBm record in each gain state gives the
+figures model_cg_state0_db to model_cg_state4_db. The model bench also
+writes its parameters and those five gains (GAIN_DB_0 to GAIN_DB_4) into
+its run folder as SystemVerilog localparams, and ``make model-params``
+copies the typical corner's into model/ledrix_params_tt.svh for the
+gain-control logic's testbench.
 
 At tt two more records run. The beat record is 10 us long, with the
 direct-path tone at -25 dBm and 10 GHz and the beat tone at -90 dBm and
