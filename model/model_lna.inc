@@ -2,9 +2,19 @@
 .param rf_dbm=-30 f_rf=10g
 * open-circuit amplitude a side; no spaces inside the braces (see fixture_tran.inc)
 .param rf_side={sqrt(8*100*1e-3*pwr(10,rf_dbm/10))/2}
-* lo buffer held in one steered state
-.param lo_on=0 lo_hold=0.25
+* lo buffer output held in one steered state
+.param lo_level={vdd-0.85} lo_hold=0.25
 .include model/model_core_load.inc
+
+* The held quad is driven from an ideal level behind the buffer's load network. The buffer
+* itself in this fixture lost its operating point at fast_cold, and the lna's current into the
+* emitters read the same either way at slow_cold.
+Vlo_p lot_p 0 dc {lo_level+lo_hold}
+Vlo_n lot_n 0 dc {lo_level-lo_hold}
+Xrlo_p lot_p lom_p 0 rppd w=4u l=0.834u
+Xrlo_n lot_n lom_n 0 rppd w=4u l=0.834u
+Xllo_p lom_p lo_p ledrix_coil l=100p
+Xllo_n lom_n lo_n ledrix_coil l=100p
 
 Iib1 0 ib1 dc {i_lna1}
 Iib2 0 ib2 dc {i_lna2}
@@ -16,7 +26,7 @@ Rrf_n rs_n rb_n 50
 * bench dc blocks
 Crf_p rb_p rf_p 10p
 Crf_n rb_n rf_n 10p
-Xpads rf_p rf_n lpad_p lpad_n if_p if_n 0 ledrix_pads
+Xpads rf_p rf_n 0 0 if_p if_n 0 ledrix_pads
 
 * gain bits at 2.5 V levels, 0 full gain to 4 lowest
 .param gain_state=0

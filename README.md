@@ -108,7 +108,9 @@ packages and runs the measurement scripts' and the model's tests.
 `make bench BENCH=s11 CORNER=fast_cold` runs one bench at one corner while
 designing. `make model CORNER=slow_hot` runs the model bench at one corner:
 the block runs, the fit, the model's records and the whole-circuit
-comparison. Benches take a gain state with `--at gain_state=N` (0 full gain
+comparison. `make model-params` runs it at tt and copies the fitted
+parameters into model/ledrix_params_tt.svh for the gain-control logic's
+testbench. Benches take a gain state with `--at gain_state=N` (0 full gain
 to 4 lowest), e.g. `signoff sim signoff/ledrix.toml p1db --corner tt --at
 gain_state=4`.
 
@@ -124,6 +126,7 @@ with the commit it ran on:
 | `make level` | the level shifter alone at the two ends of the logic supply |
 | `make bleed-headroom` | the bleed gate line and the sink's room above saturation at 20 samples a corner |
 | `make lna-drive GAIN_STATES=0,4` | the LNA alone at seven drive levels |
+| `make two-tone` | two tones at 10 and 10.01 GHz, -25 dBm each, on the whole circuit at tt, one 100 ns record |
 | `make psrr-paths`, `make worst-seed`, `make crossings`, `make lo-drive`, `make cg-sweep` | supply paths, the worst mismatch seed, the crossings of the ranges, the LO drive and the dense gain curve |
 
 `make plots` and `make layout-png` redraw the datasheet's pictures;
