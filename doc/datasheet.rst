@@ -235,15 +235,16 @@ Shunt peaking of 0.5 nH in series with each 142 ohm load and a 0.2 nH series
 coil at each input carry the match and the 18 GHz gain against the added
 collectors and switches (doc/failures/lna_feedback_switches.rst).
 
-The bits come from the gain-control logic on vdd_logic through one level
-shifter each (ledrix_level), a static latch of sg13_hv MOS with no DC current
-once settled. Until the logic is built, every whole-circuit bench holds each
-g pin at 0 or vdd_logic through 2.93 kohm (benches/gain_drive.inc with
-benches/logic_drive.inc). That is the output resistance of sg13g2_buf_1 in
-the kit's typical 1.2 V library, the slope of its cell_rise table over the
-two smallest loads ((115.3 - 49.7) ps over (23.4 - 1) fF). cell_fall gives
-2.46 kohm. The edge of 25 ps is that library's rise_transition of 14.8 ps at
-1 fF, taken 20 to 80 %, over the full ramp.
+The bits come from the gain register (see Gain register) on vdd_logic
+through one level shifter each (ledrix_level), a static latch of sg13_hv MOS
+with no DC current once settled. Where the register does not act during a
+run, every whole-circuit bench holds each g pin at 0 or vdd_logic through
+2.93 kohm (benches/gain_drive.inc with benches/logic_drive.inc). That is the
+output resistance of sg13g2_buf_1 in the kit's typical 1.2 V library, the
+slope of its cell_rise table over the two smallest loads ((115.3 - 49.7) ps
+over (23.4 - 1) fF). cell_fall gives 2.46 kohm. The edge of 25 ps is that
+library's rise_transition of 14.8 ps at 1 fF, taken 20 to 80 %, over the
+full ramp.
 
 Gain in every state
 ~~~~~~~~~~~~~~~~~~~
@@ -352,36 +353,122 @@ runs both. In state 4 the LNA gives 13.6 dB less gain, so the mixer's noise
 dominates the estimate, and the feedback switches are on. The noise row holds
 at full gain only.
 
+Gain register
+~~~~~~~~~~~~~
+
+The gain register (logic/ledrix_gain_ctrl.sv) holds the gain state and
+applies a new one only at a chirp boundary. It runs on vdd_logic from the
+radar's 100 MHz control clock and drives g0 to g3 straight from flip-flops,
+so no decoder glitch reaches the switches.
+
+==============  =========  ==================================================================
+port            direction  function
+==============  =========  ==================================================================
+clk             in         control clock, 100 MHz, rising edge
+rst_n           in         reset, low active, asserted at once and released on the second
+                           rising clock edge after it rises
+gain_word[2:0]  in         gain state 0 (full gain) to 4 (lowest); 5 to 7 are invalid
+gain_load       in         loads gain_word on the rising edge on which it is high
+g[3:0]          out        thermometer code of the state (0000, 0001, 0011, 0111, 1111)
+gain_error      out        high from a load of an invalid word until the next valid load
+==============  =========  ==================================================================
+
+A valid word reaches g on the edge that loads it, one edge of latency. An
+invalid word keeps the state and sets gain_error, which the next valid load
+clears. Reset selects full gain (g = 0000) with gain_error low. Its release
+passes through a two-stage synchroniser, so rst_n may rise at any time.
+
+The logic bench (logic/logic_bench.py, ``make logic``, the bench named logic
+in signoff/ledrix.toml) runs two testbenches in Icarus. The first drives the
+SystemVerilog model from the register's g at -30 dBm and 10 GHz, with the
+model's typical parameters from model/ledrix_params_tt.svh, and checks full
+gain after reset, every valid word (g, and the IF amplitude within 0.5 dB of
+that state's fitted gain), no change without gain_load, invalid words, reset
+in operation and loads on consecutive edges, 65 checks in all. The second
+holds the inputs unknown or at seeded random values before and during reset,
+with the clock running, and counts any output that is not 0 or 1 from the
+release on. tests/faults/invalid_word_to_g.patch, which lets an invalid word
+reach g as full gain, makes the first print 16 failures.
+
+``make flow`` (logic/flow.py) takes the register through the kit's stock
+OpenROAD flow (platform ihp-sg13g2) at a 100 MHz clock with 0.1 ns of clock
+uncertainty and a 5 % derate, with the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) libraries loaded in every timing step. Inputs arrive 3 ns
+after the clock edge at most and 0.5 ns at least, outputs are captured 3 ns
+before the next edge, and each g bit drives 50 fF. The flow builds its
+results under build/flow, and the GDS is never committed. The figures come
+from the flow's own reports: violations from the detailed router, slack at
+each corner from a report of the final session, and the worst of both from
+its final metrics.
+
+RUN_LOGIC_TABLE
+
+.. image:: plots/ledrix_gain_ctrl_routing.png
+
 Gain change
 ~~~~~~~~~~~
 
 ``make gain-change`` runs the review bench gain_change (2 us, quad held by a
-DC LO, RF pins terminated with no tone) at tt and slow_cold. All four bits
-step from 0 to vdd_logic at 0.5 us and back at 1.25 us, from one pulse source
-with the logic cell's 25 ps edge through 2.93 kohm each. The source stands in
-for the gain-control logic, which is not built yet, and the bench says so.
-The settling time is the last time after the edge that a node lies outside
-its band about its value at the end of the window: 1 mV for the IF and the
-bias lines, 2.9 mV (1 dB of gm) for the input devices' Vbe. The run is on the
-circuits of commit e1b767a, schematic LNA with the extracted core.
+DC LO, RF pins terminated with no tone) at tt and slow_cold with the gain
+register itself in the circuit. The RTL is co-simulated in ngspice through
+d_cosim in Icarus (benches/gain_register.inc). Its inputs come from sources
+at vdd_logic with 25 ps edges through bridges at half of vdd_logic, its
+outputs leave 190 ps after the clock edge (the clock-to-Q delay of
+sg13g2_dfrbp_1 in the typical library) through bridges with 25 ps edges at
+vdd_logic, and each drives its level shifter through 2.93 kohm. Word 4 is
+loaded at 0.5 us and word 0 at 1.25 us. The settling time is the last time
+after the loading edge that a node lies outside its band about its value at
+the end of the window: 1 mV for the IF and the bias lines, 2.9 mV (1 dB of
+gm) for the input devices' Vbe. The run is on the circuits of commit
+2509744, schematic LNA with the extracted core.
 
 ===============================================  ==================  ==================
 node, settling from 0 to 4 / from 4 to 0 (ns)    tt                  slow_cold
 ===============================================  ==================  ==================
 IF, each side and differential (1 mV)            0 / 0               0 / 0
-LNA stage 1 bias line ib_lna1 (1 mV)             44 / 9              50 / 9
+LNA stage 1 bias line ib_lna1 (1 mV)             44.0 / 10.2         50.3 / 9.6
 other bias-cell outputs (1 mV)                   0 / 0               0 / 0
-input devices' Vbe, b1p and b1n (2.9 mV)         35 / 7              38 / 6
-cascode base line vcas (1 mV)                    333 / 155           366 / 143
-off level voff (1 mV)                            367 / 234           418 / 197
+input devices' Vbe, b1p and b1n (2.9 mV)         35.2 / 6.6          38.0 / 6.4
+cascode base line vcas (1 mV)                    333.0 / 155.5       367.0 / 144.0
+off level voff (1 mV)                            367.0 / 235.2       418.0 / 197.0
 ===============================================  ==================  ==================
 
-The IF moves by at most 0.22 mV a side and 0.0002 mV differentially, because
-the LNA reaches the core through coupling capacitors. The slowest node is
-the off level voff, which the base lines' charge moves by 0.18 V and the
-cascode divider restores, 0.42 us at slow_cold, inside the 1 us gap between
-chirps. vcas moves by 0.17 V, which shifts no bias current, because the
-cascode emitters follow it.
+The bits cross half of vdd_logic at the level shifters' inputs 0.26 ns
+(rising) and 0.35 ns (falling) after the clock edge, all four within a
+picosecond of each other, and gain_error stays low. The IF moves by at most
+0.22 mV a side and 0.0002 mV differentially, because the LNA reaches the
+core through coupling capacitors. The slowest node is the off level voff,
+which the base lines' charge moves by 0.18 V and the cascode divider
+restores, 0.42 us at slow_cold, inside the 1 us gap between chirps. vcas
+moves by 0.17 V, which shifts no bias current, because the cascode emitters
+follow it. The same bench with the earlier pulse source in place of the
+register read the same settling times within 1 ns at tt.
+
+``make gain-change-rf`` runs one 250 ns record at tt with a -30 dBm tone at
+10 GHz and the LO at 0 dBm running, and the register loading word 4 on the
+edge at 30 ns (the bits switch at 30.26 ns). The gain is read over two IF
+periods before the change and over each whole IF period after it. The run is
+at reltol 1e-3 (see Simulation tolerance) on the circuits of commit 127c5fb.
+
+==========================================  ===============
+window (ns from the start of the record)    gain (dB)
+==========================================  ===============
+5 to 25, before the change                  11.93
+40 to 50                                    0.70
+60 to 70                                    -0.80
+90 to 100                                   -1.38
+120 to 130                                  -1.60
+150 to 160                                  -1.71
+200 to 210                                  -1.77
+230 to 250                                  -1.77
+==========================================  ===============
+
+The gain before the change equals the gain bench's state 0 figure. After it
+the gain comes within 0.1 dB of the static state 4 figure (-1.66 dB, gain
+bench) about 90 ns after the change, passes it by up to 0.11 dB from 190 ns
+on and is rising again at the end of the record. The drift follows the off
+level voff, which sets the feedback switches' source level and takes about
+0.4 us to return after the base lines' kick.
 
 Level shifter
 ~~~~~~~~~~~~~

@@ -1,7 +1,7 @@
 ledrix gain change from state 0 to 4 through the gain register, rf tone and lo running
 .include circuits/ledrix.sp
 .include benches/gain_register.inc
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 * rf and lo as in the conversion-gain fixture, no spaces inside the braces
 .param rf_ghz=10 f_if=100meg rf_dbm=-30 lo_dbm=0
@@ -49,12 +49,13 @@ Cbb if_p if_n 0.5p
 .save v(if_p) v(if_n) v(rs_p) v(rs_n) v(g0) v(g1) v(g2) v(g3)
 
 .control
-* an xspice device lowers trtol to 1; keep the default of 7 of the conversion-gain bench
+* an xspice device lowers trtol to 1; keep the default of 7 of the conversion-gain bench.
+* the lowest state takes about 150 ns to reach its gain, so the record runs 250 ns
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 shell iverilog -g2012 -o ledrix_gain_ctrl.vvp $ROOT/logic/ledrix_gain_ctrl.sv
-tran 2p 70n 0 2p
+tran 2p 250n 0 2p
 let vif = v(if_p) - v(if_n)
 let voc = v(rs_p) - v(rs_n)
 wrdata gain_change_rf vif voc g0 g1 g2 g3

@@ -8,7 +8,9 @@ injection), which feeds a switching quad with rppd loads. An LO buffer and a
 self-biased PTAT bias cell complete it. Stage 1 of the LNA carries a
 controlled-feedback gain range of 0 to 12 dB in five states, selected by a
 thermometer code g[3:0] on the 1.2 V logic supply through one level shifter a
-bit. Every block is a hand-written ngspice subcircuit on the kit's devices.
+bit. The gain register (logic/ledrix_gain_ctrl.sv) loads a new state at a chirp
+boundary. Every analog block is a hand-written ngspice subcircuit on the kit's
+devices.
 
 ```
           +---------------------- ledrix_lna ---------------------+     coils to vss
@@ -16,7 +18,7 @@ bit. Every block is a hand-written ngspice subcircuit on the kit's devices.
  (pads)   | cross-steered units, switched        | shared tail   |                 |
           | feedback segments                    |               |   ledrix_mixer_core
           +------------------------------------------------------+   cb pair -> quad -> rppd loads -> if_p/n
- g[3:0] --[ ledrix_level x4: 1.2 V to 2.5 V ]--> gain bits
+ gain_word, gain_load --[ ledrix_gain_ctrl ]-- g[3:0] --[ ledrix_level x4: 1.2 V to 2.5 V ]--> gain bits
  lo_p/n --[ ledrix_lobuf: termination, pair, level ]---------------> quad bases
  (pads)                                                              bleed into quad emitters
           [ ledrix_bias: PTAT core, start-up, mirrors ] -----------> every block
@@ -28,6 +30,7 @@ bit. Every block is a hand-written ngspice subcircuit on the kit's devices.
 | ledrix_lna, ledrix_lobuf, ledrix_bias, ledrix_level | schematic with estimated wire loads |
 | ledrix_coil | lumped model, stays outside the drawn core |
 | ledrix_pads, ledrix_wires | estimated pad and route loads |
+| ledrix_gain_ctrl | SystemVerilog, through the kit's stock OpenROAD flow (logic/flow.py); co-simulated in the gain-change review runs |
 
 | pin | function |
 |---|---|
@@ -95,7 +98,8 @@ The project needs these tools on the machine, where CI finds them too:
 | IHP SG13G2 0.3.0 under `$PDK_ROOT` | device models, the KLayout PCells (library SG13_dev) and the standard-cell Liberty from which the logic driver's values are taken |
 | KLayout's Python module (`$PYTHON_EXE`, else python3) | drawing the core and its picture |
 | Python 3 with the packages of requirements.txt | measurement scripts and their tests |
-| Icarus Verilog (`iverilog -g2012`, `vvp`; .ci/run installs Debian's package, and the machine's own 13.0 comes first on PATH where it is installed) | the real-number SystemVerilog model in model/ |
+| Icarus Verilog (`iverilog -g2012`, `vvp`; .ci/run installs Debian's package, and the machine's own 13.0 comes first on PATH where it is installed) | the real-number SystemVerilog model in model/, the gain register's testbench and reset test, and d_cosim in the gain-change review runs (ngspice's ivlng) |
+| the stock OpenROAD flow at `$FLOW_HOME` (platform ihp-sg13g2) with Yosys and OpenROAD | the gain register from RTL to a routed block |
 
 ## Use
 
@@ -104,7 +108,10 @@ typical corner, its three transients side by side. `make layout` draws the
 mixer core into build/gds/ledrix_mixer_core.gds, and every target that
 simulates the whole circuit makes it first. `make test` installs the Python
 packages and runs the measurement scripts' and the model's tests.
-`make signoff` runs the whole sign-off of the front end, and
+`make logic` runs the gain register's testbench around the model and its
+reset test, and `make flow` takes the register through the stock flow into
+build/flow and prints its violations and slack. `make signoff` runs the whole
+sign-off of the front end, and
 `make bench BENCH=s11 CORNER=fast_cold` runs one bench at one corner while
 designing. `make model CORNER=slow_hot` runs the model bench at one corner:
 the block runs, the fit, the model's records and the whole-circuit
@@ -122,14 +129,15 @@ with the commit it ran on:
 | `make gain-states` | gain at 6, 10 and 18 GHz in every gain state at tt and slow_hot |
 | `make low-gain` | P1dB and the noise estimate in the lowest gain state at tt |
 | `make idd-states` | supply current in every gain state at tt |
-| `make gain-change` | a gain change from state 0 to 4 and back, quad held, at tt and slow_cold |
+| `make gain-change` | a gain change from state 0 to 4 and back through the co-simulated gain register, quad held, at tt and slow_cold |
+| `make gain-change-rf` | one 250 ns record at tt with the RF tone and LO running through a change from state 0 to 4 |
 | `make level` | the level shifter alone at the two ends of the logic supply |
 | `make bleed-headroom` | the bleed gate line and the sink's room above saturation at 20 samples a corner |
 | `make lna-drive GAIN_STATES=0,4` | the LNA alone at seven drive levels |
 | `make two-tone` | two tones at 10 and 10.01 GHz, -25 dBm each, on the whole circuit at tt, one 100 ns record |
 | `make psrr-paths`, `make worst-seed`, `make crossings`, `make lo-drive`, `make cg-sweep` | supply paths, the worst mismatch seed, the crossings of the ranges, the LO drive and the dense gain curve |
 
-`make plots` and `make layout-png` redraw the datasheet's pictures;
+`make plots`, `make layout-png` and `make flow-png` redraw the datasheet's pictures;
 `make plots PLOTS="cg_sweep noise" RUN=DIR RUN_NAME=TEXT` draws some of them
 from another run's folder. CI runs `.ci/run`, which signs off every
 configuration in signoff/.
@@ -140,8 +148,10 @@ configuration in signoff/.
 |---|---|
 | circuits/ | one block a file, and the top level ledrix.sp |
 | layout/ | the drawing script of the mixer core |
-| benches/ | ngspice decks, the command benches and the measurement scripts |
+| benches/ | the sign-off decks, the command benches and their measurement scripts |
+| benches/review/ | the design-review decks outside CI (block benches, gain change, two-tone, sweeps) and their configuration |
+| logic/ | the gain register, its testbench and reset test, the logic bench and the stock-flow script with its configuration |
 | signoff/ | the sign-off configurations (the front end, and the drawn core of kind analog), the locked limits copy and the pending list |
-| model/ | the real-number SystemVerilog model of the chain, one module a file |
+| model/ | the real-number SystemVerilog model of the chain, one module a file, the model bench and its fit in Python, and the generated tt parameters of the logic's testbench |
 | tests/ | tests of the measurement scripts, the model's fit and records, their cases, and the planted faults |
 | doc/ | datasheet, design review table, design failure notes, plots |
