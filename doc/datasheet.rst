@@ -839,6 +839,37 @@ common-base emitters over the differential pin voltage, so the LNA is loaded
 by the core exactly as in operation. Start-up ramps the bias cell's supply over 10 us and over 1 ms
 with each output loaded by a replica of its consumer's input device.
 
+Simulation tolerance
+~~~~~~~~~~~~~~~~~~~~
+
+The whole-circuit transients of the cg, gain, p1db, idd, vce and model
+benches run at reltol 1e-3, except the cg bench's 18 GHz band, which keeps
+1e-4. At 1e-4 ngspice's truncation-error control took about 35,000
+timepoints for a 25 ns run, about 2.8 times the work at 1e-3. One comparison
+ran each of those benches at every corner of its rows at both tolerances on
+the same circuits (``signoff sim signoff/ledrix.toml cg gain``, ``vce --at
+vdd=2.625`` and ``p1db idd`` at commit 55f532d, extracted core, the decks'
+reltol edited in two scratch copies). The largest differences:
+
+================================================  ================  ==========  ==============
+figure                                            largest change    where       allowed
+================================================  ================  ==========  ==============
+gain at 10 GHz, state 0 (dB)                      0.007             slow_hot    0.02
+gain at 6 GHz less 10 GHz (dB)                    0.004             slow_hot    0.02
+gain at 10 GHz, state 4, and the range (dB)       0.006             slow_hot    0.02
+input P1dB at tt (dBm)                            0.001             tt          0.1
+largest Vce at 2.625 V, states 0 and 4 (mV)       3.1               slow_cold   5
+supply current at tt (%)                          0.02              tt          0.1
+gain at 18 GHz less 10 GHz (dB)                   0.091             fast_cold   0.02
+================================================  ================  ==========  ==============
+
+Every figure held except the 18 GHz band, which read 0.06 to 0.09 dB low at
+1e-3 at every corner. A 1 ps step limit at 1e-3 brought tt within 0.005 dB
+but left slow_cold and slow_hot 0.023 and 0.022 dB high, so that band keeps
+1e-4 and its 2 ps limit, set after reset in benches/cg_run.inc. A rerun of
+the 18 GHz band that way at tt read within 0.001 dB of the 1e-4 deck. The
+model bench's block runs, the core bench and the start-up bench keep 1e-4.
+
 Planted faults
 --------------
 
