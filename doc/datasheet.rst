@@ -473,13 +473,15 @@ those follow the rppd corner as well as temperature (design review case M8).
   law's c3 and c5, and alpha is z1 divided by c R0 / sqrt(1 + (f_IF / f_p)^2).
   The LNA reaches about 3.6 mA at -4 dBm at slow_cold, so the sweep covers
   the model's drives.
-- The LO in every core and LNA fixture comes from the LO buffer itself, fed
-  0 dBm from 100 ohm through DC blocks and the LO pads with the bias cell's
-  LO current, as in the whole circuit. A sine source at the buffer's typical
-  level and amplitude left out the buffer's sharp edges and read the gain
-  0.5 dB low at the slow corners (doc/failures/model_lo_stand_in.rst). Where
-  the quad is held, a DC current through the buffer's termination steers its
-  pair fully.
+- The core fixture's LO comes from the LO buffer itself, fed 0 dBm from
+  100 ohm through DC blocks and the LO pads with the bias cell's LO current,
+  as in the whole circuit. A sine source at the buffer's typical level and
+  amplitude left out the buffer's sharp edges and read the gain 0.5 dB low
+  at the slow corners (doc/failures/model_lo_stand_in.rst). For the IF
+  response a DC current through the buffer's termination holds its pair
+  fully steered. The LNA fixture holds the quad from an ideal level behind
+  the buffer's load network, because the held buffer there lost its
+  operating point at fast_cold.
 - F: the noise deck's DSB estimate (the noise bench's method), run at the
   corner on the whole circuit.
 - PSRR: the psrr deck on one seeded draw of the kit's mismatch sections

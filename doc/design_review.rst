@@ -7,7 +7,7 @@ review. The table keeps every case that held for the plan, what was done about
 it and the bench, test or run that now covers it. Cases R1 to R11 are the
 first review's, cases S1 and S2 the second's. Cases W1 to W4 and X1 came from
 reading the netlists and waveforms of the first transistor cut, cases M1
-to M8 from building the model, and cases G1 to G4 from the review of the
+to M9 from building the model, and cases G1 to G4 from the review of the
 gain-range plan. Make targets
 named here run outside CI, and their figures are recorded in the datasheet
 with the run that made them.
@@ -214,12 +214,20 @@ with the run that made them.
        transconductance at -10 dBm rises 0.13 dB between 2 and 20 ns), and
        the drive sweep reads 5 to 6 ns.
      - minor
-     - None yet. The model's P1dB and IIP3 are a datasheet figure and a
-       stretch row, and the datasheet gives the model's P1dB beside the
-       transistors'. A compression law for the core, fitted to a drive
-       sweep of the core bench, is the next step if the intercept is to be
-       relied on.
-     - model bench (CI), p1db row (CI)
+     - The model bench fits the core's own law, i + c3 i^3 + c5 i^5 on the
+       emitter current, from a drive sweep of its core fixture (0.42 to
+       5.5 mA), and the mixer applies it before the quad commutes the
+       current. At tt the model's P1dB then read -11.47 dBm against the
+       transistors' -11.44 dBm. Its IIP3 of -2.00 dBm still reads 0.86 dB
+       above the whole circuit's -2.86 dBm (``make two-tone``, -25 dBm a
+       tone), because the laws are fitted to single-tone compression alone.
+       The LNA fixture with the same two tones gave -2.12 dBm where the
+       LNA's fitted law gives -1.73 dBm, and the core fixture with two
+       0.74 mA tones gave +4.1 dBm referred to the pins through the LNA's
+       g1, where the core's fitted law gives about +10 dBm. The slow
+       settling of the LNA's bias is not addressed.
+     - model bench (CI), p1db row (CI), tests/test_model.py, ``make
+       two-tone``
    * - M7
      - A nominal run has no mismatch, so its supply rejection reads the
        symmetric circuit and would give the model no realistic supply path.
@@ -244,6 +252,16 @@ with the run that made them.
        0.16 dB (``make model CORNER=fast_hot``). The bias cell itself in
        every block transient gave the same figure but made .ci/run take
        30.2 minutes on a clean clone of commit 60def52.
+     - model_cg row (CI)
+   * - M9
+     - The core fixture drove the quad from a sine at the LO buffer's
+       typical level and amplitude. The buffer's own output has sharper
+       edges, so the model read 0.54 and 0.58 dB under the transistors at
+       slow_cold and slow_hot.
+     - serious
+     - The core fixture feeds the LO buffer itself from 0 dBm, as the
+       whole circuit does. The difference at slow_cold fell to 0.03 dB.
+       doc/failures/model_lo_stand_in.rst.
      - model_cg row (CI)
    * - G1
      - Cascode units steered into vdd would see vdd - vcas + Vbe, 1.54 to

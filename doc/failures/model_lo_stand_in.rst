@@ -45,9 +45,12 @@ Fix
 
 The model's core fixture feeds the LO buffer itself, with the bias cell's
 LO current at the corner, from 0 dBm and 100 ohm through the bench's DC
-blocks and the LO pads, as the whole circuit does. Where the quad is held
-(the LNA drive sweep and the IF response), a DC current through the
-buffer's termination steers its pair fully. The model bench at slow_cold
-then read 11.31 dB against the transistors' 11.34 dB, a difference of
-0.03 dB (``signoff sim signoff/ledrix.toml model --corner slow_cold``).
-The core bench that sets the core_zt_10g row still uses the sine source.
+blocks and the LO pads, as the whole circuit does. For the IF response,
+where the quad is held, a DC current through the buffer's termination
+steers its pair fully. The same held buffer in the LNA fixture lost its
+operating point at fast_cold, so the LNA fixture keeps an ideal held level,
+which gave the same LNA current at slow_cold (26.30 mS at -30 dBm either
+way). The model bench at slow_cold then read 11.31 dB against the
+transistors' 11.34 dB, a difference of 0.03 dB (``signoff sim
+signoff/ledrix.toml model --corner slow_cold``). The core bench that sets
+the core_zt_10g row still uses the sine source.
