@@ -186,11 +186,14 @@ moved from -0.47 to -1.48 dB at slow_hot, the noise estimate rose from 6.44
 to 6.52 dB with the series input coils, and the worst Vce rose from 1.397 to
 1.424 V on a crossed unit.
 
-The model's P1dB lies 0.42 dB above the transistors' at tt (-11.02 against
--11.44 dBm). The model compresses only where the LNA drives the core's
-emitters and leaves out the core's own compression at large IF swing (design
-review case M6). Its IIP3 of -1.73 dBm leaves out the core's third-order
-products in the same way.
+The figures of the model in the table above predate the core's law and the
+LO buffer in the core fixture. With both (``make model-params`` at commit
+20c1c85), the model's P1dB at tt is -11.46 dBm against the transistors'
+-11.44 dBm, and its IIP3 is -2.00 dBm against -2.86 dBm from a two-tone
+transient of the whole circuit at -25 dBm a tone (``make two-tone`` at
+commit 05fe34f). The model's laws are fitted to single-tone compression, and
+they give less third-order product than the LNA and the core make (design
+review case M6).
 
 The figures on the schematic core were last taken before the gain range
 (``signoff sim signoff/ledrix.toml cg p1db noise s11 psrr idd vce stability
