@@ -186,11 +186,14 @@ moved from -0.47 to -1.48 dB at slow_hot, the noise estimate rose from 6.44
 to 6.52 dB with the series input coils, and the worst Vce rose from 1.397 to
 1.424 V on a crossed unit.
 
-The model's P1dB lies 0.42 dB above the transistors' at tt (-11.02 against
--11.44 dBm). The model compresses only where the LNA drives the core's
-emitters and leaves out the core's own compression at large IF swing (design
-review case M6). Its IIP3 of -1.73 dBm leaves out the core's third-order
-products in the same way.
+The figures of the model in the table above predate the core's law and the
+LO buffer in the core fixture. With both (``make model-params`` at commit
+20c1c85), the model's P1dB at tt is -11.46 dBm against the transistors'
+-11.44 dBm, and its IIP3 is -2.00 dBm against -2.86 dBm from a two-tone
+transient of the whole circuit at -25 dBm a tone (``make two-tone`` at
+commit 05fe34f). The model's laws are fitted to single-tone compression, and
+they give less third-order product than the LNA and the core make (design
+review case M6).
 
 The figures on the schematic core were last taken before the gain range
 (``signoff sim signoff/ledrix.toml cg p1db noise s11 psrr idd vce stability
@@ -560,13 +563,15 @@ those follow the rppd corner as well as temperature (design review case M8).
   law's c3 and c5, and alpha is z1 divided by c R0 / sqrt(1 + (f_IF / f_p)^2).
   The LNA reaches about 3.6 mA at -4 dBm at slow_cold, so the sweep covers
   the model's drives.
-- The LO in every core and LNA fixture comes from the LO buffer itself, fed
-  0 dBm from 100 ohm through DC blocks and the LO pads with the bias cell's
-  LO current, as in the whole circuit. A sine source at the buffer's typical
-  level and amplitude left out the buffer's sharp edges and read the gain
-  0.5 dB low at the slow corners (doc/failures/model_lo_stand_in.rst). Where
-  the quad is held, a DC current through the buffer's termination steers its
-  pair fully.
+- The core fixture's LO comes from the LO buffer itself, fed 0 dBm from
+  100 ohm through DC blocks and the LO pads with the bias cell's LO current,
+  as in the whole circuit. A sine source at the buffer's typical level and
+  amplitude left out the buffer's sharp edges and read the gain 0.5 dB low
+  at the slow corners (doc/failures/model_lo_stand_in.rst). For the IF
+  response a DC current through the buffer's termination holds its pair
+  fully steered. The LNA fixture holds the quad from an ideal level behind
+  the buffer's load network, because the held buffer there lost its
+  operating point at fast_cold.
 - F: the noise deck's DSB estimate (the noise bench's method), run at the
   corner on the whole circuit.
 - PSRR: the psrr deck on one seeded draw of the kit's mismatch sections
