@@ -55,8 +55,10 @@ foreach drive {drives}
   wrdata $record voc ie
   destroy all
 end
+"""
 
-* gain states at one small drive
+# gain states at one small drive
+STATE_CONTROL = """
 alterparam rf_dbm = {state_dbm}
 foreach state {states}
   alterparam gain_state = $state
@@ -171,33 +173,48 @@ def bias_parameters(header, netlist, folder):
     return "\n".join(f".param {name}={value:.6e}" for name, value in currents.items())
 
 
+def shares(values, count):
+    """values dealt into count runs in turn, so that each run gets low and high drives."""
+    return [values[index::count] for index in range(count)]
+
+
 def start_runs(header, netlist, folder):
     mismatch = folder / "psrr" / "header_mismatch.spice"
     mismatch.parent.mkdir(exist_ok=True)
     mismatch.write_text(mismatch_header(Path(header).read_text()))
     bias = bias_parameters(header, netlist, folder)
-    lna = LNA_CONTROL.format(drives=" ".join(str(drive) for drive in LNA_DRIVES_DBM), state_dbm=STATE_DRIVE_DBM,
-                             states=" ".join(str(state) for state in GAIN_STATES[1:]))
-    core = CORE_CONTROL.format(currents=" ".join(str(current) for current in CORE_DRIVES_UA),
-                               stop=f"{CORE_RECORD_S * 1e9:g}n")
-    runs = {
-        "lna": (header, bias + "\n" + block_deck("model_lna.inc", ".save v(rs_p) v(rs_n) i(Vie_p) i(Vie_n)", lna)),
-        "core": (header, bias + "\n" + block_deck("model_core.inc", ".save v(if_p) v(if_n) i(Vie_p) i(Vie_n)", core)),
-        "ifresp": (header, bias + "\n" + block_deck("model_core.inc", "", IF_CONTROL)),
-        "noise": (header, deck_body("noise.sp")),
-        "psrr": (mismatch, deck_body("psrr.sp")),
-        "circuit": (header, deck_body("cg_10g.sp")),
-    }
-    started = {}
-    for name, (run_header, body) in runs.items():
-        run_folder = folder / name
+    lna_saves = ".save v(rs_p) v(rs_n) i(Vie_p) i(Vie_n)"
+    core_saves = ".save v(if_p) v(if_n) i(Vie_p) i(Vie_n)"
+
+    # (folder, run, header, body); the sweeps are split into runs side by side in one folder,
+    # because the serial core sweep set the bench's time
+    runs = []
+    for index, drives in enumerate(shares(LNA_DRIVES_DBM, 2)):
+        control = LNA_CONTROL.format(drives=" ".join(str(drive) for drive in drives))
+        runs.append(("lna", f"lna{index}", header, bias + "\n" + block_deck("model_lna.inc", lna_saves, control)))
+    control = STATE_CONTROL.format(state_dbm=STATE_DRIVE_DBM, states=" ".join(str(state) for state in GAIN_STATES[1:]))
+    runs.append(("lna", "lna_states", header, bias + "\n" + block_deck("model_lna.inc", lna_saves, control)))
+    for index, currents in enumerate(shares(CORE_DRIVES_UA, 3)):
+        control = CORE_CONTROL.format(currents=" ".join(str(current) for current in currents),
+                                      stop=f"{CORE_RECORD_S * 1e9:g}n")
+        runs.append(("core", f"core{index}", header, bias + "\n" + block_deck("model_core.inc", core_saves, control)))
+    runs += [
+        ("ifresp", "ifresp", header, bias + "\n" + block_deck("model_core.inc", "", IF_CONTROL)),
+        ("noise", "noise", header, deck_body("noise.sp")),
+        ("psrr", "psrr", mismatch, deck_body("psrr.sp")),
+        ("circuit", "circuit", header, deck_body("cg_10g.sp")),
+    ]
+
+    started = []
+    for folder_name, name, run_header, body in runs:
+        run_folder = folder / folder_name
         run_folder.mkdir(exist_ok=True)
         ngspice_run.write_spiceinit(run_folder)
         text = ngspice_run.deck_text(f"ledrix model bench, {name}", run_header, netlist, body)
-        started[name] = (run_folder, ngspice_run.start(run_folder, name, text))
-    for name, (run_folder, process) in started.items():
+        started.append((run_folder, name, ngspice_run.start(run_folder, name, text)))
+    for run_folder, name, process in started:
         ngspice_run.finish(run_folder, name, process)
-    return {name: run_folder for name, (run_folder, _) in started.items()}
+    return {run_folder.name: run_folder for run_folder, _, _ in started}
 
 
 def lna_record(folder, name):
