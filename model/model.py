@@ -205,11 +205,14 @@ def start_runs(header, netlist, folder):
         ("circuit", "circuit", header, deck_body("cg_10g.sp")),
     ]
 
+    # each folder's .spiceinit is written once, before any run starts: a rewrite while another
+    # ngspice reads it loses the source path
+    for folder_name in dict.fromkeys(folder_name for folder_name, _, _, _ in runs):
+        (folder / folder_name).mkdir(exist_ok=True)
+        ngspice_run.write_spiceinit(folder / folder_name)
     started = []
     for folder_name, name, run_header, body in runs:
         run_folder = folder / folder_name
-        run_folder.mkdir(exist_ok=True)
-        ngspice_run.write_spiceinit(run_folder)
         text = ngspice_run.deck_text(f"ledrix model bench, {name}", run_header, netlist, body)
         started.append((run_folder, name, ngspice_run.start(run_folder, name, text)))
     for run_folder, name, process in started:
