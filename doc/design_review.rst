@@ -7,8 +7,9 @@ review. The table keeps every case that held for the plan, what was done about
 it and the bench, test or run that now covers it. Cases R1 to R11 are the
 first review's, cases S1 and S2 the second's. Cases W1 to W4 and X1 came from
 reading the netlists and waveforms of the first transistor cut, cases M1
-to M9 from building the model, and cases G1 to G4 from the review of the
-gain-range plan. Make targets
+to M9 from building the model, cases G1 to G4 from the review of the
+gain-range plan, cases L1 to L5 from building the gain register and its
+co-simulation, and case A1 from the review of the gain range as built. Make targets
 named here run outside CI, and their figures are recorded in the datasheet
 with the run that made them.
 
@@ -326,3 +327,62 @@ with the run that made them.
      - ``make bleed-headroom``; failure note bleed_sink_headroom; psrr row
        (CI)
 
+   * - L1
+     - d_cosim passes an unknown output of the Icarus register to ngspice
+       as 0, which is full gain, so no analog bench can see a register
+       that leaves reset with an unknown g or gain_error.
+     - serious
+     - Every flip-flop of the register is reset. The reset test in Icarus
+       holds the inputs unknown or at seeded random values before and
+       during reset, with the clock running, and counts every output that
+       is not 0 or 1 from the release on. The co-simulated decks hold
+       rst_n low from time 0.
+     - logic_reset row (CI)
+   * - L2
+     - An invalid word (5 to 7) loaded into g would switch the front end to
+       a state nobody asked for, and a decoder between the register and
+       the switches could glitch through other states on a change.
+     - serious
+     - An invalid word keeps the state and sets gain_error until the next
+       valid load. g comes straight from flip-flops.
+     - logic_bench row (CI); planted fault invalid_word_to_g (CI);
+       ``make gain-change`` (all four bits switch within a picosecond)
+   * - L3
+     - rst_n released close to a clock edge could release the register's
+       flip-flops in different cycles.
+     - minor
+     - The release passes through a two-stage synchroniser, so it reaches
+       every flip-flop on the second rising edge. Assertion stays
+       asynchronous.
+     - logic_bench row (reset in operation) and logic_reset row, whose
+       test releases rst_n away from the clock edge (CI)
+   * - L4
+     - After a change to the lowest state with the RF running, the gain
+       takes about 90 ns to come within 0.1 dB of its static value, and
+       then passes it by up to 0.11 dB while the off level voff recovers
+       from the base lines' kick (0.42 us at slow_cold). The bias and Vbe
+       settling of the held-quad bench (35 to 50 ns) understates this.
+     - minor
+     - None needed. Both lie inside the 1 us gap between chirps. The RF
+       record runs 250 ns so that the datasheet shows the gain settling.
+     - ``make gain-change-rf``; ``make gain-change``
+   * - L5
+     - The co-simulated register's clock-to-Q delay (190 ps), edges (25 ps)
+       and drive (2.93 kohm) are the typical library's at every corner.
+     - minor
+     - None. The bits change between chirps and the analog blocks settle
+       for hundreds of ns, so a slower logic edge at the slow corner moves
+       no settling figure. The register's own timing at the slow and fast
+       corners is the flow's.
+     - flow_setup_slack and flow_hold_slack rows (CI)
+   * - A1
+     - CI took 51 to 54 minutes against its 30-minute aim, most of it in
+       whole-circuit 25 ns transients at reltol 1e-4.
+     - serious
+     - The whole-circuit transients run at reltol 1e-3, after one
+       comparison run of every such bench at every corner at both
+       tolerances held every figure within its bound (gain 0.02 dB, P1dB
+       0.1 dB, Vce 5 mV, supply current 0.1 %). The 18 GHz band moved by
+       up to 0.09 dB, so it keeps 1e-4.
+     - CI time in the README; the comparison in the datasheet (Simulation
+       tolerance)
