@@ -127,10 +127,10 @@ ledrix_gain_ctrl   routed      Gain register in SystemVerilog on the kit's stand
 Results
 -------
 
-The figures below come from .ci/run on a clean clone of commit CI_COMMIT on
-2026-12-21 (CI_MINUTES minutes on 8 cores, exit 0, 266 tests). Both
+The figures below come from .ci/run on a clean clone of commit 2e723d9 on
+2026-12-21 (29 minutes, 1745 s, on 8 cores, exit 0, 266 tests). Both
 configurations ended SIGNOFF PASS. The commits after it change only
-documents.
+documents, pictures and the pending list.
 The view column says where each figure comes from: extracted means the whole
 circuit with the core's extracted netlist and the other blocks as schematics
 with estimated wire loads, and model means the SystemVerilog model fitted at
@@ -154,7 +154,7 @@ smallest and largest step (dB)          2 to 4      extracted  3.29/3.45  3.39/3
 input P1dB at 10 GHz (dBm)              >= -18      extracted  -11.44
 DSB noise figure estimate (dB)          <= 7        extracted  6.52
 supply current (mA)                     <= 50       extracted  24.71
-core transimpedance, 10 GHz (ohm)       >= 100      extracted  CORE_ZT
+core transimpedance, 10 GHz (ohm)       >= 100      extracted  130.86     135.07     131.80     125.42     125.40
 model gain error, magnitude (dB)        <= 1        model      0.02       0.03       0.06       0.02       0.10
 beat-tone margin (dB)                   >= 10       model      21.71
 IIP3, 10 and 10.01 GHz (dBm)            >= -8 (s)   model      -2.00
@@ -473,7 +473,7 @@ register read the same settling times within 1 ns at tt.
 10 GHz and the LO at 0 dBm running, and the register loading word 4 on the
 edge at 30 ns (the bits switch at 30.26 ns). The gain is read over two IF
 periods before the change and over each whole IF period after it. The run is
-at reltol 1e-3 (see Simulation tolerance) on the circuits of commit 127c5fb.
+at reltol 1e-3 (see Simulation tolerance), the deck of commit 67d3b5c.
 
 ==========================================  ===============
 window (ns from the start of the record)    gain (dB)
@@ -491,9 +491,10 @@ window (ns from the start of the record)    gain (dB)
 The gain before the change equals the gain bench's state 0 figure. After it
 the gain comes within 0.1 dB of the static state 4 figure (-1.66 dB, gain
 bench) about 90 ns after the change, passes it by up to 0.11 dB from 190 ns
-on and is rising again at the end of the record. The drift follows the off
-level voff, which sets the feedback switches' source level and takes about
-0.4 us to return after the base lines' kick.
+into the record on, and is rising again at the end of the record. The slow
+tail is likely the off level voff, which sets the feedback switches' source
+level and takes about 0.4 us to return after the base lines' kick. That
+cause was not checked by a run of its own.
 
 Level shifter
 ~~~~~~~~~~~~~

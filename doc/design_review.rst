@@ -358,13 +358,16 @@ with the run that made them.
        test releases rst_n away from the clock edge (CI)
    * - L4
      - After a change to the lowest state with the RF running, the gain
-       takes about 90 ns to come within 0.1 dB of its static value, and
-       then passes it by up to 0.11 dB while the off level voff recovers
-       from the base lines' kick (0.42 us at slow_cold). The bias and Vbe
+       takes about 90 ns to come within 0.1 dB of its static value, then
+       passes it by up to 0.11 dB and is still 0.1 dB away when the 250 ns
+       record ends. The likely cause is the off level voff, which the base
+       lines' kick moves and which takes 0.42 us to recover at slow_cold,
+       but that was not checked by a run of its own. The bias and Vbe
        settling of the held-quad bench (35 to 50 ns) understates this.
      - minor
-     - None needed. Both lie inside the 1 us gap between chirps. The RF
-       record runs 250 ns so that the datasheet shows the gain settling.
+     - None. The error stays near a tenth of a 3 dB step, and voff settles
+       inside the 1 us gap between chirps. The RF record runs 250 ns so
+       that the datasheet shows most of the settling.
      - ``make gain-change-rf``; ``make gain-change``
    * - L5
      - The co-simulated register's clock-to-Q delay (190 ps), edges (25 ps)

@@ -43,7 +43,7 @@ devices.
 
 ## Results
 
-Figures from .ci/run on a clean clone of commit CI_COMMIT on 2026-12-21 (CI_MINUTES minutes on 8 cores, exit 0, 266 tests): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS. The commits after it change only documents.
+Figures from .ci/run on a clean clone of commit 2e723d9 on 2026-12-21 (29 minutes, 1745 s, on 8 cores, exit 0, 266 tests): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS. The commits after it change only documents, pictures and the pending list.
 The mixer core is drawn, and every whole-circuit figure simulates its extracted
 netlist with the other blocks as schematics with estimated wire loads, so each
 is marked extracted. The model rows come from the real-number SystemVerilog
@@ -67,7 +67,7 @@ the kit's stock OpenROAD flow. Rows that name gain states hold in each of them.
 | bias_startup, 10 us and 1 ms ramps | at most 20 us | 1.64 us | slow_cold | met, extracted |
 | gain_range, full gain less lowest gain at 10 GHz | at least 12 dB | 12.88 dB (12.88 to 14.05) | slow_hot | met, extracted |
 | gain_step_min and gain_step_max, LNA loaded by the core (own rows) | 2 to 4 dB | 2.99 to 3.61 dB | slow_hot, slow_cold | met, extracted |
-| core_zt_10g, core transimpedance at 10 GHz (own row) | at least 100 ohm | CORE_ZT_WORST | CORE_ZT_WHERE | met, extracted |
+| core_zt_10g, core transimpedance at 10 GHz (own row) | at least 100 ohm | 125.40 ohm | fast_cold | met, extracted |
 | model_cg, model gain against the transistors' at 10 GHz | at most 1 dB | 0.10 dB (0.02 to 0.10) | fast_cold | met, model against extracted |
 | beat, beat tone 5 MHz from a -25 dBm tone, 10 us record | at least 10 dB | 21.71 dB | tt | met, model |
 | iip3_stretch, IIP3 at 10 and 10.01 GHz (stretch) | at least -8 dBm | -2.00 dBm | tt | met, model |
