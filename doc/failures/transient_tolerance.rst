@@ -20,7 +20,7 @@ Cause
 At 1e-3 ngspice's truncation-error control takes steps near the 2 ps limit,
 which is 28 steps a period at 18 GHz against 50 at 10 GHz, and the 18 GHz
 tone loses 0.06 to 0.09 dB. A 1 ps limit at 1e-3 read the 18 GHz gain
-within 0.005 dB at tt and fast_cold, but 0.023 and 0.022 dB high at
+within 0.007 dB at tt, fast_hot and fast_cold, but 0.023 and 0.022 dB high at
 slow_cold and slow_hot, outside the 0.02 dB allowed, and it forces 25,000
 steps, most of the saving gone.
 
