@@ -44,29 +44,16 @@ def block_deck(fixture, saves, control):
                       "set wr_singlescale", "set wr_vecnames", control.strip("\n"), ".endc"])
 
 
+# one lna run a value of parameter, each record named prefix and value
 LNA_CONTROL = """
-foreach drive {drives}
-  alterparam rf_dbm = $drive
+{setup}
+foreach value {values}
+  alterparam {parameter} = $value
   reset
   tran 2p 6n 0 2p
   let voc = v(rs_p) - v(rs_n)
   let ie = i(Vie_p) - i(Vie_n)
-  set record = "lna_$drive"
-  wrdata $record voc ie
-  destroy all
-end
-"""
-
-# gain states at one small drive
-STATE_CONTROL = """
-alterparam rf_dbm = {state_dbm}
-foreach state {states}
-  alterparam gain_state = $state
-  reset
-  tran 2p 6n 0 2p
-  let voc = v(rs_p) - v(rs_n)
-  let ie = i(Vie_p) - i(Vie_n)
-  set record = "lna_state$state"
+  set record = "{prefix}$value"
   wrdata $record voc ie
   destroy all
 end
@@ -190,9 +177,13 @@ def start_runs(header, netlist, folder):
     # because the serial core sweep set the bench's time
     runs = []
     for index, drives in enumerate(shares(LNA_DRIVES_DBM, 2)):
-        control = LNA_CONTROL.format(drives=" ".join(str(drive) for drive in drives))
+        control = LNA_CONTROL.format(setup="", values=" ".join(str(drive) for drive in drives), parameter="rf_dbm",
+                                     prefix="lna_")
         runs.append(("lna", f"lna{index}", header, bias + "\n" + block_deck("model_lna.inc", lna_saves, control)))
-    control = STATE_CONTROL.format(state_dbm=STATE_DRIVE_DBM, states=" ".join(str(state) for state in GAIN_STATES[1:]))
+    # gain states at one small drive
+    control = LNA_CONTROL.format(setup=f"alterparam rf_dbm = {STATE_DRIVE_DBM}",
+                                 values=" ".join(str(state) for state in GAIN_STATES[1:]), parameter="gain_state",
+                                 prefix="lna_state")
     runs.append(("lna", "lna_states", header, bias + "\n" + block_deck("model_lna.inc", lna_saves, control)))
     for index, currents in enumerate(shares(CORE_DRIVES_UA, 3)):
         control = CORE_CONTROL.format(currents=" ".join(str(current) for current in currents),
