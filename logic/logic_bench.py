@@ -9,10 +9,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
+
+from model_run import MODULES
+
 LOGIC = ROOT / "logic" / "ledrix_gain_ctrl.sv"
 PARAMS = ROOT / "model" / "ledrix_params_tt.svh"
-MODEL = [ROOT / "model" / name for name in ("ledrix_noise.sv", "ledrix_lna.sv", "ledrix_mixer.sv",
-                                            "ledrix_if_load.sv", "ledrix_model.sv")]
+MODEL = [ROOT / "model" / name for name in MODULES]
 BENCH = ROOT / "logic" / "ledrix_gain_ctrl_tb.sv"
 RESET_BENCH = ROOT / "logic" / "ledrix_gain_ctrl_reset_tb.sv"
 # a whole bench takes seconds, so this only stops a hung simulation

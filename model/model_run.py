@@ -10,8 +10,9 @@ from pathlib import Path
 from spectrum import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ("ledrix_noise.sv", "ledrix_lna.sv", "ledrix_mixer.sv", "ledrix_if_load.sv", "ledrix_model.sv",
-           "ledrix_model_tb.sv")
+# the model's modules, which the gain register's testbench compiles too
+MODULES = ("ledrix_noise.sv", "ledrix_lna.sv", "ledrix_mixer.sv", "ledrix_if_load.sv", "ledrix_model.sv")
+SOURCES = MODULES + ("ledrix_model_tb.sv",)
 TOP = "ledrix_model_tb"
 SAMPLES_PER_LO = 20
 
