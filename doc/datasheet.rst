@@ -1135,3 +1135,12 @@ model's core fixture that stand-in read the conversion 0.5 dB low at the
 slow corners (case M9), so the row's figures at slow_cold and slow_hot are
 likely low by about as much. The row is met with 25 ohm or more to spare,
 and the bench was not changed here.
+
+The schematic does not yet carry the bottom-plate capacitance of the MIM
+capacitors with RF on both plates: the four 2 pF feedback coupling
+capacitors of the LNA's stage 1 and the two coupling capacitors into the
+common-base emitters. The kit's cap_cmim model has none, and extraction will
+add about 14.6 fF each. The review of the drawn-block plan (case D1) ran
+the s11 bench on the landed design with 14.6 fF on the feedback nodes of
+each side and read -9.38 dB at slow_hot in state 2, still inside the -8 dB
+row. They are the next change to the schematic and were not made here.

@@ -35,4 +35,7 @@ planted faults, where the model bench reruns at every corner two corners
 at a time and its core sweep (six 15 ns runs through the LO buffer, one
 after another) set each corner's time. The model bench now splits its LNA
 and core sweeps into runs side by side, with the same figures at tt and
-fast_cold.
+fast_cold. The first CI run with the split failed at
+four corners, because every run rewrote its folder's .spiceinit while
+another ngspice in the same folder read it and lost the source path. Each
+folder's .spiceinit is now written once, before its runs start.
