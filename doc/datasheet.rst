@@ -130,9 +130,10 @@ Results
 The figures below come from .ci/run on a clean clone of commit 2e723d9 on
 2026-12-21 (29 minutes, 1745 s, on 8 cores, exit 0, 266 tests). Both
 configurations ended SIGNOFF PASS. The commits after it change only
-documents, pictures and the pending list, and .ci/run on a clean clone of
-commit 87cbdeb (24 minutes, 1442 s, exit 0) printed the same figures and
-verdicts.
+documents, pictures and the pending list, except two clean-ups of the model
+and logic benches, and .ci/run on clean clones of commits 87cbdeb
+(24 minutes, 1442 s) and 03c8e1f (27 minutes, 1622 s) exited 0 with the
+same figures and verdicts.
 The view column says where each figure comes from: extracted means the whole
 circuit with the core's extracted netlist and the other blocks as schematics
 with estimated wire loads, and model means the SystemVerilog model fitted at
