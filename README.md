@@ -43,7 +43,7 @@ devices.
 
 ## Results
 
-Figures from .ci/run on a clean clone of commit 2e723d9 on 2026-12-21 (29 minutes, 1745 s, on 8 cores, exit 0, 266 tests): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS. The commits after it change only documents, pictures and the pending list, except two clean-ups of the model and logic benches, and .ci/run on clean clones of commits 87cbdeb (24 minutes, 1442 s) and 03c8e1f (27 minutes, 1622 s, after two code clean-ups of the model and logic benches) exited 0 with the same figures and verdicts.
+Figures from .ci/run on a clean clone of commit 2e723d9 on 2026-12-21 (29 minutes, 1745 s, on 8 cores, exit 0, 266 tests): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS. The commits after it change only documents, pictures and the pending list, except two clean-ups of the model and logic benches, and .ci/run on clean clones of commits 87cbdeb (24 minutes, 1442 s) and 03c8e1f (27 minutes, 1622 s) exited 0 with the same figures and verdicts.
 The mixer core is drawn, and every whole-circuit figure simulates its extracted
 netlist with the other blocks as schematics with estimated wire loads, so each
 is marked extracted. The model rows come from the real-number SystemVerilog
