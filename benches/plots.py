@@ -43,6 +43,7 @@ GROUP_NAMES = {
     "rrf": "source", "xlna": "LNA", "xlo": "LO buffer", "rlo": "LO source", "xbias": "bias cell",
     "xle": "emitter coils", "xcore.quad": "quad", "xcore.if_loads": "IF loads", "xcore.bleed": "bleed",
     "xcore.resistors": "core resistors", "xcore.cb_pair": "cb pair", "xcore.cb_replica": "cb replica",
+    "xlin": "LNA coils", "xlpeak": "LNA coils", "xlload": "LNA coils",
 }
 SMALL_SHARE = 0.01
 

@@ -10,7 +10,16 @@ Xlev2 g2 gh2 vdd_logic vdd vss ledrix_level
 Xlev3 g3 gh3 vdd_logic vdd vss ledrix_level
 
 * rf path
-Xlna rf_p rf_n lna_p lna_n vdd vss ib_lna1 ib_lna2 gh0 gh1 gh2 gh3 ledrix_lna
+Xlna b1_p b1_n pk_p pk_n n1_p n1_n mid_p mid_n lna_p lna_n vdd vss ib_lna1 ib_lna2 gh0 gh1 gh2 gh3 ledrix_lna
+
+* lna coils
+Xlin_p rf_p b1_p ledrix_coil l=0.2n $ turns the pad, base and switch capacitance into a ladder at 18 GHz
+Xlin_n rf_n b1_n ledrix_coil l=0.2n
+Xlpeak_p pk_p n1_p ledrix_coil l=0.5n $ shunt peaking, holds the loop gain at 18 GHz against the steering collectors
+Xlpeak_n pk_n n1_n ledrix_coil l=0.5n
+Xlload_p mid_p lna_p ledrix_coil l=5n $ 190 ohm at 6 GHz, far above the 10 ohm mixer input
+Xlload_n mid_n lna_n ledrix_coil l=5n
+
 * coupling into the cb emitters
 Xcc_p lna_p e_p cap_cmim w=36.5u l=36.5u $ 2 pF, 13 ohm at 6 GHz in series with a current source
 Xcc_n lna_n e_n cap_cmim w=36.5u l=36.5u

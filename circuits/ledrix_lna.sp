@@ -1,14 +1,11 @@
-.subckt ledrix_lna in_p in_n out_p out_n vdd vss ib1 ib2 g0 g1 g2 g3
+.subckt ledrix_lna b1p b1n pkp pkn n1p n1n midp midn out_p out_n vdd vss ib1 ib2 g0 g1 g2 g3
+* the coils sit at the top level, each between two of these ports
 
 * input bias reference
 Xqr1 ib1 ib1r er1 vss npn13G2 Nx=1 $ 1 to 10 in area against the input devices
 Xrer1 er1 vss vss rppd w=1u l=1.4u $ 430 ohm, trims the mirror to 3.1 mA per side
 Xrbr1 ib1 ib1r vss rppd w=0.5u l=115u $ 30 x the base resistors, matches their base current drop
 Xcb1 ib1 vss cap_cmim w=26u l=26u $ 1 pF, bias line at rf ground
-
-* series input coils
-Xlinp in_p b1p ledrix_coil l=0.2n $ turns the pad, base and switch capacitance into a ladder at 18 GHz
-Xlinn in_n b1n ledrix_coil l=0.2n
 
 * stage 1 input devices, common emitter to vss
 Xq1pa c1p b1p vss vss npn13G2 Nx=5 $ Nx 10 per side in two halves, rb plus re near 17 ohm
@@ -41,10 +38,8 @@ Xq2n_x0 n1p bx0 c1n vss npn13G2 Nx=1
 Xq2n_x1 n1p bx1 c1n vss npn13G2 Nx=1
 
 * stage 1 loads
-Xrl1p vdd pkp vss rppd w=6u l=3.0u $ 142 ohm, loop gain for a 50 ohm input
+Xrl1p vdd pkp vss rppd w=6u l=3.0u $ 142 ohm, loop gain for a 50 ohm input, peaked by a coil at the top level
 Xrl1n vdd pkn vss rppd w=6u l=3.0u $ 142 ohm, side n
-Xpkp pkp n1p ledrix_coil l=0.5n $ shunt peaking, holds the loop gain at 18 GHz against the steering collectors
-Xpkn pkn n1n ledrix_coil l=0.5n
 
 * cascode base selection at dc, each line decoupled to vss
 * an off unit's base sits at voff, 0.45 to 0.6 V below its emitter, so it neither conducts nor
@@ -120,16 +115,14 @@ Xq4 tail ib2 e4 vss npn13G2 Nx=8 $ shared tail, so its noise is common mode
 Xre4 e4 vss vss rppd w=10u l=0.88u $ 30 ohm
 
 * stage 2 loads
-* A coil from a filtered node feeds each collector. Resistor loads with the same
-* drop would add about 0.6 to the noise factor, while the coils add almost none.
+* A coil at the top level feeds each collector from a filtered node here. Resistor loads
+* with the same drop would add about 0.6 to the noise factor, while the coils add almost none.
 Xrlap vdd midp vss rppd w=3u l=3.2u $ 300 ohm, collectors near vdd - 0.63 V
 Xrlan vdd midn vss rppd w=3u l=3.2u $ 300 ohm, side n
 Xcmp midp vss cap_cmim w=73u l=73u m=8 $ 64 pF, 8 MHz corner keeps ripple under 0.1 mA/V
 Xcmn midn vss cap_cmim w=73u l=73u m=8 $ 64 pF, side n
-Xlp midp out_p ledrix_coil l=5n $ 190 ohm at 6 GHz, far above the 10 ohm mixer input
-Xln midn out_n ledrix_coil l=5n $ 5 nH, side n
 * estimated wire loads at 0.1 fF/um of route (datasheet floorplan), dropped once the lna is drawn
-Xw_in_p b1p vss cap_cmim w=2.0u l=2.0u $ 40 um from the pad feed to both input halves, 6 fF
+Xw_in_p b1p vss cap_cmim w=2.0u l=2.0u $ 40 um from the input port to both input halves, 6 fF
 Xw_in_n b1n vss cap_cmim w=2.0u l=2.0u
 Xw_c1p c1p vss cap_cmim w=1.63u l=1.63u $ 25 um along five cascode units, 4 fF
 Xw_c1n c1n vss cap_cmim w=1.63u l=1.63u
@@ -149,6 +142,6 @@ Xw_m3p m3p vss cap_cmim w=1.14u l=1.14u
 Xw_m3n m3n vss cap_cmim w=1.14u l=1.14u
 Xw_e3p e3p vss cap_cmim w=1.14u l=1.14u $ 15 um, emitter to degeneration, 2 fF
 Xw_e3n e3n vss cap_cmim w=1.14u l=1.14u
-Xw_outp out_p vss cap_cmim w=2.3u l=2.3u $ 80 um from the collector to the 5 nH coil tap, 8 fF
+Xw_outp out_p vss cap_cmim w=2.3u l=2.3u $ 80 um from the collector to the output port, 8 fF
 Xw_outn out_n vss cap_cmim w=2.3u l=2.3u
 .ends ledrix_lna

@@ -43,7 +43,7 @@ Xdut rf_p rf_n lo_p lo_n if_p if_n g0 g1 g2 g3 vdd_logic vdd_chip 0 ledrix
 Rbb if_p if_n 1k
 Cbb if_p if_n 0.5p
 
-.save v(if_p) v(if_n) v(xdut.xlna.b1p) v(xdut.xlna.b1n) v(xdut.ib_lna1) v(xdut.ib_lna2) v(xdut.ib_cb)
+.save v(if_p) v(if_n) v(xdut.b1_p) v(xdut.b1_n) v(xdut.ib_lna1) v(xdut.ib_lna2) v(xdut.ib_cb)
 .save v(xdut.ib_bleed) v(xdut.ib_lo) v(xdut.xlna.vcas) v(xdut.xlna.voff) v(xdut.e_p) v(xdut.e_n) v(xdut.gh0) v(xdut.xlo.cm)
 .save v(g0) v(g1) v(g2) v(g3) v(gain_error) v(vdd_logic)
 
@@ -117,7 +117,7 @@ foreach edge 1 2
       set nodes = ( if_dc v(if_p) v(if_n) v(xdut.ib_lna1) v(xdut.ib_lna2) v(xdut.ib_cb) v(xdut.ib_bleed) v(xdut.ib_lo) v(xdut.xlna.vcas) v(xdut.xlna.voff) )
     else
       let band = 2.9e-3
-      set nodes = ( v(xdut.xlna.b1p) v(xdut.xlna.b1n) )
+      set nodes = ( v(xdut.b1_p) v(xdut.b1_n) )
     end
     foreach node $nodes
       let wave = $node
