@@ -2,7 +2,7 @@ CONFIG := signoff/ledrix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level crossings lo-drive cg-sweep bleed-headroom clean layout layout-png gain-states low-gain idd-states gain-change logic flow flow-png gain-change-rf two-tone model-params
+.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level crossings lo-drive cg-sweep bleed-headroom clean layout layout-png gain-states low-gain idd-states gain-change logic flow flow-png gain-change-rf two-tone model-params switch-noise
 
 all: test cg
 
@@ -168,3 +168,10 @@ two-tone: layout
 	$(call logged,two_tone,$(REVIEW) two_tone --corner tt)
 	cat build/two_tone.log
 
+# the lna feedback switches' own noise in gain state 4 against their on-resistance, at every corner
+SWITCH_CORNERS := tt,slow_cold,slow_hot,fast_hot,fast_cold
+
+switch-noise: layout
+	mkdir -p build
+	$(call logged,switch_noise,$(REVIEW) switch_noise --corner $(SWITCH_CORNERS) --at gain_state=4 -j 2)
+	cat build/switch_noise.log
