@@ -2,7 +2,7 @@ CONFIG := signoff/ledrix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level crossings lo-drive cg-sweep bleed-headroom clean layout layout-png gain-states low-gain idd-states gain-change logic flow flow-png gain-change-rf two-tone model-params
+.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level level-powerup crossings lo-drive cg-sweep bleed-headroom clean layout layout-png gain-states low-gain idd-states gain-change logic flow flow-png gain-change-rf two-tone model-params
 
 all: test cg
 
@@ -78,6 +78,10 @@ blocks:
 # the gain-bit level shifter alone, at the two corners of the logic supply
 level:
 	signoff sim $(REVIEW) level_block --corner slow_cold,fast_cold -j 2
+
+# the level shifter's output before and after vdd_logic comes up, 20 mismatch samples at every corner
+level-powerup:
+	signoff sim $(REVIEW) level_powerup --corner tt,slow_cold,slow_hot,fast_hot,fast_cold --samples 20 -j 2
 
 comma := ,
 
