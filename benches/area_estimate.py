@@ -35,9 +35,12 @@ PAD_PITCH_UM = 100.0
 DRAWN_UM2 = {"ledrix_mixer_core": 30258.0}
 
 COIL = "ledrix_coil"
+# a coupled pair is one structure, sized by its differential inductance
+COIL_PAIR = ("ledrix_coil_pair", "l_dm")
 # estimated route and pad loads of the benches, which are not drawn as devices
 LOAD_MODELS = ("ledrix_wires", "ledrix_pads")
-WIRE_LOAD_PREFIX = "xw_"
+# estimated wire loads and mim bottom plates of the blocks not yet drawn
+WIRE_LOAD_PREFIX = ("xw_", "xp_")
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?")
@@ -165,9 +168,9 @@ DEVICES = {"cap_cmim": plate_um2, "rppd": plate_um2, "npn13g2": npn_um2,
            "sg13_hv_nmos": mos_um2, "sg13_hv_pmos": mos_um2}
 
 
-def coil_um2(instance, subcircuits):
-    default = subcircuits[COIL]["defaults"].get("l") if COIL in subcircuits else None
-    nanohenry = size(instance, "l", default) * 1e9
+def coil_um2(instance, subcircuits, model=COIL, parameter="l"):
+    default = subcircuits[model]["defaults"].get(parameter) if model in subcircuits else None
+    nanohenry = size(instance, parameter, default) * 1e9
     diameter = max(COIL_MIN_DIAMETER_UM, COIL_DIAMETER_UM_PER_NH * nanohenry)
     return (diameter + 2 * COIL_KEEPOUT_UM) ** 2
 
@@ -187,6 +190,8 @@ def area(name, subcircuits, path=()):
             continue
         if model == COIL:
             coils += copies(instance) * coil_um2(instance, subcircuits)
+        elif model == COIL_PAIR[0]:
+            coils += copies(instance) * coil_um2(instance, subcircuits, *COIL_PAIR)
         elif model in DEVICES:
             devices += copies(instance) * DEVICES[model](instance)
         elif model in subcircuits:
@@ -210,7 +215,7 @@ def estimate(paths, top):
     own = {**subcircuits[top], "instances": []}
     for instance in subcircuits[top]["instances"]:
         model = instance["model"]
-        if model in subcircuits and model != COIL and model not in LOAD_MODELS:
+        if model in subcircuits and model not in (COIL, COIL_PAIR[0]) and model not in LOAD_MODELS:
             devices, coils = area(model, subcircuits)
             rows.append((f"{model} ({instance['name']})", model, copies(instance) * (PACKING * devices + coils)))
         else:

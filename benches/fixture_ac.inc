@@ -1,6 +1,10 @@
 * small-signal fixture: the quad held by a dc lo, rf and supply ac sources, baseband load
 .include circuits/ledrix.sp
 
+* 1 Tohm from every node to ground. Without it one psrr mismatch sample at slow_hot lost its
+* operating point to a NaN in the npn13G2 self-heating.
+.options rshunt=1e12
+
 * lo_state +1 or -1 holds the quad, 0 balances it; lo_cm is set from the buffer's own input level
 .param lo_state=1 lo_cm=1.5 r_lo=50 lo_dbm=0
 * open-circuit hold level equal to the peak of the lo, no spaces inside the braces (see fixture_tran.inc)

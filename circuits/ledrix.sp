@@ -10,13 +10,15 @@ Xlev2 g2 gh2 vdd_logic vdd vss ledrix_level
 Xlev3 g3 gh3 vdd_logic vdd vss ledrix_level
 
 * rf path
-Xlna b1_p b1_n pk_p pk_n n1_p n1_n mid_p mid_n lna_p lna_n vdd vss ib_lna1 ib_lna2 gh0 gh1 gh2 gh3 ledrix_lna
+Xlna b1_p b1_n pk_p pk_n mid_p mid_n lna_p lna_n vdd vss ib_lna1 ib_lna2 gh0 gh1 gh2 gh3 ledrix_lna
 
 * lna coils
-Xlin_p rf_p b1_p ledrix_coil l=0.2n $ turns the pad, base and switch capacitance into a ladder at 18 GHz
-Xlin_n rf_n b1_n ledrix_coil l=0.2n
-Xlpeak_p pk_p n1_p ledrix_coil l=0.5n $ shunt peaking, holds the loop gain at 18 GHz against the steering collectors
-Xlpeak_n pk_n n1_n ledrix_coil l=0.5n
+* the input coil pair is one interleaved structure: 0.3 nH to the differential signal
+* for the match at 18 GHz, and at most 0.2 nH to the common mode, whose loop in state 4
+* loses phase margin as the input coil grows
+Xlin rf_p b1_p rf_n b1_n ledrix_coil_pair l_dm=0.3n l_cm=0.2n
+Xlpeak_p pk_p vdd ledrix_coil l=0.8n $ shunt peaking, holds the loop gain at 18 GHz against the collectors and plates
+Xlpeak_n pk_n vdd ledrix_coil l=0.8n
 Xlload_p mid_p lna_p ledrix_coil l=5n $ 190 ohm at 6 GHz, far above the 10 ohm mixer input
 Xlload_n mid_n lna_n ledrix_coil l=5n
 
@@ -31,7 +33,7 @@ Xle_n e_n vss ledrix_coil l=2n
 Xlo lo_p lo_n lob_p lob_n vdd vss ib_lo ledrix_lobuf
 
 Xcore e_p e_n lob_p lob_n if_p if_n ib_cb ib_bleed vdd vss ledrix_mixer_core
-Xwires lna_p lna_n e_p e_n lob_p lob_n if_p if_n vss ledrix_wires
+Xwires lna_p lna_n e_p e_n lob_p lob_n if_p if_n rf_p rf_n b1_p b1_n pk_p pk_n mid_p mid_n vss ledrix_wires
 
 * supply decoupling
 Xcd1 vdd vss cap_cmim w=50u l=50u $ 3.75 pF each, 15 pF in all

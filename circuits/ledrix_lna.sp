@@ -1,5 +1,4 @@
-.subckt ledrix_lna b1p b1n pkp pkn n1p n1n midp midn out_p out_n vdd vss ib1 ib2 g0 g1 g2 g3
-* the coils sit at the top level, each between two of these ports
+.subckt ledrix_lna b1p b1n pkp pkn midp midn out_p out_n vdd vss ib1 ib2 g0 g1 g2 g3
 
 * input bias reference
 Xqr1 ib1 ib1r er1 vss npn13G2 Nx=1 $ 1 to 10 in area against the input devices
@@ -38,8 +37,10 @@ Xq2n_x0 n1p bx0 c1n vss npn13G2 Nx=1
 Xq2n_x1 n1p bx1 c1n vss npn13G2 Nx=1
 
 * stage 1 loads
-Xrl1p vdd pkp vss rppd w=6u l=3.0u $ 142 ohm, loop gain for a 50 ohm input, peaked by a coil at the top level
-Xrl1n vdd pkn vss rppd w=6u l=3.0u $ 142 ohm, side n
+* The peaking coil at the top level returns each load to vdd. With the coil at the supply end,
+* its leads carry a third of the collector swing at 18 GHz and n1 never leaves the block.
+Xrl1p n1p pkp vss rppd w=6u l=3.0u $ 142 ohm, loop gain for a 50 ohm input
+Xrl1n n1n pkn vss rppd w=6u l=3.0u $ 142 ohm, side n
 
 * cascode base selection at dc, each line decoupled to vss
 * an off unit's base sits at voff, 0.45 to 0.6 V below its emitter, so it neither conducts nor
@@ -144,4 +145,12 @@ Xw_e3p e3p vss cap_cmim w=1.14u l=1.14u $ 15 um, emitter to degeneration, 2 fF
 Xw_e3n e3n vss cap_cmim w=1.14u l=1.14u
 Xw_outp out_p vss cap_cmim w=2.3u l=2.3u $ 80 um from the collector to the output port, 8 fF
 Xw_outn out_n vss cap_cmim w=2.3u l=2.3u
+* estimated mim bottom plates, metal5 over substrate at 7.136 aF/um2 and 27.5 aF/um of edge,
+* each plate 38.2 um square (0.6 um past the 37 um mim), dropped once the lna is drawn
+* xcnp's plate is on fo, so that n1 reaches the capacitor on topmetal1; on n1 it read the same
+* s11 within 0.01 dB. xcfp's plate is on b1, 0.08 dB better s11 at slow_hot than on fb.
+Xp_cnp fo_p vss cap_cmim w=3.07u l=3.07u $ 10.4 fF of area and 4.2 fF of edge, 14.6 fF
+Xp_cnn fo_n vss cap_cmim w=3.07u l=3.07u
+Xp_cfp b1p vss cap_cmim w=3.07u l=3.07u
+Xp_cfn b1n vss cap_cmim w=3.07u l=3.07u
 .ends ledrix_lna

@@ -15,6 +15,8 @@ Rcol_p lna_p mid 8.7k
 Rcol_n lna_n mid 8.7k
 Ccol_p lna_p mid 16f
 Ccol_n lna_n mid 16f
+* the lna's input and stage 1 leads have no node in this fixture
+Xwires lna_p lna_n e_p e_n lo_p lo_n if_p if_n 0 0 0 0 0 0 mid mid 0 ledrix_wires
 Irf_p lna_p 0 dc 1.9m sin(1.9m {irf_diff/2} {f_rf} 0 0 0)
 Irf_n lna_n 0 dc 1.9m sin(1.9m {irf_diff/2} {f_rf} 0 0 180)
 

@@ -1,4 +1,4 @@
-* the core as the lna sees it: coupling capacitors, emitter coils, wire loads, the core with its bias
+* the core as the lna sees it: coupling capacitors, emitter coils, the core with its bias
 * and the baseband input; the fixture drives the quad's bases lo_p and lo_n
 .param f_lo=9.9g
 
@@ -13,7 +13,6 @@ Xcc_p lna_p e_p cap_cmim w=36.5u l=36.5u
 Xcc_n lna_n e_n cap_cmim w=36.5u l=36.5u
 Xle_p e_p 0 ledrix_coil l=2n
 Xle_n e_n 0 ledrix_coil l=2n
-Xwires lna_p lna_n e_p e_n lo_p lo_n if_p if_n 0 ledrix_wires
 
 * current into the core's emitter pins
 Vie_p e_p ce_p 0

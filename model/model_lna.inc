@@ -34,12 +34,12 @@ Vg0 g0 0 {gain_state>=1 ? vdd : 0}
 Vg1 g1 0 {gain_state>=2 ? vdd : 0}
 Vg2 g2 0 {gain_state>=3 ? vdd : 0}
 Vg3 g3 0 {gain_state>=4 ? vdd : 0}
-Xlna b1_p b1_n pk_p pk_n n1_p n1_n mid_p mid_n lna_p lna_n vdd 0 ib1 ib2 g0 g1 g2 g3 ledrix_lna
+Xlna b1_p b1_n pk_p pk_n mid_p mid_n lna_p lna_n vdd 0 ib1 ib2 g0 g1 g2 g3 ledrix_lna
 
 * the lna's coils, as at the top level
-Xlin_p rf_p b1_p ledrix_coil l=0.2n
-Xlin_n rf_n b1_n ledrix_coil l=0.2n
-Xlpeak_p pk_p n1_p ledrix_coil l=0.5n
-Xlpeak_n pk_n n1_n ledrix_coil l=0.5n
+Xlin rf_p b1_p rf_n b1_n ledrix_coil_pair l_dm=0.3n l_cm=0.2n
+Xlpeak_p pk_p vdd ledrix_coil l=0.8n
+Xlpeak_n pk_n vdd ledrix_coil l=0.8n
 Xlload_p mid_p lna_p ledrix_coil l=5n
 Xlload_n mid_n lna_n ledrix_coil l=5n
+Xwires lna_p lna_n e_p e_n lo_p lo_n if_p if_n rf_p rf_n b1_p b1_n pk_p pk_n mid_p mid_n 0 ledrix_wires

@@ -83,3 +83,14 @@ def test_missing_netlist_fails(tmp_path):
 def test_missing_top_fails():
     with pytest.raises(AreaError):
         area_estimate.estimate([CASE], "ledrix")
+
+
+# a pair counts once at its differential inductance: 2.5 nH is 100 um across, 140 um with its
+# keep-out, and the default 0.3 nH sits at the 50 um floor; the bottom-plate estimate counts nothing
+PAIR_CASE = Path(__file__).parent / "cases" / "area_pair_netlist.sp"
+PAIR_TOP_UM2 = 140 ** 2 + 90 ** 2 + 2 * 500
+
+
+def test_coil_pair_known_answer():
+    rows = {label: value for label, model, value in area_estimate.estimate([PAIR_CASE], "chip")}
+    assert rows["chip top level"] == pytest.approx(PAIR_TOP_UM2, rel=1e-3)

@@ -24,13 +24,12 @@ Vg0 g0 0 {gain_state>=1 ? vdd : 0}
 Vg1 g1 0 {gain_state>=2 ? vdd : 0}
 Vg2 g2 0 {gain_state>=3 ? vdd : 0}
 Vg3 g3 0 {gain_state>=4 ? vdd : 0}
-Xlna b1p b1n pkp pkn n1p n1n midp midn out_p out_n vdd 0 ib1 ib2 g0 g1 g2 g3 ledrix_lna
+Xlna b1p b1n pkp pkn midp midn out_p out_n vdd 0 ib1 ib2 g0 g1 g2 g3 ledrix_lna
 
 * the lna's coils, as at the top level
-Xlin_p in_p b1p ledrix_coil l=0.2n
-Xlin_n in_n b1n ledrix_coil l=0.2n
-Xlpeak_p pkp n1p ledrix_coil l=0.5n
-Xlpeak_n pkn n1n ledrix_coil l=0.5n
+Xlin in_p b1p in_n b1n ledrix_coil_pair l_dm=0.3n l_cm=0.2n
+Xlpeak_p pkp vdd ledrix_coil l=0.8n
+Xlpeak_n pkn vdd ledrix_coil l=0.8n
 Xlload_p midp out_p ledrix_coil l=5n
 Xlload_n midn out_n ledrix_coil l=5n
 
@@ -68,7 +67,7 @@ Cbcb vbcb 0 10n
 Bout iout 0 v=i(Vep)-i(Ven)
 
 .save v(in_p) v(in_n) v(out_p) v(out_n) v(ib1) v(ib2) v(iout) i(Vep) i(Ven) i(Vdd) i(Vsp)
-.save v(n1p) v(n1n) v(xlna.c1p) v(xlna.c1n) v(xlna.e3p) v(xlna.e3n)
+.save v(xlna.n1p) v(xlna.n1n) v(xlna.c1p) v(xlna.c1n) v(xlna.e3p) v(xlna.e3n)
 .save v(xlna.tail) v(xlna.e4) v(xlna.er1) v(xlna.er2) v(xlna.vcas) v(ep) v(en)
 
 .control
@@ -91,7 +90,7 @@ let vin_d = v(in_p)-v(in_n)
 let zin_d = vin_d/(-i(Vsp))
 let s11_db = db((zin_d-100)/(zin_d+100))
 let gm_mag = abs((i(Vep)-i(Ven))/vin_d)
-let s1_gain = abs((v(n1p)-v(n1n))/vin_d)
+let s1_gain = abs((v(xlna.n1p)-v(xlna.n1n))/vin_d)
 let s1_gain_10g = s1_gain[40]
 let gm_10g_ms = gm_mag[40]*1e3
 let gm_6g_delta_db = 20*log10(gm_mag[0]/gm_mag[40])
@@ -133,7 +132,7 @@ let nf_load_db = 10*log10(n_total/n_source)
 echo "lna_nf_10g_db = $&nf_db"
 echo "lna_nf_10g_with_load_db = $&nf_load_db"
 delete all
-save v(n1p) v(n1n) v(xlna.c1p) v(xlna.c1n) v(out_p) v(out_n) v(xlna.e3p) v(xlna.e3n)
+save v(xlna.n1p) v(xlna.n1n) v(xlna.c1p) v(xlna.c1n) v(out_p) v(out_n) v(xlna.e3p) v(xlna.e3n)
 save v(xlna.tail) v(xlna.e4) v(ib1) v(xlna.er1) v(ib2) v(xlna.er2) v(iout)
 
 * large signal at 10 GHz: -30 to -6 dBm available from 100 ohm
@@ -159,17 +158,17 @@ while k < 7
   let vq = vector(9)
   let vq[0] = maximum(v(xlna.c1p))
   let vq[1] = maximum(v(xlna.c1n))
-  let vq[2] = maximum(v(n1p)-v(xlna.c1p))
-  let vq[3] = maximum(v(n1n)-v(xlna.c1n))
+  let vq[2] = maximum(v(xlna.n1p)-v(xlna.c1p))
+  let vq[3] = maximum(v(xlna.n1n)-v(xlna.c1n))
   let vq[4] = maximum(v(out_p)-v(xlna.e3p))
   let vq[5] = maximum(v(out_n)-v(xlna.e3n))
   let vq[6] = maximum(v(xlna.tail)-v(xlna.e4))
   let vq[7] = maximum(v(ib1)-v(xlna.er1))
   let vq[8] = maximum(v(ib2)-v(xlna.er2))
   let vce[k] = maximum(vq)
-  linearize v(n1p) v(n1n) v(iout)
+  linearize v(xlna.n1p) v(xlna.n1n) v(iout)
   let tt = time[0,3999]
-  let s1 = v(n1p)[0,3999]-v(n1n)[0,3999]
+  let s1 = v(xlna.n1p)[0,3999]-v(xlna.n1n)[0,3999]
   let io = v(iout)[0,3999]
   let a1 = 2*mean(s1*cos(2*pi*10e9*tt))
   let b1 = 2*mean(s1*sin(2*pi*10e9*tt))

@@ -22,7 +22,7 @@ from psrr_post import worst_rejection_db
 from spectrum import MeasurementError, read_record
 
 PATHS = {
-    "stage1_loads": ("ledrix_lna", r"xrl1[pn]$"),
+    "stage1_loads": ("ledrix", r"xlpeak_[pn]$"),
     "cascode_bias": ("ledrix_lna", r"xrc1$"),
     "stage2_loads": ("ledrix_lna", r"xrla[pn]$"),
     "bleed": ("ledrix_mixer_core", r"x[mrc]_bl"),
@@ -63,6 +63,20 @@ def move_supply(netlist, paths=PATHS):
     return "\n".join(lines), moved
 
 
+def moved_fixture(folder, paths=PATHS):
+    """The small-signal fixture with the top level's own path lines moved, written into folder."""
+    top = (ngspice_run.ROOT / "circuits" / "ledrix.sp").read_text()
+    moved_top, moved = move_supply(top, {name: path for name, path in paths.items() if path[0] == "ledrix"})
+    fixture = (ngspice_run.ROOT / "benches" / "fixture_ac.inc").read_text()
+    if ".include circuits/ledrix.sp" not in fixture:
+        raise MeasurementError("fixture_ac.inc no longer includes circuits/ledrix.sp")
+    (folder / "top_moved.sp").write_text(moved_top)
+    fixture = fixture.replace(".include circuits/ledrix.sp", f".include {folder / 'top_moved.sp'}")
+    fixture = fixture.replace(".include benches/", f".include {ngspice_run.ROOT}/benches/")
+    (folder / "fixture_moved.inc").write_text(fixture)
+    return moved
+
+
 def deck_body(paths):
     sources = "\n".join(f"Vpath_{name} vdd_{name} vdd_chip dc 0 ac {{ac_{name}}}" for name in paths)
     parameters = " ".join(f"ac_{name}=0" for name in paths)
@@ -80,7 +94,7 @@ wrdata path_{label}_state{state} out_re out_im
 destroy all
 alterparam {parameter} = 0""")
     return f"""
-.include {ngspice_run.ROOT}/benches/fixture_ac.inc
+.include fixture_moved.inc
 .global {" ".join(f"vdd_{name}" for name in paths)}
 .param {parameters}
 {sources}
@@ -107,7 +121,10 @@ def transfer(folder, label, state):
 def main():
     header, netlist, folder = ngspice_run.signoff_environment()
     ngspice_run.write_spiceinit(folder)
-    moved_netlist, moved = move_supply(netlist.read_text())
+    moved = moved_fixture(folder)
+    moved_netlist, moved_cells = move_supply(netlist.read_text(),
+                                             {name: path for name, path in PATHS.items() if path[0] != "ledrix"})
+    moved.update(moved_cells)
     (folder / "cells_moved.spice").write_text(moved_netlist)
     for name, count in moved.items():
         print(f"path {name}: {count} instance lines moved", file=sys.stderr)
