@@ -1,8 +1,8 @@
 * small-signal fixture: the quad held by a dc lo, rf and supply ac sources, baseband load
 .include circuits/ledrix.sp
 
-* 1 Tohm from every node to ground. Without it one psrr mismatch sample at slow_hot lost its
-* operating point to a NaN in the npn13G2 self-heating.
+* 1 Tohm from every node to ground. Without it a psrr mismatch sample at slow_hot lost its
+* operating point to a NaN in the npn13G2 self-heating on one cut of the lna.
 .options rshunt=1e12
 
 * lo_state +1 or -1 holds the quad, 0 balances it; lo_cm is set from the buffer's own input level

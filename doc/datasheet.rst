@@ -94,12 +94,13 @@ Blocks
 block              view        contents
 =================  ==========  ===========================================================================
 ledrix_lna         schematic   Stage 1: pseudo-differential common-emitter npn13G2 (Nx 10 a side) behind
-                               0.2 nH series input coils, a cascode split into five units a side for
-                               cross steering, 142 ohm loads with 0.5 nH shunt peaking, and 480 ohm shunt
-                               feedback AC-coupled at both ends with four NMOS-switched segments in
-                               parallel, 3.1 mA a side, about x8.2 from the pin in full gain. Stage 2:
-                               degenerated pair (260 ohm a side) on a shared tail, 1.9 mA a side, loaded
-                               by 5 nH coils from an RC-filtered node.
+                               a coupled series input coil pair, a cascode split into five units a side
+                               for cross steering, 142 ohm loads with 0.8 nH shunt peaking at their
+                               supply end, and 480 ohm shunt feedback AC-coupled at both ends with four
+                               NMOS-switched segments in parallel, 3.1 mA a side, about x8.2 from the pin
+                               in full gain. Stage 2: degenerated pair (260 ohm a side) on a shared tail,
+                               1.9 mA a side, loaded by 5 nH coils from an RC-filtered node. Every coil
+                               sits at the top level, with a port of the LNA at each terminal.
 ledrix_mixer_core  drawn       Common-base pair (four Nx 2 instances a side, 4 mA a side) with its
                                replica and a two-pole base filter, quad (two Nx 2 instances a device),
                                PMOS bleed with rppd source degeneration, replica and a 5 pF gate
@@ -108,7 +109,8 @@ ledrix_mixer_core  drawn       Common-base pair (four Nx 2 instances a side, 4 m
                                capacitors to vdd.
 ledrix_level       schematic   1.2 V to 2.5 V level shifter of one gain bit: input inverter on vdd_logic,
                                cross-coupled sg13_hv PMOS latch set by NMOS pull-downs, output inverter
-                               on vdd. No DC current once settled.
+                               on vdd, and a skewed latch on vdd that holds full gain while vdd_logic is
+                               absent. No DC current once settled.
 ledrix_lobuf       schematic   50 ohm plus 50 ohm termination to an internal common-mode node, one pair
                                (Nx 3 each) on a 5.9 mA tail mirrored from the PTAT current, 72 ohm loads
                                with 100 pH peaking coils under a 125 ohm level-setting drop.
@@ -117,8 +119,14 @@ ledrix_bias        schematic   PTAT core (2 against 16 npn13G2 units), cascoded 
                                (LNA stages, LO buffer) and 200 uA (common-base replica), and a 100 uA
                                npn13G2 mirror sink for the bleed replica.
 ledrix_coil        model       Lumped coil, L in series with R = 2 pi (10 GHz) L / 10.
+ledrix_coil_pair   model       Coupled pair of lumped coils for a differential path, set by its
+                               differential and common-mode inductance (each winding (l_dm + l_cm) / 2,
+                               coupling -(l_dm - l_cm) / (l_dm + l_cm)), each winding with the loss of
+                               ledrix_coil. The input coils are one pair.
 ledrix_pads        estimate    40 fF of pad and feed wire on every RF, LO and IF pin, in every bench.
-ledrix_wires       estimate    Routes between blocks, from the floorplan below.
+ledrix_wires       estimate    Routes between blocks and the LNA's coil leads, from the floorplan below,
+                               and the bottom plates of the coupling capacitors into the common-base
+                               emitters.
 ledrix_gain_ctrl   routed      Gain register in SystemVerilog on the kit's standard cells through the stock
                                OpenROAD flow, 40 cells (see Gain register). The whole-circuit benches hold
                                its outputs, and the gain-change review runs co-simulate it.
@@ -243,9 +251,11 @@ The feedback network is AC-coupled at both ends (2 pF to the stage 1 output,
 2 pF to the base) and held at voff through 20 kohm, so each segment's switch
 is an sg13_hv NMOS whose gate is the 2.5 V bit itself. Each switch is a
 quarter of its segment, and each gate floats at RF behind its own 20 kohm.
-Shunt peaking of 0.5 nH in series with each 142 ohm load and a 0.2 nH series
-coil at each input carry the match and the 18 GHz gain against the added
-collectors and switches (doc/failures/lna_feedback_switches.rst).
+Shunt peaking of 0.8 nH at the supply end of each 142 ohm load and a coupled
+series input coil pair (0.3 nH to the differential signal, 0.2 nH to the
+common mode) carry the match and the 18 GHz gain against the added
+collectors, switches and MIM plates (doc/failures/lna_feedback_switches.rst,
+doc/failures/lna_peaking_lead.rst and doc/failures/lna_input_coil_margin.rst).
 
 The bits come from the gain register (see Gain register) on vdd_logic
 through one level shifter each (ledrix_level), a static latch of sg13_hv MOS
@@ -364,6 +374,32 @@ case W4, which lowered the full-gain estimate by 0.03 dB. ``make low-gain``
 runs both. In state 4 the LNA gives 13.6 dB less gain, so the mixer's noise
 dominates the estimate, and the feedback switches are on. The noise row holds
 at full gain only.
+
+In state 4 every feedback switch is on, with its gate 1.85 to 2.05 V above
+its source and no DC current, so it should make the thermal noise of its
+on-resistance. ``make switch-noise`` runs the noise bench's deck in state 4
+at every corner. It reads each switch's channel conductance at the operating
+point and the transfer from a current probe across its drain and source to
+the IF port at 10 GHz, and compares the switch's own output noise with
+sqrt(4kT/Ron) times that transfer. Every switch makes positive noise, 1.02 to
+1.07 times the resistor's in density. The channel alone gives 1.004 to 1.007
+times, and the rest is the device's substrate network and gate resistance.
+With ideal resistors in their place the estimate would move by at most
+0.0023 dB, so the kit's MOS model gives these switches no false noise. The
+figures are from the circuits of commit 1293ada (extracted core).
+
+==========  ===========================  ======================  ===============  ==============
+corner      Ron, xsw0 to xsw3 (ohm)      own noise / resistor    switches' share  estimate (dB)
+==========  ===========================  ======================  ===============  ==============
+tt          276, 247, 137, 105           1.034 to 1.047          0.31             18.11
+slow_cold   239, 215, 121, 93            1.054 to 1.073          0.31             19.28
+slow_hot    398, 356, 198, 152           1.042 to 1.056          0.40             18.53
+fast_hot    299, 267, 148, 114           1.022 to 1.030          0.29             16.99
+fast_cold   182, 163, 91, 70             1.027 to 1.040          0.22             17.28
+==========  ===========================  ======================  ===============  ==============
+
+The share is the eight switches' part of the noise factor in the worse held
+state, and the estimate is the whole DSB estimate in state 4.
 
 Gain register
 ~~~~~~~~~~~~~
@@ -504,8 +540,10 @@ Level shifter
 
 ``make level`` runs the review bench level_block, one level shifter driven
 through 2.93 kohm with 25 ps edges into 12 um of sg13_hv gate, at slow_cold
-(vdd_logic 1.08 V) and fast_cold (1.32 V). The figures are schematic, from
-the run at commit 2240a8c. logic_min is the lowest vdd_logic at which the
+(vdd_logic 1.08 V) and fast_cold (1.32 V). The figures are schematic. The
+slow_cold and fast_cold columns come from the run at commit c929ec5, with
+the logic-supply detector in place, and the 2.625 V column from the run at
+commit 2240a8c, before it. logic_min is the lowest vdd_logic at which the
 output still follows both edges within 40 ns.
 
 ==============================================  ===============  ================  ===============
@@ -513,15 +551,45 @@ figure                                          slow_cold        slow_cold, vdd 
                                                                  2.625 V
 ==============================================  ===============  ================  ===============
 output high / low (V)                           2.375 / 0.000    2.625 / 0.000     2.625 / 0.000
-delay, rise / fall (ps)                         489 / 2218       502 / 2059        237 / 1180
-static current, worst supply (nA)               0.00001          0.00001           0.0006
+delay, rise / fall (ps)                         489 / 2226       502 / 2059        237 / 1183
+static current, worst supply (nA)               0.0006           0.00001           0.0005
 logic_min (V)                                   0.855            0.855             0.72
 ==============================================  ===============  ================  ===============
 
 The fall is slow because the latch's PMOS is weak, so that the pull-downs
-win at 1.08 V. The bits change at DC between chirps. With vdd up and
-vdd_logic down both pull-downs are off and the output is undefined, so
-vdd_logic must be up before a gain state is relied on.
+win at 1.08 V. The bits change at DC between chirps. Before the detector the
+delays were 489 / 2218 ps at slow_cold and 237 / 1180 ps at fast_cold
+(commit 2240a8c), so the detector slowed the fall by 0.4 % and left the
+edges within 0.1 %. The static currents are below ngspice's resolution of
+about 1 pA.
+
+With vdd up and vdd_logic absent, both pull-downs are off. A small skewed
+latch on vdd in each shifter then holds the output at full gain: its node d
+rises with vdd and pulls q low through xmn_default. Once vdd_logic is up,
+xmn_flip pulls d low, and the flipped latch carries no current. ``make
+level-powerup`` runs the review bench level_powerup with the input held at
+reset through 2.93 kohm from the logic supply, vdd ramped over 10 us and
+then over 1 ms, and vdd_logic ramped one ramp after vdd is up, at 20
+mismatch samples at every corner (commit c929ec5). The output read full
+gain before and after the logic supply came up in every sample.
+
+==========  ==============================  ==============================
+corner      worst output, 10 us ramp,       worst output, 1 ms ramp,
+            before / after vdd_logic        before / after vdd_logic
+==========  ==============================  ==============================
+tt          0.26 / 0.27 nV                  0.28 / 0.29 nV
+slow_cold   0.005 / 0.11 nV                 0.002 / 0.04 nV
+slow_hot    8.7 / 6.4 nV                    6.4 / 6.4 nV
+fast_hot    58 / 58 nV                      58 / 58 nV
+fast_cold   4.9 / 0.45 nV                   0.40 / 0.45 nV
+==========  ==============================  ==============================
+
+The highest output from vdd up to the end of any run was 3.3 uV. The
+shifter without the detector read full gain in every sample on the 10 us
+ramp, but came up high (2.625 V) in 3 of 20 samples at fast_hot on the 1 ms
+ramp, where the latch is set by leakage (doc/failures/level_powerup.rst).
+If vdd_logic falls while vdd stays up, the detector does not re-arm, and the
+output keeps the state of the main latch.
 
 Model
 -----
@@ -755,13 +823,13 @@ floorplan set the wire loads of the blocks that stay schematic.
 
 ::
 
-             +-----------------------------------------------------------------------+
-             | decoupling, 4 x 3.75 pF             stage 2 filter, 2 x 64 pF          |
-             |                                                                       |
-    rf_p/n --| stage 1 | stage 2 | 5 nH load coils | Cc | 2 nH emitter coils | core  |-- if_p/n
-             |                                                        ^              |
-             | bias cell                     LO buffer, 100 pH coils --+              |
-             +------------------------------- lo_p/n -------------------------------+
+             +---------------------------------------------------------------------------------------+
+             | decoupling, 4 x 3.75 pF                       stage 2 filter, 2 x 64 pF                |
+             |                    0.8 nH peaking coils to vdd                                         |
+    rf_p/n --| input coil pair | stage 1 | stage 2 | 5 nH load coils | Cc | 2 nH emitter coils | core |-- if_p/n
+             |                                                                  ^                     |
+             | bias cell                          LO buffer, 100 pH coils ------+                     |
+             +------------------------------------ lo_p/n ---------------------------------------------+
 
 Every estimate is 0.1 fF per um of route, a conservative figure for a narrow
 Metal1 to Metal3 line over substrate with its fringe, and is a cap_cmim to
@@ -787,7 +855,71 @@ LNA outputs to the coupling capacitors                60          6
 coupling capacitors and coils to the core             80          8
 LO buffer to the core                                 80          8
 core to the IF pad feeds                              50          5
+input coil pair, inner terminals to the pad feeds     25          2.5
+input coil pair, outer terminals to the LNA bases     20          2
+peaking coils, outer terminals to the stage 1 loads   20          2
+load coils, outer terminals to the LNA outputs        20          2
+load coils, inner terminals to the filter nodes       120         12
 ====================================================  ==========  =========
+
+Each coil sits with its 20 um keep-out against the LNA's edge. The lead to a
+coil's outer terminal crosses the keep-out, and the lead to its inner
+terminal also runs the coil's radius under it (25 um for the input pair,
+100 um for a 5 nH coil). The peaking coils' inner terminals sit on vdd, which
+needs no estimate.
+
+The coils sit at the top level (circuits/ledrix.sp), and the LNA has a port
+at each coil terminal, so that the drawn LNA can pass LVS and its
+extraction keeps the coils in every bench.
+
+=========================  ==========================================================
+LNA port                   connects to
+=========================  ==========================================================
+b1p, b1n                   stage 1 bases, from the input coil pair
+pkp, pkn                   supply end of each stage 1 load, to its peaking coil and vdd
+midp, midn                 stage 2 filter node, to the 5 nH load coil
+out_p, out_n               stage 2 collectors, from the load coil, to the coupling capacitor
+vdd, vss, ib1, ib2         supply, ground and the two bias currents, as before
+g0 to g3                   gain bits at 2.5 V levels, as before
+=========================  ==========================================================
+
+Before the move the LNA's ports were in_p, in_n, out_p and out_n with the
+coils inside. The move alone, with the leads left out, changed no figure at
+tt by more than 0.0001 dB (``signoff sim signoff/ledrix.toml cg s11 steps
+noise --corner tt`` at commit a12ba13 and on the moved circuits of commit
+da09ad8, extracted core): conversion gain 11.931 dB and 6 GHz flatness
+0.2711 dB in both, 18 GHz flatness -0.9076 and -0.9075 dB, S11 -26.445,
+-21.901, -18.355, -20.543 and -23.70 dB in states 0 to 4 in both, the steps
+and the noise estimate (6.5198 dB) equal.
+
+MIM bottom plates
+~~~~~~~~~~~~~~~~~
+
+The kit's cap_cmim has no bottom-plate capacitance, and extraction will add
+it. Until the LNA and the top level are drawn, every MIM capacitor with RF
+on both plates carries an estimated capacitor from its bottom plate's node
+to vss: Metal5 over substrate at 7.136 aF/um2 of area and 27.5 aF/um of
+edge, over a plate 0.6 um larger than the MIM on each side. Each estimate is
+a small cap_cmim sized to that value, marked to be dropped once its block is
+drawn. No shield is drawn under a plate.
+
+======================================  =============  ==============  ========  ========
+capacitor                               MIM            bottom plate    estimate  plate on
+======================================  =============  ==============  ========  ========
+xcnp, xcnn, stage 1 output to feedback  2 pF, 37 um    38.2 um square  14.6 fF   fo (1)
+xcfp, xcfn, feedback to stage 1 base    2 pF, 37 um    38.2 um square  14.6 fF   b1 (2)
+xcc_p, xcc_n, LNA to the cb emitters    2 pF, 36.5 um  37.7 um square  14.3 fF   e (3)
+======================================  =============  ==============  ========  ========
+
+(1) On fo, so that n1 reaches the MIM's top plate on TopMetal1. On n1 it
+gave the same S11 within 0.01 dB. (2) On b1, 0.08 dB better S11 at slow_hot
+than on fb. (3) On the emitter side, where 14 fF is 620 ohm at 18 GHz against
+the emitters' 11 ohm.
+
+The orientation comparisons are scratch s11 runs at slow_hot with the plates
+and leads in and the coils as before (copies of the circuits after commit
+da09ad8): -8.760 dB with the plates on fo and b1, -8.759 dB on n1 and b1,
+-8.681 dB on fo and fb, -8.679 dB on n1 and fb.
 
 Drawn core
 ----------

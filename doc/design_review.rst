@@ -9,7 +9,8 @@ first review's, cases S1 and S2 the second's. Cases W1 to W4 and X1 came from
 reading the netlists and waveforms of the first transistor cut, cases M1
 to M9 from building the model, cases G1 to G4 from the review of the
 gain-range plan, cases L1 to L5 from building the gain register and its
-co-simulation, and case A1 from the review of the gain range as built. Make targets
+co-simulation, cases A1 to A5 from the review of the gain range as built, and
+cases D1 to D5 from the review of the plan for drawing the LNA. Make targets
 named here run outside CI, and their figures are recorded in the datasheet
 with the run that made them.
 
@@ -389,3 +390,94 @@ with the run that made them.
        up to 0.09 dB, so it keeps 1e-4.
      - CI time in the README; the comparison in the datasheet (Simulation
        tolerance)
+   * - A2
+     - With vdd up and vdd_logic down, both pull-downs of each level shifter
+       are off and its symmetric latch keeps whatever state it starts in, so
+       a mismatch draw can pick either gain until the logic supply is up.
+     - minor
+     - Each shifter has a small skewed latch on vdd whose node rises with
+       vdd and holds the output at full gain through one NMOS. An NMOS gated
+       by vdd_logic flips it once the logic supply is up, and the flipped
+       latch carries no current. The level_block delays moved by under
+       0.4 %. On the start-up row's 1 ms ramp the old shifter came up with its
+       output high (the bit set) in 3 of 20 samples at fast_hot, and the
+       10 us ramp alone did not show it (doc/failures/level_powerup.rst).
+     - ``make level-powerup``: 20 samples at every corner on 10 us and 1 ms
+       ramps, full gain before and after the logic supply; ``make level``
+   * - A3
+     - The lowest gain state buys no input linearity, because a matched
+       shunt-feedback stage keeps its base swing at half the source voltage
+       in every state.
+     - minor, no row
+     - None within controlled feedback. The datasheet states it. A more
+       linear first stage or an input attenuation mode is later work.
+     - ``make low-gain`` (P1dB in states 0 and 4); ``make two-tone``
+   * - A4
+     - The noise estimate in state 4 is taken with every NMOS feedback
+       switch fully on, and the tool notes warn of negative thermal noise
+       from a fully-on thick switch. The switches' own noise was not checked.
+     - minor
+     - Checked. Each switch's noise at the IF is positive and 1.02 to 1.07
+       times that of a resistor of its on-resistance at every corner. Ideal
+       resistors in their place would move the state-4 estimate by at most
+       0.0023 dB. No fault of the model was found for sg13_hv_nmos.
+     - ``make switch-noise`` (every corner)
+   * - A5
+     - Thin margins: Vce on an off crossed cascode unit at slow_cold, the
+       common-mode phase margin in state 4 at fast_cold, the gain range and
+       the 18 GHz flatness at slow_hot.
+     - minor
+     - Kept in view and rechecked with the plates, leads and coils of case
+       D1. The phase margin rose from 50.2 to 55.1 degrees, the range from
+       12.88 to 12.94 dB and the 18 GHz flatness from -1.47 to -1.38 dB, and
+       the Vce stayed at 1.424 V.
+     - vce_max, lna_stability, gain_range and cg_18g_flat rows (CI)
+   * - D1
+     - The kit's cap_cmim has no bottom-plate capacitance, so the schematic
+       left out about 14.6 fF on an RF node for each 2 pF feedback coupling
+       capacitor of stage 1 and each coupling capacitor into the
+       common-base emitters.
+     - serious
+     - The schematic carries each plate as an estimated capacitor to vss
+       (Metal5 at 7.136 aF/um2 and 27.5 aF/um of edge), with the orientation
+       and its reason beside it. The match and the 18 GHz gain were restored
+       with the plates and the coil leads in: a coupled input coil pair
+       (0.3 nH differential, 0.2 nH common mode) and 0.8 nH of peaking at the
+       supply end of each load (doc/failures/lna_peaking_lead.rst,
+       doc/failures/lna_input_coil_margin.rst). S11 is -12.07 dB or better
+       in every state at every corner.
+     - s11 row in every state (CI); S11 and steps at the five crossings
+       (datasheet, Crossings)
+   * - D2
+     - Interleaving both sides' units across the axis runs p and n tracks
+       side by side, whose coupling the differential signal sees twice.
+     - serious
+     - The drawing's: each side on its own half, mirrored, with a vss track
+       between p and n tracks that must run together. Open until the LNA is
+       drawn.
+     - none yet
+   * - D3
+     - The coils were instances inside ledrix_lna, which a drawn block cannot
+       hold.
+     - serious
+     - The coils sit at the top level and the LNA has a port at each coil
+       terminal. The leads from the block's edge to each coil are estimated
+       loads in ledrix_wires. The move alone changed no cg or s11 figure at
+       tt by more than 0.0001 dB.
+     - the move's equality run (datasheet, Coils at the top level); every
+       whole-circuit bench
+   * - D4
+     - A planted netlist fault goes blind once the LNA is simulated from a
+       drawing with typed-in sizes.
+     - serious
+     - The drawing's: its script is to take every device size from the
+       block's netlist. Open until the LNA is drawn. The planted LNA fault
+       was rebased onto the netlist without the coils.
+     - lna_feedback_length fault (CI)
+   * - D5
+     - The plan said CI stays under 30 minutes while it took 51.
+     - minor
+     - The whole-circuit transients run at reltol 1e-3 where every figure
+       held (case A1), and the README states the CI time of the last
+       clean-clone run.
+     - CI time in the README

@@ -13,11 +13,13 @@ boundary. Every analog block is a hand-written ngspice subcircuit on the kit's
 devices.
 
 ```
-          +---------------------- ledrix_lna ---------------------+     coils to vss
- rf_p/n --| stage 1: shunt-feedback cascode,     | stage 2: gm   |--Cc--+--e_p/n--+
- (pads)   | cross-steered units, switched        | shared tail   |                 |
-          | feedback segments                    |               |   ledrix_mixer_core
-          +------------------------------------------------------+   cb pair -> quad -> rppd loads -> if_p/n
+                       peaking coils to vdd     5 nH load coils      (coils at the top level)
+                           |       |              |       |
+                    +------+-------+-- ledrix_lna +-------+---------+     coils to vss
+ rf_p/n --[ input --| stage 1: shunt-feedback   | stage 2: gm       |--Cc--+--e_p/n--+
+ (pads)    coil   ]-| cascode, cross-steered    | shared tail       |                 |
+           pair     | units, switched feedback  |                   |   ledrix_mixer_core
+                    +-----------------------------------------------+   cb pair -> quad -> rppd loads -> if_p/n
  gain_word, gain_load --[ ledrix_gain_ctrl ]-- g[3:0] --[ ledrix_level x4: 1.2 V to 2.5 V ]--> gain bits
  lo_p/n --[ ledrix_lobuf: termination, pair, level ]---------------> quad bases
  (pads)                                                              bleed into quad emitters
@@ -28,8 +30,8 @@ devices.
 |---|---|
 | ledrix_mixer_core | drawn (layout/ledrix_mixer_core.py), extracted netlist |
 | ledrix_lna, ledrix_lobuf, ledrix_bias, ledrix_level | schematic with estimated wire loads |
-| ledrix_coil | lumped model, stays outside the drawn core |
-| ledrix_pads, ledrix_wires | estimated pad and route loads |
+| ledrix_coil, ledrix_coil_pair | lumped models at the top level, outside every drawn block |
+| ledrix_pads, ledrix_wires | estimated pad, route and coil-lead loads, and the bottom plates of the top level's MIM capacitors |
 | ledrix_gain_ctrl | SystemVerilog, through the kit's stock OpenROAD flow (logic/flow.py); co-simulated in the gain-change review runs |
 
 | pin | function |
