@@ -327,7 +327,21 @@ Match, supply current and linearity in each state
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 S11 is held in every state at every corner (s11 bench of the run named under
-Results, worst of the two steered states, extracted):
+Results, worst of the two steered states, extracted, with the MIM bottom
+plates and coil leads in):
+
+=====  =========  =========  =========  =========  =========
+state  tt         slow_cold  slow_hot   fast_hot   fast_cold
+=====  =========  =========  =========  =========  =========
+0      -22.58     -18.45     -15.15     -14.58     -12.32
+1      -18.78     -15.60     -13.31     -14.71     -12.20
+2      -17.54     -14.18     -12.15     -15.57     -12.96
+3      -17.65     -15.75     -13.75     -14.42     -12.27
+4      -18.21     -18.25     -16.20     -13.92     -12.07
+=====  =========  =========  =========  =========  =========
+
+Before the plates, with the coils inside the LNA (.ci/run on a clean clone of
+commit 2e723d9):
 
 =====  =========  =========  =========  =========  =========
 state  tt         slow_cold  slow_hot   fast_hot   fast_cold
@@ -338,6 +352,14 @@ state  tt         slow_cold  slow_hot   fast_hot   fast_cold
 3      -20.54     -14.87     -12.36     -20.44     -16.73
 4      -23.70     -17.12     -14.36     -18.27     -15.58
 =====  =========  =========  =========  =========  =========
+
+With the plates and leads in and the coils unchanged, S11 at slow_hot read
+-9.96, -9.29, -8.76, -10.12 and -12.00 dB in states 0 to 4 (scratch s11
+run, see MIM bottom plates). The coupled input coil pair and the 0.8 nH of
+peaking at the supply end brought every state at every corner under the
+design target of -10 dB. The worst moved from slow_hot, where the input
+reads 96 - 50j ohm differential at 18 GHz in state 2, to fast_cold, where it
+reads 105 + 53j ohm in state 4.
 
 The same run gives the supply rejection at the worst of 20 samples in states
 0 and 4 (52.00 and 52.61 dB at tt, 49.86 and 49.81 dB at fast_hot), the
