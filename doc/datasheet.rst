@@ -135,13 +135,10 @@ ledrix_gain_ctrl   routed      Gain register in SystemVerilog on the kit's stand
 Results
 -------
 
-The figures below come from .ci/run on a clean clone of commit 2e723d9 on
-2026-12-21 (29 minutes, 1745 s, on 8 cores, exit 0, 266 tests). Both
+The figures below come from .ci/run on a clean clone of commit 836511a on
+2026-12-21 (28 minutes, 1693 s, on 8 cores, exit 0, 290 tests). Both
 configurations ended SIGNOFF PASS. The commits after it change only
-documents, pictures and the pending list, except two clean-ups of the model
-and logic benches, and .ci/run on clean clones of commits 87cbdeb
-(24 minutes, 1442 s) and 03c8e1f (27 minutes, 1622 s) exited 0 with the
-same figures and verdicts.
+documents.
 The view column says where each figure comes from: extracted means the whole
 circuit with the core's extracted netlist and the other blocks as schematics
 with estimated wire loads, and model means the SystemVerilog model fitted at
@@ -152,24 +149,24 @@ gain (state 0), and the rows that name gain states in each of them.
 ======================================  ==========  =========  =========  =========  =========  =========  =========
 figure                                  limit       view       tt         slow_cold  slow_hot   fast_hot   fast_cold
 ======================================  ==========  =========  =========  =========  =========  =========  =========
-conversion gain at 10 GHz (dB)          >= 8        extracted  11.93      11.34      10.30      12.60      13.07
-gain at 6 GHz less 10 GHz (dB)          -3 to 3     extracted  0.27       0.31       0.39       0.27       0.26
-gain at 18 GHz less 10 GHz (dB)         -3 to 3     extracted  -0.91      -1.30      -1.47      -0.58      -0.50
-worst S11, 6 to 18 GHz, any state (dB)  <= -8       extracted  -18.36     -13.25     -10.92     -18.27     -15.58
-supply rejection, worst sample (dB)     >= 40       extracted  52.00      51.84      52.30      49.81      51.63
-largest Vce at 2.625 V (V)              <= 1.5      extracted  1.291      1.424      1.289      1.167      1.360
-LNA phase margin (deg)                  >= 45       extracted  96.3       112.2      128.5      65.7       50.2
+conversion gain at 10 GHz (dB)          >= 8        extracted  12.24      11.60      10.58      12.92      13.36
+gain at 6 GHz less 10 GHz (dB)          -3 to 3     extracted  0.13       0.20       0.27       0.12       0.12
+gain at 18 GHz less 10 GHz (dB)         -3 to 3     extracted  -0.71      -1.18      -1.38      -0.35      -0.31
+worst S11, 6 to 18 GHz, any state (dB)  <= -8       extracted  -17.54     -14.18     -12.15     -13.92     -12.07
+supply rejection, worst sample (dB)     >= 40       extracted  52.39      52.61      53.26      49.21      50.97
+largest Vce at 2.625 V (V)              <= 1.5      extracted  1.292      1.424      1.288      1.166      1.360
+LNA phase margin (deg)                  >= 45       extracted  88.8       104.6      122.3      67.5       55.1
 bias start-up (us)                      <= 20       extracted  0.40       1.64       1.49       0.00       0.00
-gain range, state 0 less state 4 (dB)   >= 12       extracted  13.59      14.05      12.88      13.20      13.86
-smallest and largest step (dB)          2 to 4      extracted  3.29/3.45  3.39/3.61  2.99/3.25  3.23/3.32  3.41/3.50
-input P1dB at 10 GHz (dBm)              >= -18      extracted  -11.44
-DSB noise figure estimate (dB)          <= 7        extracted  6.52
+gain range, state 0 less state 4 (dB)   >= 12       extracted  13.68      14.11      12.94      13.28      13.95
+smallest and largest step (dB)          2 to 4      extracted  3.35/3.49  3.41/3.64  3.05/3.25  3.29/3.39  3.40/3.56
+input P1dB at 10 GHz (dBm)              >= -18      extracted  -11.47
+DSB noise figure estimate (dB)          <= 7        extracted  6.32
 supply current (mA)                     <= 50       extracted  24.71
 core transimpedance, 10 GHz (ohm)       >= 100      extracted  130.86     135.07     131.80     125.42     125.40
-model gain error, magnitude (dB)        <= 1        model      0.02       0.03       0.06       0.02       0.10
-beat-tone margin (dB)                   >= 10       model      21.71
-IIP3, 10 and 10.01 GHz (dBm)            >= -8 (s)   model      -2.00
-input P1dB at 10 GHz (dBm)              none        model      -11.46     -14.02     -11.19     -9.29      -13.64
+model gain error, magnitude (dB)        <= 1        model      0.00       0.00       0.05       0.01       0.13
+beat-tone margin (dB)                   >= 10       model      21.90
+IIP3, 10 and 10.01 GHz (dBm)            >= -8 (s)   model      -2.25
+input P1dB at 10 GHz (dBm)              none        model      -11.71     -14.24     -11.31     -9.39      -13.91
 failed checks of the gain register      0           RTL        0
 unknown outputs after reset             0           RTL        0
 routing and antenna violations          0           routed     0
@@ -179,22 +176,32 @@ hold slack, slow and fast (ns)          >= 0        routed     0.333 (slow), 0.0
 
 Limits marked (s) are stretch rows, which gate nothing. The step limits are
 the project's own rows for the design target of 3 dB steps within 1 dB. The
-DSB noise estimate of 6.52 dB also misses the specification's 5.5 dB stretch
-row. Its largest shares of the noise factor (4.49 in all, 1.0 of it the
-source) are the quad in transition (1.36) and the LNA (1.34), then the IF
-loads (0.30), the bleed devices (0.25) and the core's resistors (0.09). The
+DSB noise estimate of 6.32 dB also misses the specification's 5.5 dB stretch
+row. Its largest shares of the noise factor (4.29 in all, 1.0 of it the
+source) are the quad in transition (1.27) and the LNA (1.24), then the IF
+loads (0.28), the bleed devices (0.23) and the core's resistors (0.08). The
 LO at the quad bases measures 0.46 V peak differential at tt, so the quad
 spends 0.144 of each period in transition. A start-up figure of 0 means that
 every bias current is within 2 % of its final value before the supply
 reaches 95 %. The core's transimpedance is the row of
 signoff/ledrix_mixer_core.toml (see Drawn core).
 
-The worst S11 is in state 2 at slow_hot, the supply rejection's in state 4 at
-fast_hot (49.86 dB in state 0 there), the Vce's on an off crossed cascode
+The worst S11 is in state 4 at fast_cold, the supply rejection's in state 0
+at fast_hot (49.39 dB in state 4 there), the Vce's on an off crossed cascode
 unit (xq2p_x0) in state 0 at slow_cold, and the phase margin's in the common
-mode of state 4 at fast_cold. In state 4 the differential loop gain stays
-below 1 at every corner and the margin reads 180 degrees. The p1db bench
-reached 1 dB of compression between -12 and -8 dBm (0.81 dB at -12 dBm).
+mode of state 4 at fast_cold. In state 4 the differential margin reads 158
+degrees or more at every corner. The p1db bench reached 1 dB of compression
+between -12 and -8 dBm (0.80 dB at -12 dBm).
+
+Against the LNA before the MIM plates and the coil move (.ci/run on a clean
+clone of commit 2e723d9), the worst S11 went from -10.92 dB (slow_hot, state
+2) to -12.07 dB (fast_cold, state 4), the 10 GHz gain rose by 0.26 to 0.32 dB,
+the 18 GHz flatness at slow_hot went from -1.47 to -1.38 dB, the noise
+estimate fell from 6.52 to 6.32 dB, the phase margin rose from 50.2 to 55.1
+degrees and the gain range at slow_hot from 12.88 to 12.94 dB. The input
+P1dB went from -11.44 to -11.47 dBm with the higher gain, the largest step
+from 3.61 to 3.64 dB at slow_cold, and the worst supply-rejection sample
+from 49.81 to 49.21 dB (see Open items). The largest Vce stayed at 1.424 V.
 
 Against the LNA before the gain range (.ci/run on a clean clone of commit
 683f402), the full-gain S11 improved at every corner (slow_hot -9.30 to
@@ -203,9 +210,10 @@ moved from -0.47 to -1.48 dB at slow_hot, the noise estimate rose from 6.44
 to 6.52 dB with the series input coils, and the worst Vce rose from 1.397 to
 1.424 V on a crossed unit.
 
-The model's P1dB at tt is -11.46 dBm against the transistors' -11.44 dBm,
-and its IIP3 is -2.00 dBm against -2.86 dBm from a two-tone transient of
-the whole circuit at -25 dBm a tone (``make two-tone`` at commit 05fe34f).
+The model's P1dB at tt is -11.71 dBm against the transistors' -11.47 dBm,
+and its IIP3 is -2.25 dBm. The two-tone transient of the whole circuit at
+-25 dBm a tone gave -2.86 dBm on the LNA before the plates (``make two-tone``
+at commit 05fe34f), and it was not repeated.
 The model's laws are fitted to single-tone compression, and they give less
 third-order product than the LNA and the core make (design review case M6).
 The gain register's rows come from its RTL in Icarus (logic bench) and from
@@ -274,41 +282,43 @@ Gain in every state
 The LNA's gain in each state, loaded by the core as in operation, and the
 whole circuit's conversion gain in states 0 and 4 come from the steps and gain
 benches of the run named under Results (extracted). The range row reads the
-whole circuit. The LNA's range is 0.06 to 0.26 dB smaller, because the whole
-circuit's input match also moves with the state.
+whole circuit. The LNA's range lies within 0.21 dB of the whole circuit's
+(0.07 to 0.21 dB smaller at tt and the slow corners, 0.09 and 0.10 dB larger
+at fast_hot and fast_cold), because the whole circuit's input match also
+moves with the state.
 
 =================================  =========  =========  =========  =========  =========
 LNA gain from full, 10 GHz (dB)    tt         slow_cold  slow_hot   fast_hot   fast_cold
 =================================  =========  =========  =========  =========  =========
-state 1 (0001)                     -3.33      -3.39      -3.17      -3.29      -3.45
-state 2 (0011)                     -6.70      -6.82      -6.42      -6.59      -6.86
-state 3 (0111)                     -9.99      -10.21     -9.41      -9.82      -10.30
-state 4 (1111)                     -13.44     -13.83     -12.62     -13.14     -13.80
-smallest step                      3.29       3.39       2.99       3.23       3.41
-largest step                       3.45       3.61       3.25       3.32       3.50
+state 1 (0001)                     -3.40      -3.43      -3.20      -3.37      -3.55
+state 2 (0011)                     -6.74      -6.84      -6.44      -6.65      -6.95
+state 3 (0111)                     -10.11     -10.29     -9.48      -9.98      -10.49
+state 4 (1111)                     -13.61     -13.92     -12.73     -13.37     -14.05
+smallest step                      3.35       3.41       3.05       3.29       3.40
+largest step                       3.49       3.64       3.25       3.39       3.56
 =================================  =========  =========  =========  =========  =========
 
 =================================  =========  =========  =========  =========  =========
 conversion gain, 10 GHz (dB)       tt         slow_cold  slow_hot   fast_hot   fast_cold
 =================================  =========  =========  =========  =========  =========
-state 0                            11.93      11.34      10.31      12.60      13.06
-state 4                            -1.66      -2.72      -2.57      -0.59      -0.80
-range                              13.59      14.05      12.88      13.20      13.86
+state 0                            12.24      11.60      10.58      12.92      13.36
+state 4                            -1.44      -2.51      -2.36      -0.37      -0.59
+range                              13.68      14.11      12.94      13.28      13.95
 =================================  =========  =========  =========  =========  =========
 
 The range is smallest at slow_hot, where the loop gain is lowest and the
-switches' resistance highest, and it stays 0.88 dB above the 12 dB limit.
-At the crossings of benches/review/review.toml the LNA's steps lie between 2.94 and
-3.54 dB and its range between 12.40 dB (slow devices with bcs passives, hot,
-2.375 V) and 13.81 dB (``signoff sim benches/review/review.toml s11 steps`` at the
-five crossing corners at commit cd14d28, circuits of commit c6494d8).
+switches' resistance highest, and it stays 0.94 dB above the 12 dB limit.
+At the five crossings of benches/review/review.toml the LNA's steps lie
+between 3.04 and 3.56 dB and its range between 12.66 dB (slow devices with
+bcs passives, hot, 2.375 V) and 13.91 dB (see Crossings).
 
 ``make gain-states`` gives the gain at 6, 10 and 18 GHz in every state at tt
 and slow_hot. It ran at commit dc79d8f on the circuits of commit c6494d8,
 before the bleed wells of design-review case W4, which raised the 10 GHz
 gain by 0.03 dB at tt and 0.05 dB at slow_hot. The flatness improves as the
 gain falls, because the heavier feedback of the lower states widens stage 1's
-bandwidth.
+bandwidth. It was not repeated with the MIM plates and the coils at the top
+level.
 
 =====  =======================  =======================
 state  tt: 6 / 10 / 18 GHz      slow_hot: 6 / 10 / 18
@@ -362,8 +372,8 @@ reads 96 - 50j ohm differential at 18 GHz in state 2, to fast_cold, where it
 reads 105 + 53j ohm in state 4.
 
 The same run gives the supply rejection at the worst of 20 samples in states
-0 and 4 (52.00 and 52.61 dB at tt, 49.86 and 49.81 dB at fast_hot), the
-largest Vce at 2.625 V in states 0 and 4 (1.424 and 1.391 V at slow_cold) and
+0 and 4 (52.75 and 52.39 dB at tt, 49.21 and 49.39 dB at fast_hot), the
+largest Vce at 2.625 V in states 0 and 4 (1.424 and 1.388 V at slow_cold) and
 the phase margin in both (see Results).
 
 The supply current at tt is 24.711, 24.712, 24.715, 24.709 and 24.706 mA in
@@ -383,17 +393,17 @@ loss of gm costs about 1.25 times as much of it as in full gain.
 ===========================================  ===============  ===============
 figure at tt (extracted)                     state 0          state 4
 ===========================================  ===============  ===============
-input P1dB at 10 GHz (dBm)                   -11.44           -12.22
-DSB noise figure estimate (dB)               6.52             18.39
+input P1dB at 10 GHz (dBm)                   -11.47           -12.22
+DSB noise figure estimate (dB)               6.32             18.11
 ===========================================  ===============  ===============
 
-State 0 is the run named under Results. The state 4 figures come from
+State 0 is the run named under Results. The state 4 P1dB comes from
 ``signoff sim signoff/ledrix.toml p1db --corner tt --at gain_state=0,4`` at
-commit 4aa771c (five drives, -30 to -8 dBm, the same -11.44 dBm in state 0)
-and from ``signoff sim signoff/ledrix.toml noise --corner tt --at
-gain_state=4`` on the circuits of commit c6494d8, before the bleed wells of
-case W4, which lowered the full-gain estimate by 0.03 dB. ``make low-gain``
-runs both. In state 4 the LNA gives 13.6 dB less gain, so the mixer's noise
+commit 4aa771c, before the MIM plates (five drives, -30 to -8 dBm, -11.44 dBm
+in state 0 then), and was not repeated. The state 4 noise estimate comes from
+``make switch-noise`` on the circuits of commit 1293ada, which runs the noise
+bench's deck in state 4. ``make low-gain`` runs both benches in state 4. In
+state 4 the LNA gives 13.6 dB less gain, so the mixer's noise
 dominates the estimate, and the feedback switches are on. The noise row holds
 at full gain only.
 
@@ -726,22 +736,22 @@ run named under Results:
 =====================================  =========  =========  =========  =========  =========
 parameter or figure                    tt         slow_cold  slow_hot   fast_hot   fast_cold
 =====================================  =========  =========  =========  =========  =========
-LNA g1 into the core (mS)              29.37      26.17      23.61      33.20      35.45
-LNA states 1 to 4 against state 0      0.694      0.688      0.708      0.699      0.682
-                                       0.482      0.472      0.495      0.491      0.473
-                                       0.320      0.310      0.340      0.329      0.310
-                                       0.209      0.198      0.227      0.219      0.203
+LNA g1 into the core (mS)              30.52      27.06      24.39      34.48      36.83
+LNA states 1 to 4 against state 0      0.692      0.687      0.707      0.697      0.680
+                                       0.480      0.471      0.494      0.490      0.471
+                                       0.318      0.308      0.338      0.327      0.308
+                                       0.207      0.197      0.225      0.217      0.201
 core current transfer alpha            0.980      0.985      0.967      0.982      0.986
-core law c3 (1/A^2)                    -448       -6181      -5145      -378       800
-core law c5 (1/A^4)                    -1.28e8    -4.67e7    -4.18e7    -3.24e7    -1.68e8
+core law c3 (1/A^2)                    -471       -6271      -5237      -372       786
+core law c5 (1/A^4)                    -1.28e8    -4.54e7    -4.02e7    -3.33e7    -1.68e8
 IF transimpedance R0 (ohm)             219.8      230.4      229.9      208.6      208.4
-IF pole f_p (MHz)                      448        413        410        489        492
-noise figure F, DSB estimate (dB)      6.52       7.10       7.39       5.95       5.71
-supply rejection, seed 1 (dB)          56.84      56.56      56.74      56.78      56.89
-model gain at 10 GHz (dB)              11.91      11.31      10.25      12.58      13.16
-transistors' gain at 10 GHz (dB)       11.93      11.34      10.30      12.60      13.07
-difference, magnitude (dB)             0.02       0.03       0.06       0.02       0.10
-model input P1dB (dBm)                 -11.46     -14.02     -11.19     -9.29      -13.64
+IF pole f_p (MHz)                      448        414        410        489        492
+noise figure F, DSB estimate (dB)      6.32       6.91       7.18       5.76       5.54
+supply rejection, seed 1 (dB)          59.78      59.92      59.98      57.03      59.72
+model gain at 10 GHz (dB)              12.24      11.60      10.53      12.91      13.49
+transistors' gain at 10 GHz (dB)       12.24      11.60      10.58      12.92      13.36
+difference, magnitude (dB)             0.00       0.00       0.05       0.01       0.13
+model input P1dB (dBm)                 -11.71     -14.24     -11.31     -9.39      -13.91
 =====================================  =========  =========  =========  =========  =========
 
 Before the LO buffer drove the core fixture, the difference read 0.24,
@@ -755,13 +765,13 @@ The model's gain states against the whole circuit, both from the same run
 =====================================  =========  =========  =========  =========  =========
 gain at 10 GHz (dB)                    tt         slow_cold  slow_hot   fast_hot   fast_cold
 =====================================  =========  =========  =========  =========  =========
-model, state 1                         8.74       8.07       7.25       9.47       9.84
-model, state 2                         5.56       4.80       4.14       6.41       6.66
-model, state 3                         2.01       1.13       0.87       2.93       2.99
-model, state 4                         -1.69      -2.74      -2.64      -0.62      -0.70
-transistors, state 4 (gain bench)      -1.66      -2.71      -2.58      -0.60      -0.80
-model less transistors, state 0        -0.02      -0.03      -0.06      -0.02      0.10
-model less transistors, state 4        -0.03      -0.03      -0.06      -0.02      0.09
+model, state 1                         9.05       8.34       7.52       9.78       10.14
+model, state 2                         5.87       5.06       4.41       6.71       6.95
+model, state 3                         2.28       1.38       1.12       3.20       3.25
+model, state 4                         -1.44      -2.51      -2.41      -0.38      -0.46
+transistors, state 4 (gain bench)      -1.44      -2.51      -2.36      -0.37      -0.59
+model less transistors, state 0        0.00       0.00       -0.05      -0.01      0.13
+model less transistors, state 4        0.00       0.00       -0.05      -0.01      0.12
 =====================================  =========  =========  =========  =========  =========
 
 Area
@@ -781,18 +791,21 @@ core's device area known, so that agreement is not an independent check.
 ===========================================  ==============
 block                                        estimate (um2)
 ===========================================  ==============
-ledrix_lna                                   349419
+ledrix_lna                                   201819
 ledrix_bias                                  40463
 ledrix_lobuf                                 23702
 ledrix_mixer_core (drawn: 30258)             31029
-ledrix_level, four                           744
-top level (capacitors and emitter coils)     54129
+ledrix_level, four                           1196
+top level (capacitors and every coil)        193629
 pads, 13                                     130000
-total, an estimate                           629486
+total, an estimate                           621838
 ===========================================  ==============
 
-The LNA's two 64 pF stage 2 filter capacitors and its two 5 nH load coils
-take about 45 % of the total (286000 um2). The gain range added about
+Every coil is counted in the top level's row. The LNA's two 64 pF stage 2
+filter capacitors and the two 5 nH load coils take about 46 % of the total
+(286000 um2). The input coils are one coupled pair with one footprint in
+place of two, and the level shifters' power-up latches added 452 um2 in all.
+The gain range added about
 50000 um2 to the LNA (the series input and shunt peaking coils, the feedback
 network's coupling capacitors and the decoupled base lines) and five pads.
 A MIM array packs more densely than the factor of 2 allows, so the estimate
@@ -1089,7 +1102,8 @@ Planted faults
 
 Each planted fault is a patch under tests/faults/ that signoff applies to a
 copy of the project. The fault check passes only when the named item fails
-in the copy.
+in the copy. The two circuit patches were rebased onto the LNA without its
+coils and the top level with them (commit 1293ada).
 
 .. list-table::
    :header-rows: 1
@@ -1105,14 +1119,14 @@ in the copy.
    * - lna_feedback_length.patch
      - The LNA's stage 1 feedback rppd is 34.2 um long, not 3.42 um, so about
        4.5 kohm against 480 ohm.
-     - s11 row, at every corner (-3.66 to -2.61 dB in the run named under
+     - s11 row, at every corner (-3.91 to -2.75 dB in the run named under
        Results)
    * - coupling_cap_side.patch
      - The top level's coupling capacitors are 3.65 um a side, not 36.5 um,
        about 20 fF. The block fits couple through 2 pF themselves and do not
        see it, while the LNA's load coil now peaks unloaded in the whole
        circuit.
-     - model_cg row, at every corner (5.97 to 10.80 dB in the run named
+     - model_cg row, at every corner (7.40 to 9.99 dB in the run named
        under Results)
    * - invalid_word_to_g.patch
      - The gain register loads the decoded word into g whether or not it is
@@ -1220,12 +1234,25 @@ slow_mos_fast_hbt           1.52      39.9    -17.8    0.275       140.2    13.2
 fast_mos_slow_hbt           0         22.2    -10.6    0.207       114.2    10.27  -12.01  1.286
 ==========================  ========  ======  =======  ==========  =======  =====  ======  =======
 
-The table above ran before the gain range. On the gain-range LNA, S11 in
-every state and the LNA's steps were run again at the five crossings
-(``signoff sim benches/review/review.toml s11 steps`` at commit cd14d28, extracted
-core): the worst S11 is -16.53 dB (slow devices with bcs passives, state 2),
-the steps lie between 2.94 and 3.54 dB and the LNA's range between 12.40 and
-13.81 dB.
+The table above ran before the gain range. With the MIM plates, the coil
+leads and the coils at the top level, S11 in every state and the LNA's steps
+ran again at the five crossings (``signoff sim benches/review/review.toml
+s11 steps`` on the circuits of commit 1293ada, extracted core):
+
+==========================  ==================  =============  ===========
+crossing                    worst S11 (dB)      steps (dB)     LNA range
+                                                               (dB)
+==========================  ==================  =============  ===========
+fast_hot_low                -14.29 (state 4)    3.25 to 3.33   13.18
+slow_devices_fast_passives  -19.19 (state 2)    3.04 to 3.22   12.66
+fast_devices_slow_passives  -15.37 (state 3)    3.38 to 3.56   13.91
+slow_mos_fast_hbt           -15.52 (state 3)    3.34 to 3.49   13.70
+fast_mos_slow_hbt           -19.29 (state 2)    3.30 to 3.48   13.49
+==========================  ==================  =============  ===========
+
+Before the plates (commit cd14d28) the worst S11 at the crossings was
+-16.53 dB, the steps lay between 2.94 and 3.54 dB and the LNA's range between
+12.40 and 13.81 dB.
 
 No block stopped working and no row was missed. The lowest gain, 10.23 dB,
 is at slow devices with bcs passives, 0.35 dB under slow_hot, and the core's
@@ -1277,25 +1304,36 @@ Open items
 signoff/pending lists what is not met or not built, with its reason, and CI
 prints it. At this revision it holds one row:
 
-- nf_stretch: the DSB noise estimate reads 6.52 dB at tt in full gain against
-  the stretch row's 5.5 dB. The quad in transition and the LNA take 1.36 and
-  1.34 of the noise factor.
+- nf_stretch: the DSB noise estimate reads 6.32 dB at tt in full gain against
+  the stretch row's 5.5 dB. The quad in transition and the LNA take 1.27 and
+  1.24 of the noise factor.
 
 Every other row of the specification, the gain register's included, is
 built and met.
+
+The input coil pair's coupling is an estimate. The match needs 0.3 nH to the
+differential signal, and the common-mode phase margin needs 0.2 nH or less
+to the common mode, so the pair must be drawn with a coupling of 0.2 or more
+(an interleaved pair of windings gives more). The project's coils are lumped
+models, and no coil is drawn or extracted.
+
+The MIM bottom plates, the coil leads and the LNA's wire loads are
+estimates until the LNA and the top level are drawn. The drawing's own cases
+from the design review (p and n tracks kept apart, sizes taken from the
+netlist) are open until then.
 
 The core bench (benches/core.sp, the row of the drawn core) still drives the
 quad from a sine at the LO buffer's typical level and amplitude. In the
 model's core fixture that stand-in read the conversion 0.5 dB low at the
 slow corners (case M9), so the row's figures at slow_cold and slow_hot are
 likely low by about as much. The row is met with 25 ohm or more to spare,
-and the bench was not changed here.
+and the bench was not changed here. It also leaves out the emitter-side
+plates of the coupling capacitors (14.3 fF a side against the emitters'
+11 ohm).
 
-The schematic does not yet carry the bottom-plate capacitance of the MIM
-capacitors with RF on both plates: the four 2 pF feedback coupling
-capacitors of the LNA's stage 1 and the two coupling capacitors into the
-common-base emitters. The kit's cap_cmim model has none, and extraction will
-add about 14.6 fF each. The review of the drawn-block plan (case D1) ran
-the s11 bench on the landed design with 14.6 fF on the feedback nodes of
-each side and read -9.38 dB at slow_hot in state 2, still inside the -8 dB
-row. They are the next change to the schematic and were not made here.
+The worst supply-rejection sample moved from 49.81 dB (fast_hot, sample 17)
+to 49.21 dB (fast_hot, sample 13). Sample by sample the values do not follow
+the earlier ones (sample 17 now reads 57.64 dB), and the mean of the 20
+samples at fast_hot is 55.14 dB against 54.55 dB before, which points to a
+new draw of the mismatch rather than a new path. A run that holds the old
+draw was not made.

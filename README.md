@@ -45,7 +45,7 @@ devices.
 
 ## Results
 
-Figures from .ci/run on a clean clone of commit 2e723d9 on 2026-12-21 (29 minutes, 1745 s, on 8 cores, exit 0, 266 tests): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS. The commits after it change only documents, pictures and the pending list, except two clean-ups of the model and logic benches, and .ci/run on clean clones of commits 87cbdeb (24 minutes, 1442 s) and 03c8e1f (27 minutes, 1622 s) exited 0 with the same figures and verdicts.
+Figures from .ci/run on a clean clone of commit 836511a on 2026-12-21 (28 minutes, 1693 s, on 8 cores, exit 0, 290 tests): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS. The commits after it change only documents.
 The mixer core is drawn, and every whole-circuit figure simulates its extracted
 netlist with the other blocks as schematics with estimated wire loads, so each
 is marked extracted. The model rows come from the real-number SystemVerilog
@@ -55,41 +55,45 @@ the kit's stock OpenROAD flow. Rows that name gain states hold in each of them.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt, conversion gain at 10 GHz | at least 8 dB | 11.93 dB | tt | met, extracted |
-| cg_10g, conversion gain at 10 GHz | at least 8 dB | 10.30 dB (10.30 to 13.07) | slow_hot | met, extracted |
-| cg_6g_flat, gain at 6 GHz less that at 10 GHz | -3 to 3 dB | 0.39 dB | slow_hot | met, extracted |
-| cg_18g_flat, gain at 18 GHz less that at 10 GHz | -3 to 3 dB | -1.47 dB | slow_hot | met, extracted |
-| p1db, input 1 dB compression at 10 GHz | at least -18 dBm | -11.44 dBm | tt | met, extracted |
-| nf, DSB noise figure at 10 GHz (estimate) | at most 7 dB | 6.52 dB | tt | met, extracted |
-| s11, differential, 6 to 18 GHz, every gain state | at most -8 dB | -10.92 dB | slow_hot, state 2 | met, extracted |
-| psrr, 1 to 200 MHz, 20 samples a corner, states 0 and 4 | at least 40 dB | 49.81 dB | fast_hot, sample 17 | met, extracted |
+| function_tt, conversion gain at 10 GHz | at least 8 dB | 12.24 dB | tt | met, extracted |
+| cg_10g, conversion gain at 10 GHz | at least 8 dB | 10.58 dB (10.58 to 13.36) | slow_hot | met, extracted |
+| cg_6g_flat, gain at 6 GHz less that at 10 GHz | -3 to 3 dB | 0.27 dB | slow_hot | met, extracted |
+| cg_18g_flat, gain at 18 GHz less that at 10 GHz | -3 to 3 dB | -1.38 dB | slow_hot | met, extracted |
+| p1db, input 1 dB compression at 10 GHz | at least -18 dBm | -11.47 dBm | tt | met, extracted |
+| nf, DSB noise figure at 10 GHz (estimate) | at most 7 dB | 6.32 dB | tt | met, extracted |
+| s11, differential, 6 to 18 GHz, every gain state | at most -8 dB | -12.07 dB | fast_cold, state 4 | met, extracted |
+| psrr, 1 to 200 MHz, 20 samples a corner, states 0 and 4 | at least 40 dB | 49.21 dB | fast_hot, sample 13 | met, extracted |
 | idd, supply current | at most 50 mA | 24.71 mA | tt | met, extracted |
 | vce_max, any npn13G2 at 2.625 V, states 0 and 4 | at most 1.5 V | 1.424 V | slow_cold, state 0 | met, extracted |
-| lna_stability, phase margin, states 0 and 4 | at least 45 deg | 50.2 deg | fast_cold, state 4, common mode | met, extracted |
+| lna_stability, phase margin, states 0 and 4 | at least 45 deg | 55.1 deg | fast_cold, state 4, common mode | met, extracted |
 | bias_startup, 10 us and 1 ms ramps | at most 20 us | 1.64 us | slow_cold | met, extracted |
-| gain_range, full gain less lowest gain at 10 GHz | at least 12 dB | 12.88 dB (12.88 to 14.05) | slow_hot | met, extracted |
-| gain_step_min and gain_step_max, LNA loaded by the core (own rows) | 2 to 4 dB | 2.99 to 3.61 dB | slow_hot, slow_cold | met, extracted |
+| gain_range, full gain less lowest gain at 10 GHz | at least 12 dB | 12.94 dB (12.94 to 14.11) | slow_hot | met, extracted |
+| gain_step_min and gain_step_max, LNA loaded by the core (own rows) | 2 to 4 dB | 3.05 to 3.64 dB | slow_hot, slow_cold | met, extracted |
 | core_zt_10g, core transimpedance at 10 GHz (own row) | at least 100 ohm | 125.40 ohm | fast_cold | met, extracted |
-| model_cg, model gain against the transistors' at 10 GHz | at most 1 dB | 0.10 dB (0.02 to 0.10) | fast_cold | met, model against extracted |
-| beat, beat tone 5 MHz from a -25 dBm tone, 10 us record | at least 10 dB | 21.71 dB | tt | met, model |
-| iip3_stretch, IIP3 at 10 and 10.01 GHz (stretch) | at least -8 dBm | -2.00 dBm | tt | met, model |
-| model input P1dB at 10 GHz (datasheet figure, no row) | none | -14.02 dBm (-14.02 to -9.29) | slow_cold | model |
+| model_cg, model gain against the transistors' at 10 GHz | at most 1 dB | 0.13 dB (0.00 to 0.13) | fast_cold | met, model against extracted |
+| beat, beat tone 5 MHz from a -25 dBm tone, 10 us record | at least 10 dB | 21.90 dB | tt | met, model |
+| iip3_stretch, IIP3 at 10 and 10.01 GHz (stretch) | at least -8 dBm | -2.25 dBm | tt | met, model |
+| model input P1dB at 10 GHz (datasheet figure, no row) | none | -14.24 dBm (-14.24 to -9.39) | slow_cold | model |
 | logic_bench, failed checks of the gain register's testbench | 0 | 0 of 65 | once | met, RTL |
 | logic_reset, outputs unknown after reset | 0 | 0 | once | met, RTL |
 | flow_violations, routing and antenna | 0 | 0 | once | met, routed |
 | flow_setup_slack, slow and fast corners, 5 % derate | at least 0 ns | 5.952 ns | slow | met, routed |
 | flow_hold_slack, slow and fast corners, 5 % derate | at least 0 ns | 0.080 ns | fast | met, routed |
-| nf_stretch, noise figure (stretch) | at most 5.5 dB | 6.52 dB | tt | missed, extracted, listed in signoff/pending |
+| nf_stretch, noise figure (stretch) | at most 5.5 dB | 6.32 dB | tt | missed, extracted, listed in signoff/pending |
 
-The gain steps are 3.0 to 3.6 dB at every corner and the supply current
-moves by 0.04 % across the states. At the lowest gain P1dB is -12.22 dBm and
-the noise estimate 18.4 dB at tt, because stage 1 sets the 1 dB point in
+The gain steps are 3.05 to 3.64 dB at every corner and the supply current
+moves by 0.04 % across the states. At the lowest gain P1dB is -12.22 dBm
+(before the MIM plates) and the noise estimate 18.1 dB at tt, because stage 1 sets the 1 dB point in
 every state and the mixer's noise dominates once the LNA gives 13.6 dB less
 (design-review runs, named in the datasheet). The model's gain in every
-state lies within 0.1 dB of the transistors', and a gain change from state 0
+state lies within 0.13 dB of the transistors', and a gain change from state 0
 to 4 through the co-simulated register settles inside the 1 us gap between
-chirps. The drawn core measures 30258 um2 (signoff's area figure) with zero
-DRC errors and an LVS match. The whole IP is estimated at 0.63 mm2 from its
+chirps. The schematic carries the estimated bottom plates of the MIM
+capacitors with RF on both plates and the leads of the coils, which sit at
+the top level, and S11 is -12.07 dB or better in every state at every
+corner. With vdd up and vdd_logic absent each level shifter holds full gain.
+The drawn core measures 30258 um2 (signoff's area figure) with zero
+DRC errors and an LVS match. The whole IP is estimated at 0.62 mm2 from its
 devices (benches/area_estimate.py, an estimate, not a drawn figure), and the
 gain register's 40 cells take 633 um2. The four planted faults are caught:
 the layout slip by LVS, the LNA feedback slip by the s11 row, the top-level
@@ -143,6 +147,8 @@ with the commit it ran on:
 | `make gain-change` | a gain change from state 0 to 4 and back through the co-simulated gain register, quad held, at tt and slow_cold |
 | `make gain-change-rf` | one 250 ns record at tt with the RF tone and LO running through a change from state 0 to 4 |
 | `make level` | the level shifter alone at the two ends of the logic supply |
+| `make level-powerup` | the level shifter with vdd ramped ahead of vdd_logic and the input at reset, 20 samples at every corner |
+| `make switch-noise` | the LNA feedback switches' own noise in the lowest gain state against their on-resistance, every corner |
 | `make bleed-headroom` | the bleed gate line and the sink's room above saturation at 20 samples a corner |
 | `make lna-drive GAIN_STATES=0,4` | the LNA alone at seven drive levels |
 | `make two-tone` | two tones at 10 and 10.01 GHz, -25 dBm each, on the whole circuit at tt, one 100 ns record |
