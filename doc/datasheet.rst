@@ -170,8 +170,8 @@ input P1dB at 10 GHz (dBm)              none        model      -11.71     -14.24
 failed checks of the gain register      0           RTL        0
 unknown outputs after reset             0           RTL        0
 routing and antenna violations          0           routed     0
-setup slack, slow and fast (ns)         >= 0        routed     5.952 (slow), 6.507 (fast)
-hold slack, slow and fast (ns)          >= 0        routed     0.333 (slow), 0.080 (fast)
+setup slack, slow / fast (ns)           >= 0        routed     5.95/6.51
+hold slack, slow / fast (ns)            >= 0        routed     0.33/0.08
 ======================================  ==========  =========  =========  =========  =========  =========  =========
 
 Limits marked (s) are stretch rows, which gate nothing. The step limits are

@@ -2,7 +2,7 @@ Noise groups read from device names
 ===================================
 
 The noise post script took the IF loads and the quad from the held runs at
-100 MHz by their schematic names (xrl_ and xq inside the core), and every
+100 MHz by their schematic names (``xrl_`` and ``xq`` inside the core), and every
 other device from the run at 10 GHz. The first extracted netlist of the core
 (``signoff extract signoff/ledrix_mixer_core.toml``) names its devices X0 to
 X69.
