@@ -211,9 +211,9 @@ to 6.52 dB with the series input coils, and the worst Vce rose from 1.397 to
 1.424 V on a crossed unit.
 
 The model's P1dB at tt is -11.71 dBm against the transistors' -11.47 dBm,
-and its IIP3 is -2.25 dBm. The two-tone transient of the whole circuit at
--25 dBm a tone gave -2.86 dBm on the LNA before the plates (``make two-tone``
-at commit 05fe34f), and it was not repeated.
+and its IIP3 is -2.25 dBm against -2.68 dBm from a two-tone transient of
+the whole circuit at -25 dBm a tone (``make two-tone`` on the circuits of
+commit 836511a; -2.86 dBm before the plates, at commit 05fe34f).
 The model's laws are fitted to single-tone compression, and they give less
 third-order product than the LNA and the core make (design review case M6).
 The gain register's rows come from its RTL in Icarus (logic bench) and from
@@ -313,22 +313,20 @@ between 3.04 and 3.56 dB and its range between 12.66 dB (slow devices with
 bcs passives, hot, 2.375 V) and 13.91 dB (see Crossings).
 
 ``make gain-states`` gives the gain at 6, 10 and 18 GHz in every state at tt
-and slow_hot. It ran at commit dc79d8f on the circuits of commit c6494d8,
-before the bleed wells of design-review case W4, which raised the 10 GHz
-gain by 0.03 dB at tt and 0.05 dB at slow_hot. The flatness improves as the
-gain falls, because the heavier feedback of the lower states widens stage 1's
-bandwidth. It was not repeated with the MIM plates and the coils at the top
-level.
+and slow_hot. It ran on the circuits of commit 836511a (extracted core), and
+its state 0 and state 4 figures equal the run named under Results. The
+flatness improves as the gain falls, because the heavier feedback of the
+lower states widens stage 1's bandwidth.
 
 =====  =======================  =======================
 state  tt: 6 / 10 / 18 GHz      slow_hot: 6 / 10 / 18
        (dB)                     GHz (dB)
 =====  =======================  =======================
-0      12.19 / 11.90 / 10.98    10.67 / 10.26 / 8.75
-1      8.96 / 8.73 / 8.07       7.58 / 7.26 / 6.02
-2      5.78 / 5.56 / 5.00       4.45 / 4.15 / 3.05
-3      2.25 / 2.00 / 1.59       1.14 / 0.88 / 0.08
-4      -1.34 / -1.69 / -2.08    -2.33 / -2.63 / -3.23
+0      12.37 / 12.24 / 11.53    10.85 / 10.58 / 9.19
+1      9.12 / 9.05 / 8.64       7.75 / 7.57 / 6.51
+2      5.95 / 5.87 / 5.57       4.63 / 4.46 / 3.55
+3      2.41 / 2.28 / 2.10       1.31 / 1.17 / 0.59
+4      -1.19 / -1.44 / -1.62    -2.17 / -2.36 / -2.74
 =====  =======================  =======================
 
 .. image:: plots/gain_states.png
@@ -393,16 +391,14 @@ loss of gm costs about 1.25 times as much of it as in full gain.
 ===========================================  ===============  ===============
 figure at tt (extracted)                     state 0          state 4
 ===========================================  ===============  ===============
-input P1dB at 10 GHz (dBm)                   -11.47           -12.22
+input P1dB at 10 GHz (dBm)                   -11.47           -12.11
 DSB noise figure estimate (dB)               6.32             18.11
 ===========================================  ===============  ===============
 
-State 0 is the run named under Results. The state 4 P1dB comes from
-``signoff sim signoff/ledrix.toml p1db --corner tt --at gain_state=0,4`` at
-commit 4aa771c, before the MIM plates (five drives, -30 to -8 dBm, -11.44 dBm
-in state 0 then), and was not repeated. The state 4 noise estimate comes from
-``make switch-noise`` on the circuits of commit 1293ada, which runs the noise
-bench's deck in state 4. ``make low-gain`` runs both benches in state 4. In
+State 0 is the run named under Results. The state 4 figures come from
+``make low-gain`` (the p1db and noise benches at tt in state 4) on the
+circuits of commit 836511a. Before the MIM plates the state 4 P1dB read
+-12.22 dBm (commit 4aa771c). In
 state 4 the LNA gives 13.6 dB less gain, so the mixer's noise
 dominates the estimate, and the feedback switches are on. The noise row holds
 at full gain only.

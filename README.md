@@ -82,8 +82,8 @@ the kit's stock OpenROAD flow. Rows that name gain states hold in each of them.
 | nf_stretch, noise figure (stretch) | at most 5.5 dB | 6.32 dB | tt | missed, extracted, listed in signoff/pending |
 
 The gain steps are 3.05 to 3.64 dB at every corner and the supply current
-moves by 0.04 % across the states. At the lowest gain P1dB is -12.22 dBm
-(before the MIM plates) and the noise estimate 18.1 dB at tt, because stage 1 sets the 1 dB point in
+moves by 0.04 % across the states. At the lowest gain P1dB is -12.11 dBm
+and the noise estimate 18.1 dB at tt, because stage 1 sets the 1 dB point in
 every state and the mixer's noise dominates once the LNA gives 13.6 dB less
 (design-review runs, named in the datasheet). The model's gain in every
 state lies within 0.13 dB of the transistors', and a gain change from state 0
