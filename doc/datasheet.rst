@@ -1331,5 +1331,8 @@ The worst supply-rejection sample moved from 49.81 dB (fast_hot, sample 17)
 to 49.21 dB (fast_hot, sample 13). Sample by sample the values do not follow
 the earlier ones (sample 17 now reads 57.64 dB), and the mean of the 20
 samples at fast_hot is 55.14 dB against 54.55 dB before, which points to a
-new draw of the mismatch rather than a new path. A run that holds the old
-draw was not made.
+new draw of the mismatch rather than a new path. The psrr bench at fast_hot
+on commit a12ba13 with only the new level shifters in place read a worst of
+49.19 dB (sample 7), and its samples were reshuffled in the same way (sample
+17 read 60.23 dB), so the added devices change which draw each device
+receives for a given seed. A run that holds the old draw was not made.
