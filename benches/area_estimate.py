@@ -34,9 +34,9 @@ PAD_PITCH_UM = 100.0
 # drawn blocks at signoff's area figure (signoff run signoff/ledrix_mixer_core.toml), to set beside the estimate
 DRAWN_UM2 = {"ledrix_mixer_core": 30258.0}
 
-COIL = "ledrix_coil"
-# a coupled pair is one structure, sized by its differential inductance
-COIL_PAIR = ("ledrix_coil_pair", "l_dm")
+# coil models and the inductance that sizes each; a coupled pair is one structure, sized by its
+# differential inductance
+COILS = {"ledrix_coil": "l", "ledrix_coil_pair": "l_dm"}
 # estimated route and pad loads of the benches, which are not drawn as devices
 LOAD_MODELS = ("ledrix_wires", "ledrix_pads")
 # estimated wire loads and mim bottom plates of the blocks not yet drawn
@@ -168,7 +168,8 @@ DEVICES = {"cap_cmim": plate_um2, "rppd": plate_um2, "npn13g2": npn_um2,
            "sg13_hv_nmos": mos_um2, "sg13_hv_pmos": mos_um2}
 
 
-def coil_um2(instance, subcircuits, model=COIL, parameter="l"):
+def coil_um2(instance, subcircuits):
+    model, parameter = instance["model"], COILS[instance["model"]]
     default = subcircuits[model]["defaults"].get(parameter) if model in subcircuits else None
     nanohenry = size(instance, parameter, default) * 1e9
     diameter = max(COIL_MIN_DIAMETER_UM, COIL_DIAMETER_UM_PER_NH * nanohenry)
@@ -188,10 +189,8 @@ def area(name, subcircuits, path=()):
         model = instance["model"]
         if model in LOAD_MODELS or instance["name"].startswith(WIRE_LOAD_PREFIX):
             continue
-        if model == COIL:
+        if model in COILS:
             coils += copies(instance) * coil_um2(instance, subcircuits)
-        elif model == COIL_PAIR[0]:
-            coils += copies(instance) * coil_um2(instance, subcircuits, *COIL_PAIR)
         elif model in DEVICES:
             devices += copies(instance) * DEVICES[model](instance)
         elif model in subcircuits:
@@ -215,7 +214,7 @@ def estimate(paths, top):
     own = {**subcircuits[top], "instances": []}
     for instance in subcircuits[top]["instances"]:
         model = instance["model"]
-        if model in subcircuits and model not in (COIL, COIL_PAIR[0]) and model not in LOAD_MODELS:
+        if model in subcircuits and model not in COILS and model not in LOAD_MODELS:
             devices, coils = area(model, subcircuits)
             rows.append((f"{model} ({instance['name']})", model, copies(instance) * (PACKING * devices + coils)))
         else:
