@@ -138,7 +138,9 @@ Results
 The figures below come from .ci/run on a clean clone of commit 836511a on
 2026-12-21 (28 minutes, 1693 s, on 8 cores, exit 0, 290 tests). Both
 configurations ended SIGNOFF PASS. The commits after it change only
-documents.
+documents, except a clean-up of benches/area_estimate.py, and .ci/run on a
+clean clone of commit 0959b72 (20 minutes, 1170 s, 290 tests) exited 0 with
+the same figures and verdicts.
 The view column says where each figure comes from: extracted means the whole
 circuit with the core's extracted netlist and the other blocks as schematics
 with estimated wire loads, and model means the SystemVerilog model fitted at

@@ -45,7 +45,7 @@ devices.
 
 ## Results
 
-Figures from .ci/run on a clean clone of commit 836511a on 2026-12-21 (28 minutes, 1693 s, on 8 cores, exit 0, 290 tests): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS. The commits after it change only documents.
+Figures from .ci/run on a clean clone of commit 836511a on 2026-12-21 (28 minutes, 1693 s, on 8 cores, exit 0, 290 tests): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS. The commits after it change only documents, except a clean-up of benches/area_estimate.py, and .ci/run on a clean clone of commit 0959b72 (20 minutes, 1170 s, 290 tests) exited 0 with the same figures and verdicts.
 The mixer core is drawn, and every whole-circuit figure simulates its extracted
 netlist with the other blocks as schematics with estimated wire loads, so each
 is marked extracted. The model rows come from the real-number SystemVerilog
