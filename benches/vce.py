@@ -1,4 +1,4 @@
-"""Largest collector-emitter voltage of every npn13G2 over a transient at -18 dBm."""
+"""Collector-emitter voltage over a transient at -18 dBm, largest of every npn13G2 and smallest of lna stage 2."""
 
 import os
 import re
@@ -21,22 +21,37 @@ def npn_terminals(listing):
     return devices
 
 
+def node_voltage(record, name):
+    if name == "0":
+        return 0.0
+    column = f"v({name})"
+    if column not in record:
+        raise MeasurementError(f"record has no {column}")
+    return np.asarray(record[column])
+
+
 def worst_vce(devices, record):
     """Largest collector-emitter voltage over the record and the device that has it."""
-    def node(name):
-        if name == "0":
-            return 0.0
-        column = f"v({name})"
-        if column not in record:
-            raise MeasurementError(f"record has no {column}")
-        return record[column]
-
     worst = None
     for name, collector, emitter in devices:
-        peak = float(np.max(np.asarray(node(collector)) - np.asarray(node(emitter))))
+        peak = float(np.max(node_voltage(record, collector) - node_voltage(record, emitter)))
         if worst is None or peak > worst[0]:
             worst = (peak, name)
     return worst
+
+
+def lowest_vce(devices, record, names):
+    """Smallest collector-emitter voltage over the record among the named devices, and the device."""
+    chosen = [device for device in devices if device[0] in names]
+    missing = set(names) - {name for name, _, _ in chosen}
+    if missing or not chosen:
+        raise MeasurementError(f"listing has no {', '.join(sorted(missing)) or 'named device'}")
+    lowest = None
+    for name, collector, emitter in chosen:
+        trough = float(np.min(node_voltage(record, collector) - node_voltage(record, emitter)))
+        if lowest is None or trough < lowest[0]:
+            lowest = (trough, name)
+    return lowest
 
 
 FIXTURE = f"""
@@ -50,6 +65,9 @@ if "SIGNOFF_LO_DBM" in os.environ:
 
 # full gain, and the lowest gain, run side by side
 GAIN_STATES = (0, 4)
+
+# lna stage 2 transconductor pair
+STAGE2 = {"q.xdut.xlna.xq3p.qnpn13g2", "q.xdut.xlna.xq3n.qnpn13g2"}
 
 
 def main():
@@ -79,14 +97,24 @@ wrdata vce_record {saves}
         text = ngspice_run.deck_text(f"ledrix vce at -18 dBm, gain state {gain}", header, netlist, body)
         runs.append((gain, run_folder, ngspice_run.start(run_folder, "vce", text)))
     peaks = []
+    troughs = []
     for gain, run_folder, process in runs:
         ngspice_run.finish(run_folder, "vce", process)
-        peak, device = worst_vce(devices, read_record(run_folder / "vce_record"))
+        record = read_record(run_folder / "vce_record")
+        peak, device = worst_vce(devices, record)
         print(f"gain state {gain}: {len(devices)} npn13G2 devices, largest collector-emitter voltage on {device}",
               file=sys.stderr)
         print(f"vce_gain{gain}_v = {peak:.4f}")
         peaks.append(peak)
+        trough, device = lowest_vce(devices, record, STAGE2)
+        print(f"gain state {gain}: smallest stage 2 collector-emitter voltage on {device}", file=sys.stderr)
+        troughs.append((gain, trough))
     print(f"vce_max_v = {max(peaks):.4f}")
+
+    # stage 2 after the existing figures, which keep their order
+    for gain, trough in troughs:
+        print(f"vce_stage2_gain{gain}_v = {trough:.4f}")
+    print(f"vce_stage2_min_v = {min(trough for _, trough in troughs):.4f}")
 
 
 if __name__ == "__main__":
