@@ -40,15 +40,21 @@ def worst_vce(devices, record):
     return worst
 
 
-def lowest_vce(devices, record, names):
-    """Smallest collector-emitter voltage over the record among the named devices, and the device."""
+def lowest_vce(devices, record, names, start=0.0):
+    """Smallest collector-emitter voltage from start on among the named devices, and the device."""
     chosen = [device for device in devices if device[0] in names]
     missing = set(names) - {name for name, _, _ in chosen}
     if missing or not chosen:
         raise MeasurementError(f"listing has no {', '.join(sorted(missing)) or 'named device'}")
+    if "time" not in record:
+        raise MeasurementError("record has no time column")
+    settled = np.asarray(record["time"]) >= start
+    if not settled.any():
+        raise MeasurementError(f"record ends before {start:.3e} s")
     lowest = None
     for name, collector, emitter in chosen:
-        trough = float(np.min(node_voltage(record, collector) - node_voltage(record, emitter)))
+        swing = node_voltage(record, collector) - node_voltage(record, emitter)
+        trough = float(np.min(swing[settled]))
         if lowest is None or trough < lowest[0]:
             lowest = (trough, name)
     return lowest
@@ -66,8 +72,9 @@ if "SIGNOFF_LO_DBM" in os.environ:
 # full gain, and the lowest gain, run side by side
 GAIN_STATES = (0, 4)
 
-# lna stage 2 transconductor pair
+# lna stage 2 transconductor pair, read once the bias has settled from the supply step at 0 s
 STAGE2 = {"q.xdut.xlna.xq3p.qnpn13g2", "q.xdut.xlna.xq3n.qnpn13g2"}
+STAGE2_SETTLE_S = 5e-9
 
 
 def main():
@@ -106,7 +113,7 @@ wrdata vce_record {saves}
               file=sys.stderr)
         print(f"vce_gain{gain}_v = {peak:.4f}")
         peaks.append(peak)
-        trough, device = lowest_vce(devices, record, STAGE2)
+        trough, device = lowest_vce(devices, record, STAGE2, STAGE2_SETTLE_S)
         print(f"gain state {gain}: smallest stage 2 collector-emitter voltage on {device}", file=sys.stderr)
         troughs.append((gain, trough))
     print(f"vce_max_v = {max(peaks):.4f}")

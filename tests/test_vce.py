@@ -90,3 +90,15 @@ def test_stage2_missing_node_fails(column):
     del record[column]
     with pytest.raises(MeasurementError):
         vce.lowest_vce(vce.npn_terminals(LISTING), record, vce.STAGE2)
+
+
+def test_stage2_dip_before_settling_is_left_out():
+    # the 0.6 v dip sits at 1 ns, so from 2 ns on the smallest is 0.7 v on side n
+    trough, device = vce.lowest_vce(vce.npn_terminals(LISTING), stage2_record("p", "n"), vce.STAGE2, 2e-9)
+    assert device == "q.xdut.xlna.xq3n.qnpn13g2"
+    assert trough == pytest.approx(0.7)
+
+
+def test_stage2_record_ending_before_settling_fails():
+    with pytest.raises(MeasurementError):
+        vce.lowest_vce(vce.npn_terminals(LISTING), stage2_record("p", "n"), vce.STAGE2, 5e-9)
