@@ -2,7 +2,7 @@ CONFIG := signoff/ledrix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level level-powerup crossings lo-drive cg-sweep bleed-headroom clean layout layout-png gain-states low-gain idd-states gain-change logic flow flow-png gain-change-rf two-tone model-params switch-noise
+.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level level-powerup crossings lo-drive cg-sweep bleed-headroom clean layout layout-png gain-states low-gain idd-states gain-change logic flow flow-png gain-change-rf two-tone model-params switch-noise quad-current
 
 all: test cg
 
@@ -179,3 +179,11 @@ switch-noise: layout
 	mkdir -p build
 	$(call logged,switch_noise,$(REVIEW) switch_noise --corner $(SWITCH_CORNERS) --at gain_state=4 -j 2)
 	cat build/switch_noise.log
+
+# the quad's current a side against stage 2's peak signal current at -18 dBm, 20 samples at slow_cold,
+# then the sign-off p1db on the same samples, so the worst sample's compression can be read
+quad-current: layout
+	mkdir -p build
+	$(call logged,quad_current,$(REVIEW) quad_current --corner slow_cold --samples 20 -j 2)
+	$(call logged,quad_current_p1db,$(CONFIG) p1db --corner slow_cold --samples 20 -j 2)
+	cat build/quad_current.log build/quad_current_p1db.log

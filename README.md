@@ -150,6 +150,7 @@ with the commit it ran on:
 | `make level-powerup` | the level shifter with vdd ramped ahead of vdd_logic and the input at reset, 20 samples at every corner |
 | `make switch-noise` | the LNA feedback switches' own noise in the lowest gain state against their on-resistance, every corner |
 | `make bleed-headroom` | the bleed gate line and the sink's room above saturation at 20 samples a corner |
+| `make quad-current` | each quad side's current against stage 2's peak signal current at -18 dBm, 20 samples at slow_cold, and P1dB on the same samples |
 | `make lna-drive GAIN_STATES=0,4` | the LNA alone at seven drive levels |
 | `make two-tone` | two tones at 10 and 10.01 GHz, -25 dBm each, on the whole circuit at tt, one 100 ns record |
 | `make psrr-paths`, `make worst-seed`, `make crossings`, `make lo-drive`, `make cg-sweep` | supply paths, the worst mismatch seed, the crossings of the ranges, the LO drive and the dense gain curve |
