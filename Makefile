@@ -54,9 +54,10 @@ clean:
 # design-review runs, outside CI; their figures go into the datasheet with the run named
 REVIEW := benches/review/review.toml
 
-# each supply path's share at 20 mismatch samples; the paths are found by device name, so on the schematic core
+# each supply path's share at 20 mismatch samples in the psrr row's gain states; the paths are found
+# by device name, so on the schematic core
 psrr-paths:
-	signoff sim $(REVIEW) psrr_paths --corner $(CORNER) --samples 20 -j 4 --schematic
+	signoff sim $(REVIEW) psrr_paths --corner $(CORNER) --samples 20 -j 4 --schematic --at gain_state=0,4
 
 # p1db and vce on every seed of the psrr row, so on its worst one too
 worst-seed: layout

@@ -48,15 +48,15 @@ XMP4 d4 pbf vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
 XMP4c ib_lna2 pcf d4 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
 XMP5 d5 pbf vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
 XMP5c ib_lo pcf d5 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
-XMP6 d6 pbf vdd vdd sg13_hv_pmos w=320u l=2u ng=32 $ 2:1
-XMP6c ib_cb pcf d6 vdd sg13_hv_pmos w=160u l=1u ng=16 $ 2:1
+XMP6 d6 pbf vdd vdd sg13_hv_pmos w=560u l=2u ng=32 $ 3.5:1, the cb replica covers the emitter resistors' drop
+XMP6c ib_cb pcf d6 vdd sg13_hv_pmos w=280u l=1u ng=16 $ 3.5:1
 
 * bleed sink
 * the bleed gate line sits near 0.45 v at slow_hot, 0.37 v in the worst sample, where a cascoded
 * nmos sink is in triode, so the sink is an npn mirror, within 1 % of its current down to
 * 0.13 v of collector-emitter at 85 c
-XMP7 d7 pbf vdd vdd sg13_hv_pmos w=160u l=2u ng=16 $ 1:1
-XMP7c sb pcf d7 vdd sg13_hv_pmos w=80u l=1u ng=8 $ 1:1
+XMP7 d7 pbf vdd vdd sg13_hv_pmos w=120u l=2u ng=16 $ 0.75:1, bleed 1.5 mA so the quad keeps 2.4 mA
+XMP7c sb pcf d7 vdd sg13_hv_pmos w=60u l=1u ng=8 $ 0.75:1
 XQs1a sb sb es1 vss npn13G2 Nx=1 $ four units a side average the area draws
 XQs1b sb sb es1 vss npn13G2 Nx=1
 XQs1c sb sb es1 vss npn13G2 Nx=1

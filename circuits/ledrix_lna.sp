@@ -110,8 +110,8 @@ Xcb2 ib2 vss cap_cmim w=26u l=26u $ 1 pF, quiets the tail base
 * stage 2 transconductor
 Xq3p out_p n1p e3p vss npn13G2 Nx=4 $ 1.9 mA, collector current is the output
 Xq3n out_n n1n e3n vss npn13G2 Nx=4 $ side n
-Xre3p e3p tail vss rppd w=3u l=2.74u $ 260 ohm, 3.6 mS per side
-Xre3n e3n tail vss rppd w=3u l=2.74u $ 260 ohm, side n
+Xre3p e3p tail vss rppd w=3u l=1.81u $ 180 ohm, 5 mS per side, divides the mixer's noise by 1.9
+Xre3n e3n tail vss rppd w=3u l=1.81u $ 180 ohm, side n
 Xq4 tail ib2 e4 vss npn13G2 Nx=8 $ shared tail, so its noise is common mode
 Xre4 e4 vss vss rppd w=10u l=0.88u $ 30 ohm
 

@@ -19,10 +19,10 @@ Xqp out_n in_p tail vss npn13G2 Nx=3 $ near peak ft at the full tail
 Xqn out_p in_n tail vss npn13G2 Nx=3 $ near peak ft at the full tail
 
 * loads
-Xrdrop vdd top vss rppd w=8e-6 l=3.58e-6 $ 125 ohm, output level 0.85 V below vdd
+Xrdrop vdd top vss rppd w=8e-6 l=3.24e-6 $ 114 ohm, output level 0.85 V below vdd with the larger loads
 Xctop top vdd cap_cmim w=26e-6 l=26e-6 $ 1 pF, shunts the 2f common-mode current
-Xrlp top midp vss rppd w=4e-6 l=0.834e-6 $ 72 ohm, lo amplitude near 0.25 V
-Xrln top midn vss rppd w=4e-6 l=0.834e-6 $ 72 ohm, lo amplitude near 0.25 V
+Xrlp top midp vss rppd w=4e-6 l=1.179e-6 $ 94 ohm, lo amplitude near 0.28 V, shorter quad transition
+Xrln top midn vss rppd w=4e-6 l=1.179e-6 $ 94 ohm, side n
 Xlp midp out_p ledrix_coil l=100p $ shunt peaking, flat amplitude to 18 GHz
 Xln midn out_n ledrix_coil l=100p $ shunt peaking, flat amplitude to 18 GHz
 

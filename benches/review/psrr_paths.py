@@ -9,6 +9,7 @@ transfer that the psrr bench reads.
 """
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -22,7 +23,7 @@ from psrr_post import worst_rejection_db
 from spectrum import MeasurementError, read_record
 
 PATHS = {
-    "stage1_loads": ("ledrix", r"xlpeak_[pn]$"),
+    "stage1_loads": ("ledrix", r"x(lpeak_[pn]|rs1)$"),
     "cascode_bias": ("ledrix_lna", r"xrc1$"),
     "stage2_loads": ("ledrix_lna", r"xrla[pn]$"),
     "bleed": ("ledrix_mixer_core", r"x[mrc]_bl"),
@@ -78,6 +79,8 @@ def moved_fixture(folder, paths=PATHS):
 
 
 def deck_body(paths):
+    # the fixture's default comes after the header's gain state and would override it
+    gain_state = float(os.environ.get("SIGNOFF_GAIN_STATE", 0))
     sources = "\n".join(f"Vpath_{name} vdd_{name} vdd_chip dc 0 ac {{ac_{name}}}" for name in paths)
     parameters = " ".join(f"ac_{name}=0" for name in paths)
     runs = [("total", "sup_ac")] + [(name, f"ac_{name}") for name in paths]
@@ -99,6 +102,7 @@ alterparam {parameter} = 0""")
 .param {parameters}
 {sources}
 .control
+alterparam gain_state = {gain_state:g}
 alterparam sup_ac = 0
 alterparam r_lo = 1e12
 reset
