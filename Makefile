@@ -2,7 +2,7 @@ CONFIG := signoff/ledrix.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level level-powerup crossings lo-drive cg-sweep bleed-headroom clean layout layout-png gain-states low-gain idd-states gain-change logic flow flow-png gain-change-rf two-tone model-params switch-noise quad-current
+.PHONY: all deps cg test bench model signoff plots lna-drive psrr-paths worst-seed blocks level level-powerup crossings lo-drive cg-sweep bleed-headroom clean layout layout-png gain-states low-gain idd-states gain-change logic flow flow-png gain-change-rf two-tone model-params switch-noise quad-current psrr-spread
 
 all: test cg
 
@@ -58,6 +58,13 @@ REVIEW := benches/review/review.toml
 # by device name, so on the schematic core
 psrr-paths:
 	signoff sim $(REVIEW) psrr_paths --corner $(CORNER) --samples 20 -j 4 --schematic --at gain_state=0,4
+
+# supply rejection at three times the rms ripple gain of the psrr row's samples, by corner, from a
+# sign-off run's folder, e.g. make psrr-spread RUN=/path/to/clone/build/signoff/ledrix
+RUN ?= build/signoff/ledrix
+
+psrr-spread:
+	$(PYTHON) benches/review/psrr_spread.py $(RUN)/spec/values.csv
 
 # p1db and vce on every seed of the psrr row, so on its worst one too
 worst-seed: layout

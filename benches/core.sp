@@ -7,15 +7,15 @@ ledrix_mixer_core alone: conversion transimpedance at 10 GHz
 * 0.42 mA is the lna's short-circuit output current at -30 dBm, differential
 .param irf_diff=0.42m
 * lo buffer output level and amplitude a side, as lobuf_block gives them at 10 GHz
-.param lo_level={vdd-0.85} lo_side=0.25
+.param lo_level={vdd-0.85} lo_side=0.28
 
 * supply
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.2
 
 * bias currents as the bias cell gives them, ptat
-Bcb 0 vb_cb i={200u*(temper+273.15)/300.15}
-Bbleed vb_bleed 0 i={100u*(temper+273.15)/300.15}
+Bcb 0 vb_cb i={350u*(temper+273.15)/300.15}
+Bbleed vb_bleed 0 i={75u*(temper+273.15)/300.15}
 
 * lna stage 2 output as a norton source
 * The collector shows 8.7 kohm in parallel with 16 fF at 10 GHz in differential
@@ -33,17 +33,21 @@ Irf_n isrc_n 0 dc 1.9m sin(1.9m {irf_diff/2} {f_rf} 0 0 180)
 Vrf_p lna_p isrc_p 0
 Vrf_n lna_n isrc_n 0
 
-* coupling into the cb emitters and the emitter coils
+* coupling into the cb emitters, and the emitter coils with their resistors
 Xcc_p lna_p e_p cap_cmim w=36.5u l=36.5u
 Xcc_n lna_n e_n cap_cmim w=36.5u l=36.5u
-Xle_p e_p 0 ledrix_coil l=2n
-Xle_n e_n 0 ledrix_coil l=2n
+Xle_p e_p le_p ledrix_coil l=2n
+Xle_n e_n le_n ledrix_coil l=2n
+Xrle_p le_p 0 0 rppd w=10u l=0.88u
+Xcle_p le_p 0 cap_cmim w=58u l=58u m=2
+Xrle_n le_n 0 0 rppd w=10u l=0.88u
+Xcle_n le_n 0 cap_cmim w=58u l=58u m=2
 
-* lo buffer output: level, 72 ohm rppd load and 100 pH peaking coil a side
+* lo buffer output: level, 94 ohm rppd load and 100 pH peaking coil a side
 Vlo_p lot_p 0 dc {lo_level} sin({lo_level} {lo_side} {f_lo} 0 0 0)
 Vlo_n lot_n 0 dc {lo_level} sin({lo_level} {lo_side} {f_lo} 0 0 180)
-Xrlo_p lot_p lom_p 0 rppd w=4u l=0.834u
-Xrlo_n lot_n lom_n 0 rppd w=4u l=0.834u
+Xrlo_p lot_p lom_p 0 rppd w=4u l=1.179u
+Xrlo_n lot_n lom_n 0 rppd w=4u l=1.179u
 Xllo_p lom_p lo_p ledrix_coil l=100p
 Xllo_n lom_n lo_n ledrix_coil l=100p
 

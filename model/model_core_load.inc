@@ -11,8 +11,12 @@ Ibleed vb_bleed 0 dc {i_bleed}
 
 Xcc_p lna_p e_p cap_cmim w=36.5u l=36.5u
 Xcc_n lna_n e_n cap_cmim w=36.5u l=36.5u
-Xle_p e_p 0 ledrix_coil l=2n
-Xle_n e_n 0 ledrix_coil l=2n
+Xle_p e_p le_p ledrix_coil l=2n
+Xle_n e_n le_n ledrix_coil l=2n
+Xrle_p le_p 0 0 rppd w=10u l=0.88u
+Xcle_p le_p 0 cap_cmim w=58u l=58u m=2
+Xrle_n le_n 0 0 rppd w=10u l=0.88u
+Xcle_n le_n 0 cap_cmim w=58u l=58u m=2
 
 * current into the core's emitter pins
 Vie_p e_p ce_p 0

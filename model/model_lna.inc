@@ -11,8 +11,8 @@
 * emitters read the same either way at slow_cold.
 Vlo_p lot_p 0 dc {lo_level+lo_hold}
 Vlo_n lot_n 0 dc {lo_level-lo_hold}
-Xrlo_p lot_p lom_p 0 rppd w=4u l=0.834u
-Xrlo_n lot_n lom_n 0 rppd w=4u l=0.834u
+Xrlo_p lot_p lom_p 0 rppd w=4u l=1.179u
+Xrlo_n lot_n lom_n 0 rppd w=4u l=1.179u
 Xllo_p lom_p lo_p ledrix_coil l=100p
 Xllo_n lom_n lo_n ledrix_coil l=100p
 
@@ -38,8 +38,10 @@ Xlna b1_p b1_n pk_p pk_n mid_p mid_n lna_p lna_n vdd 0 ib1 ib2 g0 g1 g2 g3 ledri
 
 * the lna's coils, as at the top level
 Xlin rf_p b1_p rf_n b1_n ledrix_coil_pair l_dm=0.3n l_cm=0.2n
-Xlpeak_p pk_p vdd ledrix_coil l=0.8n
-Xlpeak_n pk_n vdd ledrix_coil l=0.8n
+Xlpeak_p pk_p vdd_s1 ledrix_coil l=0.8n
+Xlpeak_n pk_n vdd_s1 ledrix_coil l=0.8n
+Xrs1 vdd vdd_s1 0 rppd w=20u l=1.27u
+Xcs1 vdd_s1 0 cap_cmim w=73u l=73u m=15
 Xlload_p mid_p lna_p ledrix_coil l=5n
 Xlload_n mid_n lna_n ledrix_coil l=5n
 Xwires lna_p lna_n e_p e_n lo_p lo_n if_p if_n rf_p rf_n b1_p b1_n pk_p pk_n mid_p mid_n 0 ledrix_wires

@@ -28,16 +28,22 @@ Xlna b1p b1n pkp pkn midp midn out_p out_n vdd 0 ib1 ib2 g0 g1 g2 g3 ledrix_lna
 
 * the lna's coils, as at the top level
 Xlin in_p b1p in_n b1n ledrix_coil_pair l_dm=0.3n l_cm=0.2n
-Xlpeak_p pkp vdd ledrix_coil l=0.8n
-Xlpeak_n pkn vdd ledrix_coil l=0.8n
+Xlpeak_p pkp vdd_s1 ledrix_coil l=0.8n
+Xlpeak_n pkn vdd_s1 ledrix_coil l=0.8n
+Xrs1 vdd vdd_s1 0 rppd w=20u l=1.27u
+Xcs1 vdd_s1 0 cap_cmim w=73u l=73u m=15
 Xlload_p midp out_p ledrix_coil l=5n
 Xlload_n midn out_n ledrix_coil l=5n
 
-* coupling capacitors and emitter coils
+* coupling capacitors, and emitter coils with their resistors
 Xccp out_p ep cap_cmim w=36.5u l=36.5u
 Xccn out_n en cap_cmim w=36.5u l=36.5u
-Xlp ep 0 ledrix_coil l=2n
-Xln en 0 ledrix_coil l=2n
+Xlp ep lep ledrix_coil l=2n
+Xln en len ledrix_coil l=2n
+Xrlp lep 0 0 rppd w=10u l=0.88u
+Xclp lep 0 cap_cmim w=58u l=58u m=2
+Xrln len 0 0 rppd w=10u l=0.88u
+Xcln len 0 cap_cmim w=58u l=58u m=2
 
 * common-base pair, 4 x Nx 2 per side, read through the sense sources
 Vep ep ecbp 0
@@ -58,7 +64,8 @@ Xrep1 rep_b rep_b rep_e 0 npn13G2 Nx=2
 Xrep2 rep_b rep_b rep_e 0 npn13G2 Nx=2
 Xrep3 rep_b rep_b rep_e 0 npn13G2 Nx=2
 Xrep4 rep_b rep_b rep_e 0 npn13G2 Nx=2
-Xlrep rep_e 0 ledrix_coil l=2n
+Xlrep rep_e lrep ledrix_coil l=2n
+Xrrep lrep 0 0 rppd w=10u l=0.88u
 Ebcb bcb_drive 0 rep_b 0 1
 Rbcb bcb_drive vbcb 1
 Cbcb vbcb 0 10n
