@@ -98,25 +98,28 @@ ledrix_lna         schematic   Stage 1: pseudo-differential common-emitter npn13
                                for cross steering, 142 ohm loads with 0.8 nH shunt peaking at their
                                supply end, and 480 ohm shunt feedback AC-coupled at both ends with four
                                NMOS-switched segments in parallel, 3.1 mA a side, about x8.2 from the pin
-                               in full gain. Stage 2: degenerated pair (260 ohm a side) on a shared tail,
-                               1.9 mA a side, loaded by 5 nH coils from an RC-filtered node. Every coil
-                               sits at the top level, with a port of the LNA at each terminal.
+                               in full gain. Stage 2: degenerated pair (180 ohm a side, 5.0 mS) on a
+                               shared tail, 1.9 mA a side, loaded by 5 nH coils from an RC-filtered
+                               node. Every coil sits at the top level, with a port of the LNA at each
+                               terminal. The stage 1 loads take their supply through a 20 ohm and
+                               120 pF filter at the top level.
 ledrix_mixer_core  drawn       Common-base pair (four Nx 2 instances a side, 4 mA a side) with its
                                replica and a two-pole base filter, quad (two Nx 2 instances a device),
                                PMOS bleed with rppd source degeneration, replica and a 5 pF gate
-                               capacitor to vdd (2 mA a side), each bleed device and the replica in a
-                               well tied to its source, 400 ohm rppd IF loads and 0.5 pF shunt
-                               capacitors to vdd.
+                               capacitor to vdd (1.5 mA a side, so the quad carries 2.4 mA a side),
+                               each bleed device and the replica in a well tied to its source, 400 ohm
+                               rppd IF loads and 0.5 pF shunt capacitors to vdd. The emitter coils at
+                               the top level return to vss through 30 ohm each, bypassed by 10 pF.
 ledrix_level       schematic   1.2 V to 2.5 V level shifter of one gain bit: input inverter on vdd_logic,
                                cross-coupled sg13_hv PMOS latch set by NMOS pull-downs, output inverter
                                on vdd, and a skewed latch on vdd that holds full gain while vdd_logic is
                                absent. No DC current once settled.
 ledrix_lobuf       schematic   50 ohm plus 50 ohm termination to an internal common-mode node, one pair
-                               (Nx 3 each) on a 5.9 mA tail mirrored from the PTAT current, 72 ohm loads
-                               with 100 pH peaking coils under a 125 ohm level-setting drop.
+                               (Nx 3 each) on a 5.9 mA tail mirrored from the PTAT current, 94 ohm loads
+                               with 100 pH peaking coils under a 114 ohm level-setting drop.
 ledrix_bias        schematic   PTAT core (2 against 16 npn13G2 units), cascoded sg13_hv PMOS mirrors whose
                                output gates are filtered to vdd at 0.3 MHz, start-up, outputs of 100 uA
-                               (LNA stages, LO buffer) and 200 uA (common-base replica), and a 100 uA
+                               (LNA stages, LO buffer) and 350 uA (common-base replica), and a 75 uA
                                npn13G2 mirror sink for the bleed replica.
 ledrix_coil        model       Lumped coil, L in series with R = 2 pi (10 GHz) L / 10.
 ledrix_coil_pair   model       Coupled pair of lumped coils for a differential path, set by its
