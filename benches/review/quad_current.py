@@ -1,7 +1,6 @@
 """Switching quad's current a side against stage 2's peak signal current, from one transient at -18 dBm."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import ngspice_run
 from spectrum import MeasurementError, read_record, window_mean
+from vce import npn_terminals
 
-DEVICE = re.compile(r"^\s*\d+\s*:\s*(q\.\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+(\S+)", re.MULTILINE)
 CORE = "q.xdut.xcore."
 IF_NETS = ("if_p", "if_n")
 # the cb pair's emitters, which stage 2 drives through the coupling capacitors
@@ -23,12 +22,6 @@ RF_DBM = -18
 WINDOW = (5e-9, 25e-9)
 
 
-def npn_terminals(listing):
-    """(device, collector, emitter) of each npn13G2 in an expanded ngspice listing."""
-    return [(name, collector, emitter) for name, collector, _, emitter, model in DEVICE.findall(listing.lower())
-            if "npn13g2" in model]
-
-
 def find_devices(listing):
     """Quad devices of each side (p, n) and the stage 2 pair, by their connections.
 
@@ -36,7 +29,7 @@ def find_devices(listing):
     of the core with its collector on an if net, and its side is the input of
     the cb device whose collector shares its emitter net.
     """
-    devices = npn_terminals(listing)
+    devices = npn_terminals(listing.lower())
     by_emitter = {}
     for name, collector, emitter in devices:
         if name.startswith(CORE) and collector in IF_NETS:
