@@ -9,8 +9,10 @@ first review's, cases S1 and S2 the second's. Cases W1 to W4 and X1 came from
 reading the netlists and waveforms of the first transistor cut, cases M1
 to M9 from building the model, cases G1 to G4 from the review of the
 gain-range plan, cases L1 to L5 from building the gain register and its
-co-simulation, cases A1 to A5 from the review of the gain range as built, and
-cases D1 to D5 from the review of the plan for drawing the LNA. Make targets
+co-simulation, cases A1 to A5 from the review of the gain range as built,
+cases D1 to D5 from the review of the plan for drawing the LNA, cases B1 to
+B3 from the review of the gain logic, plates and coil move as built, and cases
+N1 to N5 from the review of the plan for the noise at full gain. Make targets
 named here run outside CI, and their figures are recorded in the datasheet
 with the run that made them.
 
@@ -481,3 +483,79 @@ with the run that made them.
        held (case A1), and the README states the CI time of the last
        clean-clone run.
      - CI time in the README
+   * - B1
+     - A fresh 20-sample supply-rejection draw read 44.64 dB at fast_hot,
+       and three times the rms ripple gain 42.4 dB, under the 46 dB design
+       target though above the 40 dB row.
+     - minor
+     - ``make psrr-paths`` at fast_hot put the LO buffer first, not the
+       stage 2 feed: the common-base pair heats with its collector-emitter
+       voltage, which follows vdd through the LO level. A 30 ohm resistor
+       under each emitter coil (bypassed by 10 pF) and a 20 ohm and 120 pF
+       supply filter for the stage 1 loads bring three times the rms ripple
+       gain of the psrr row's samples to 45.09 dB or more at every corner
+       (doc/failures/psrr_self_heating.rst). The worst of 20 is 48.79 dB.
+     - psrr row (CI); ``make psrr-spread`` on its records; ``make
+       psrr-paths CORNER=fast_hot`` in states 0 and 4
+   * - B2
+     - The noise estimate read 6.91 and 7.18 dB at slow_cold and slow_hot,
+       above the 7 dB that binds only at tt.
+     - minor, no row
+     - Design target of 6.3 dB at every corner. With stage 2 at 5.0 mS the
+       estimate reads 5.12, 5.64, 6.16, 4.62 and 4.34 dB at tt, slow_cold,
+       slow_hot, fast_hot and fast_cold.
+     - noise bench at every corner (datasheet, Noise at full gain)
+   * - B3
+     - Stage 2's collector-emitter voltage fell to about 0.40 V at the peaks
+       of the -18 dBm swing, and no bench printed it.
+     - minor
+     - The vce bench prints stage 2's smallest collector-emitter voltage in
+       each gain state from 5 ns on. The stage 1 supply filter lowers stage
+       2's bases by 0.12 V, so the figure rose at every corner (0.399 to
+       0.523 V at slow_hot).
+     - vce bench, vce_stage2_min_v (CI, printed, no row)
+   * - N1
+     - A stronger stage 2 breaks the rule that each quad side carries at
+       least 1.5 times stage 2's peak current at -18 dBm on the worst of 20
+       samples at slow_cold, because the PTAT bias leaves the quad 22 %
+       less current there and the quad current is the difference of two
+       currents.
+     - serious
+     - Stage 2 is raised by 1.4 (5.0 mS at the same 1.9 mA), and the bleed
+       takes 1.5 mA, so each quad side carries 2.4 mA at tt. The emitter
+       resistors of case B1 also hold the common-base current against the
+       replica's and the pair's mismatch.
+     - ``make quad-current`` (quad current and stage 2's peak on 20 samples
+       at slow_cold, and P1dB on the same samples)
+   * - N2
+     - Stage 2 at a higher current on the same 300 ohm feed saturates, and
+       the vce bench reported only the largest voltage.
+     - serious
+     - Stage 2 keeps its 1.9 mA, so its feed keeps the 0.63 V drop, the
+       8 MHz corner and the injection budget. Its smallest voltage is
+       printed (case B3).
+     - vce bench (CI); psrr row (CI)
+   * - N3
+     - The quad-in-transition term was scaled with the quad's current, not
+       with its transconductance squared.
+     - minor
+     - Measured on the noise bench: from 2.0 to 2.4 mA a side at the same LO
+       the term rose 1.25 times (0.658 to 0.819 of the noise factor), less
+       than the square of the current (1.43). The larger LO swing (0.56 V
+       peak differential) shortens the transition and brings it to 0.693.
+     - noise bench (CI); candidate runs (doc/failures/noise_operating_point.rst)
+   * - N4
+     - The targets for P1dB, IIP3 and the lowest state conflicted.
+     - minor
+     - Targets for the whole chain at tt and full gain: P1dB at least
+       -16 dBm (reads -13.74 dBm), two-tone IIP3 at least -7 dBm (reads
+       -3.86 dBm), and the lowest state's P1dB reported (-12.89 dBm).
+     - p1db row (CI); ``make two-tone``; ``make low-gain``
+   * - N5
+     - The plan let every whole-circuit transient grow by 30 % with the
+       extracted LNA, which would take CI past its 30-minute aim.
+     - minor
+     - Open until the LNA is drawn: the cost of one whole-circuit transient
+       is to be measured with the extracted LNA before its layout key.
+     - none yet
+

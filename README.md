@@ -13,9 +13,9 @@ boundary. Every analog block is a hand-written ngspice subcircuit on the kit's
 devices.
 
 ```
-                       peaking coils to vdd     5 nH load coils      (coils at the top level)
+                 peaking coils to a filtered vdd    5 nH load coils  (coils at the top level)
                            |       |              |       |
-                    +------+-------+-- ledrix_lna +-------+---------+     coils to vss
+                    +------+-------+-- ledrix_lna +-------+---------+     coils, 30 ohm to vss
  rf_p/n --[ input --| stage 1: shunt-feedback   | stage 2: gm       |--Cc--+--e_p/n--+
  (pads)    coil   ]-| cascode, cross-steered    | shared tail       |                 |
            pair     | units, switched feedback  |                   |   ledrix_mixer_core
@@ -151,9 +151,10 @@ with the commit it ran on:
 | `make switch-noise` | the LNA feedback switches' own noise in the lowest gain state against their on-resistance, every corner |
 | `make bleed-headroom` | the bleed gate line and the sink's room above saturation at 20 samples a corner |
 | `make quad-current` | each quad side's current against stage 2's peak signal current at -18 dBm, 20 samples at slow_cold, and P1dB on the same samples |
+| `make psrr-spread RUN=DIR` | supply rejection at three times the rms ripple gain of a sign-off run's 20 psrr samples, by corner |
 | `make lna-drive GAIN_STATES=0,4` | the LNA alone at seven drive levels |
 | `make two-tone` | two tones at 10 and 10.01 GHz, -25 dBm each, on the whole circuit at tt, one 100 ns record |
-| `make psrr-paths`, `make worst-seed`, `make crossings`, `make lo-drive`, `make cg-sweep` | supply paths, the worst mismatch seed, the crossings of the ranges, the LO drive and the dense gain curve |
+| `make psrr-paths`, `make worst-seed`, `make crossings`, `make lo-drive`, `make cg-sweep` | supply paths in gain states 0 and 4, the worst mismatch seed, the crossings of the ranges, the LO drive and the dense gain curve |
 
 `make plots`, `make layout-png` and `make flow-png` redraw the datasheet's pictures;
 `make plots PLOTS="cg_sweep noise" RUN=DIR RUN_NAME=TEXT` draws some of them
