@@ -48,7 +48,7 @@ pin        function
 rf_p rf_n  RF input, 100 ohm differential, biased internally (AC-couple the source)
 lo_p lo_n  LO input, 100 ohm differential, 0 dBm, DC-coupled to an internal
            termination at about 1.5 V (AC-couple the source)
-if_p if_n  IF output, about 1.7 V DC, into the baseband input
+if_p if_n  IF output, about 1.55 V DC, into the baseband input
 g0 to g3   gain state as a thermometer code at vdd_logic levels (0000 full gain,
            0001, 0011, 0111, 1111 each 3 dB lower), static inputs
 vdd_logic  1.2 V supply of the level shifters' input side, shared with the logic
@@ -230,6 +230,201 @@ The figures on the schematic core were last taken before the gain range
 startup --schematic`` at commit 32bf130), where every gain, S11 and noise
 figure lay within 0.15 dB of the extracted core. They were not repeated on
 this LNA.
+
+Noise at full gain
+------------------
+
+Every noise source of the mixer core is a noise current at the core's
+emitters, so it reaches the input divided by the square of the LNA's output
+transconductance. Stage 2 sets that transconductance, and its degeneration is
+180 ohm a side at 1.9 mA, which gives 5.0 mS a side against 3.6 mS with the
+260 ohm of commit b7f3a99. The mixer's share of the noise factor falls by
+1.9, and stage 2's own emitter resistors count for less. Three changes
+outside the LNA go with it.
+
+- The bleed takes 1.5 mA of each side's 4 mA (a 75 uA replica), so each quad
+  side carries 2.4 mA at tt and stays above 1.5 times stage 2's larger peak
+  current on the worst sample at slow_cold (see Quad current).
+- The LO buffer's loads are 94 ohm under a 114 ohm drop, which keeps the LO
+  level 0.85 V below vdd and raises the LO at the quad bases from 0.46 to
+  0.56 V peak differential at tt. The quad spends 0.118 of each period in
+  transition instead of 0.144.
+- The stage 1 loads take their supply through 20 ohm and 120 pF, and each
+  emitter coil returns to vss through 30 ohm bypassed by 10 pF. Both hold the
+  supply rejection with the larger gain (see Supply rejection).
+
+The noise factor at tt, full gain, by term (noise bench, extracted core; the
+circuits of commit b7f3a99 from a run of the bench on them, the design from
+the run named under Results):
+
+=================================================  ===========  ===========
+term                                               b7f3a99      this design
+=================================================  ===========  ===========
+source                                             1.00         1.00
+LNA (ledrix_lna)                                   1.24         1.15
+of which stage 2's emitter resistors               0.27         0.19
+of which stage 2's devices                         0.06         0.06
+input coil pair and load coils                     0.06         0.05
+quad in transition                                 1.27         0.69
+IF loads                                           0.28         0.14
+bleed                                              0.23         0.11
+core resistors                                     0.08         0.04
+emitter coils with their resistors                 0.07         0.04
+common-base pair                                   0.06         0.03
+total                                              4.29         3.25
+DSB estimate (dB)                                  6.32         5.12
+=================================================  ===========  ===========
+
+The input devices (0.62) and the feedback resistors (0.18) make most of the
+rest of the LNA's share, and stage 2 does not change them. At the other
+corners the estimate reads 5.64, 6.16, 4.62 and 4.34 dB at slow_cold,
+slow_hot, fast_hot and fast_cold, against 6.91, 7.18, 5.76 and 5.54 dB
+before (``signoff sim signoff/ledrix.toml noise`` at every corner on the
+circuits of commit ba990bc and of commit b7f3a99).
+
+Operating point
+~~~~~~~~~~~~~~~
+
+The operating point was chosen from the noise, p1db and idd benches at tt on
+copies of the circuits, each step with its failure in
+doc/failures/noise_operating_point.rst. The gain is the p1db bench's at
+-30 dBm. Every candidate runs on the extracted core except the last, whose
+core would have to be redrawn.
+
+=========================================================  =====  ======  =====  =====
+candidate                                                  noise  P1dB    idd    gain
+                                                           (dB)   (dBm)   (mA)   (dB)
+=========================================================  =====  ======  =====  =====
+commit b7f3a99                                             6.32   -11.47  24.71  12.24
+stage 2 at 180 ohm                                         5.09   -13.84  24.73  15.09
+and the bleed at 1.6 mA                                    5.29   -13.46  24.69  15.12
+and 94 ohm LO buffer loads                                 5.09   -13.54  24.70  15.11
+and the bleed at 1.5 mA                                    5.13   -13.49  24.69  15.11
+and the supply filter and emitter resistors (the design)   5.12   -13.74  24.71  15.10
+stage 2 doubled, quad at 3.5 mA, 222 ohm IF loads          4.80   -11.36  31.79  15.15
+(schematic core)
+=========================================================  =====  ======  =====  =====
+
+Stage 2 at 180 ohm alone breaks the quad-current rule at slow_cold, and the
+bleed at 1.6 mA misses the 5.2 dB design target. Stage 2 doubled is quieter
+and compresses later, but its 222 ohm IF loads take the core's own row to
+92.9 ohm (core bench on the schematic core at tt, against 100 ohm), and it
+costs 7.1 mA and a redrawn core.
+
+Full and lowest gain
+~~~~~~~~~~~~~~~~~~~~
+
+At tt (extracted core):
+
+===========================================  ===========  ===========
+figure                                       state 0      state 4
+===========================================  ===========  ===========
+conversion gain at 10 GHz (dB)               15.10        1.41
+DSB noise figure estimate (dB)               5.12         16.10
+input P1dB at 10 GHz (dBm)                   -13.74       -12.89
+two-tone IIP3, -25 dBm a tone (dBm)          -3.86        -3.90
+===========================================  ===========  ===========
+
+State 0 is the run named under Results. The state 4 noise and P1dB come
+from ``make low-gain`` and both IIP3 figures from ``signoff sim
+benches/review/review.toml two_tone --corner tt --at gain_state=0,4``, all on
+the circuits of commit ba990bc. P1dB in full gain falls from -11.47 to
+-13.74 dBm as the gain rises by 2.86 dB, and state 4's falls from -12.11
+to -12.89 dBm.
+
+Quad current
+~~~~~~~~~~~~
+
+Each quad side must carry at least 1.5 times stage 2's peak signal current
+at -18 dBm on the worst of 20 mismatch samples at slow_cold. ``make
+quad-current`` runs one whole-circuit transient a sample (benches/review/
+quad_current.py) and prints each side's mean current over two IF periods,
+stage 2's peak signal current and their ratio, then the p1db bench on the
+same 20 samples. On the circuits of commit ba990bc (extracted core):
+
+===========================  ================  ================
+figure at slow_cold          worst of 20       sample
+===========================  ================  ================
+quad ratio                   1.60              20
+smaller quad side (mA)       1.61              20
+stage 2 peak (mA)            1.00              20
+input P1dB (dBm)             PLACEHOLDER_P1DB  PLACEHOLDER_SMP
+===========================  ================  ================
+
+The quad sides' means lie between 1.60 and 2.03 mA (sigma 0.11 mA), against
+1.26 to 1.92 mA (sigma about 0.16 mA) on the circuits of commit b7f3a99,
+whose worst ratio was 1.71 with stage 2 at 0.74 mA. The emitter resistors
+hold the common-base current against the replica's and the pair's mismatch.
+In every sample each side's instantaneous current dips to 0.06 to 0.07 mA
+(quad_min_inst_ma). A nominal run of the bench at slow_cold on the circuits
+of commit b7f3a99 found a 0.44 mA part of each side's current at twice the LO
+frequency besides the 10 GHz signal. The rule counts the mean.
+
+Stage 2 headroom
+~~~~~~~~~~~~~~~~
+
+The vce bench prints stage 2's smallest collector-emitter voltage with the
+-18 dBm swing, read from 5 ns on in gain states 0 and 4 at 2.625 V. The
+stage 1 supply filter lowers stage 2's bases by 0.12 V and its collectors
+keep their feed, so the figure rose at every corner (vce bench of the run
+named under Results; the circuits of commit b7f3a99 from the same bench at
+every corner).
+
+==========  ===========  ===========
+corner      b7f3a99 (V)  design (V)
+==========  ===========  ===========
+tt          0.487        0.617
+slow_cold   0.595        0.696
+slow_hot    0.399        0.523
+fast_hot    0.413        0.578
+fast_cold   0.610        0.734
+==========  ===========  ===========
+
+Stage 2's feed is unchanged at 1.9 mA a side, so it keeps its 0.63 V drop
+with the load coil, its 8 MHz corner and its injection budget, and the IP
+area adds only the new capacitors (see Area).
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The design target is 45 dB at three times the rms ripple gain of the psrr
+row's 20 samples at every corner (``make psrr-spread`` on the run's
+records). The row itself stays at 40 dB on the worst sample.
+
+==========  ===========  ===========  ===========  ===========
+corner      b7f3a99      b7f3a99      design       design
+            3 x rms      worst        3 x rms      worst
+            (dB)         (dB)         (dB)         (dB)
+==========  ===========  ===========  ===========  ===========
+tt          46.20        52.39        46.60        50.70
+slow_cold   46.61        52.61        47.71        52.66
+slow_hot    47.03        53.26        47.19        51.27
+fast_hot    44.36        49.21        45.09        48.79
+fast_cold   45.27        50.97        46.46        51.10
+==========  ===========  ===========  ===========  ===========
+
+The b7f3a99 columns come from the psrr bench on those circuits with the
+psrr row's samples, whose worst values equal the project's record. fast_hot
+keeps the least margin, 0.09 dB. ``make psrr-paths CORNER=fast_hot`` on the
+circuits of commit ba990bc (schematic core) prints each path's rejection
+over 20 samples in gain states 0 and 4:
+
+=============================================  =================  =================  =================
+path (schematic, fast_hot, worst of 20)        b7f3a99, state 0   state 0            state 4
+=============================================  =================  =================  =================
+all paths together                             50.01              51.99              51.28
+LO buffer                                      51.45              51.31              51.31
+stage 1 loads and their filter                 57.71              58.80              56.32
+IF loads and shunt capacitors                  61.66              58.91              58.91
+bias cell                                      57.84              63.43              63.44
+bleed                                          60.80              63.07              63.07
+stage 2 loads                                  66.48              64.91              64.91
+stage 1 cascode bias divider                   84.82              79.09              61.23
+=============================================  =================  =================  =================
+
+The LO buffer leads, not the stage 2 feed. Its ripple moves the LO level and
+with it the common-base collectors, and the common-base devices' own heating
+turns that into current from 1 to 10 MHz (doc/failures/psrr_self_heating.rst).
 
 Gain control
 ------------
@@ -985,9 +1180,11 @@ LVS match and one row of its own, the conversion transimpedance at 10 GHz
 (benches/core.sp). The core is fed at its emitters through the coupling
 capacitors and coils by a Norton source with the LNA's output impedance
 (its 5 nH load coil, and 8.7 kohm with 16 fF a side, from an .ac run of the
-LNA alone at tt), and the LO comes through the buffer's 72 ohm load and
-100 pH coil at its level and amplitude. The IF drives the baseband input and
-the IF pads. The figure is the differential IF amplitude over the
+LNA alone at tt), and the LO comes through the buffer's 94 ohm load and
+100 pH coil at its level and amplitude (0.28 V a side). The emitter coils
+return to vss through their 30 ohm resistors and 10 pF bypass, and the
+common-base and bleed references are the bias cell's 350 and 75 uA, PTAT.
+The IF drives the baseband input and the IF pads. The figure is the differential IF amplitude over the
 differential source current.
 
 The row's limit follows from the conversion-gain budget. At each corner the
