@@ -342,14 +342,18 @@ quad_current.py) and prints each side's mean current over two IF periods,
 stage 2's peak signal current and their ratio, then the p1db bench on the
 same 20 samples. On the circuits of commit ba990bc (extracted core):
 
-===========================  ================  ================
-figure at slow_cold          worst of 20       sample
-===========================  ================  ================
-quad ratio                   1.60              20
-smaller quad side (mA)       1.61              20
-stage 2 peak (mA)            1.00              20
-input P1dB (dBm)             PLACEHOLDER_P1DB  PLACEHOLDER_SMP
-===========================  ================  ================
+===========================  ==============  ========================
+figure at slow_cold          sample 20       20 samples
+===========================  ==============  ========================
+quad ratio (rule 1.5)        1.60            1.60 to 1.99
+smaller quad side (mA)       1.61            1.60 to 2.03
+stage 2 peak (mA)            1.00            0.91 to 1.13
+input P1dB (dBm)             -15.83          -15.98 (sample 9) to -15.42
+===========================  ==============  ========================
+
+Sample 20 has the smallest ratio, and its P1dB meets the design target of
+-17.5 dBm at slow_cold on the worst sample. The nominal run reads
+-15.68 dBm.
 
 The quad sides' means lie between 1.60 and 2.03 mA (sigma 0.11 mA), against
 1.26 to 1.92 mA (sigma about 0.16 mA) on the circuits of commit b7f3a99,
