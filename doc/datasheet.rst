@@ -991,19 +991,21 @@ core's device area known, so that agreement is not an independent check.
 ===========================================  ==============
 block                                        estimate (um2)
 ===========================================  ==============
-ledrix_lna                                   201819
-ledrix_bias                                  40463
+ledrix_lna                                   201808
+ledrix_bias                                  41721
 ledrix_lobuf                                 23702
 ledrix_mixer_core (drawn: 30258)             31029
 ledrix_level, four                           1196
-top level (capacitors and every coil)        193629
+top level (capacitors and every coil)        380497
 pads, 13                                     130000
-total, an estimate                           621838
+total, an estimate                           809954
 ===========================================  ==============
 
 Every coil is counted in the top level's row. The LNA's two 64 pF stage 2
-filter capacitors and the two 5 nH load coils take about 46 % of the total
-(286000 um2). The input coils are one coupled pair with one footprint in
+filter capacitors and the two 5 nH load coils take about 35 % of the total
+(286000 um2). The stage 1 loads' 120 pF supply filter and the emitter
+resistors' two 10 pF bypass capacitors added about 187000 um2 to the top
+level, and the resized reference mirrors 1258 um2 to the bias cell. The input coils are one coupled pair with one footprint in
 place of two, and the level shifters' power-up latches added 452 um2 in all.
 The gain range added about
 50000 um2 to the LNA (the series input and shunt peaking coils, the feedback
@@ -1357,8 +1359,9 @@ the bleed wells. A second draw there before both, ``signoff sim
 signoff/ledrix.toml psrr --corner fast_hot --samples 20 --seed 11`` at
 commit 7f842f0 (extracted), read 47.30 to 60.55 dB.
 
-The path run below is from before the gain range and was not repeated.
-``make psrr-paths CORNER=fast_hot`` on the circuits of commit 7f842f0 moves the vdd
+The path run below is from before the gain range. Its run on the present
+circuits, in gain states 0 and 4, is under Noise at full gain (Supply
+rejection). ``make psrr-paths CORNER=fast_hot`` on the circuits of commit 7f842f0 moves the vdd
 connections of one path at a time onto a supply node of its own and prints
 each path's rejection over 20 samples. It finds the paths by device name, so
 it runs on the schematic core. At fast_hot the LO buffer now leads, because
@@ -1460,6 +1463,30 @@ No block stopped working and no row was missed. The lowest gain, 10.23 dB,
 is at slow devices with bcs passives, 0.35 dB under slow_hot, and the core's
 transimpedance there (113.8 ohm) stays above its own row.
 
+With stage 2 at 5.0 mS, the 1.5 mA bleed, the larger LO swing, the stage 1
+supply filter and the emitter resistors, ``make crossings`` ran again on the
+circuits of commit ba990bc (extracted core). Every block, the gain, S11 in
+every state and the 2.625 V collector-emitter bench ran at the six corners.
+
+==========================  ========  ======  =======  ==========  =======  =====  ======  =======  =======
+corner                      start-up  LNA gm  LNA S11  LO a side   core zt  gain   S11     Vce max  stage 2
+                            (us)      (mS)    (dB)     10 GHz (V)  (ohm)    (dB)   (dB)    (V)      Vce (V)
+==========================  ========  ======  =======  ==========  =======  =====  ======  =======  =======
+slow_cold                   1.87      37.2    -20.4    0.324       135.8    14.43  -14.05  1.437    0.696
+fast_hot_low                0.18      44.9    -17.7    0.280       126.9    15.75  -14.37  1.189    0.578
+slow_devices_fast_passives  0.69      32.8    -20.4    0.253       122.2    13.63  -18.95  1.279    0.546
+fast_devices_slow_passives  1.45      50.3    -15.5    0.339       140.0    16.20  -15.35  1.406    0.706
+slow_mos_fast_hbt           1.77      50.2    -15.9    0.339       139.9    16.22  -15.49  1.406    0.707
+fast_mos_slow_hbt           0         33.0    -20.7    0.251       122.6    13.66  -19.09  1.278    0.546
+==========================  ========  ======  =======  ==========  =======  =====  ======  =======  =======
+
+S11 is the worst of the five gain states, and the LO amplitude a side is the
+LO buffer's alone at 10 GHz (lobuf_block). No block stopped working and no row was
+missed. The lowest gain, 13.63 dB, and the lowest transimpedance, 122.2 ohm,
+are again at slow devices with bcs passives. The largest collector-emitter
+voltage is now on the LO buffer's pair (1.437 V at slow_cold), whose swing
+grew with its 94 ohm loads.
+
 LO drive
 ~~~~~~~~
 
@@ -1504,14 +1531,28 @@ Open items
 ----------
 
 signoff/pending lists what is not met or not built, with its reason, and CI
-prints it. At this revision it holds one row:
+prints it. At this revision it is empty. Every row of the specification, the
+gain register's and the 5.5 dB noise stretch row included, is built and met.
 
-- nf_stretch: the DSB noise estimate reads 6.32 dB at tt in full gain against
-  the stretch row's 5.5 dB. The quad in transition and the LNA take 1.27 and
-  1.24 of the noise factor.
+One design target of the noise plan is missed by a small amount. The model's
+IIP3 (-4.90 dBm at tt) lies 1.04 dB under the transistors' two-tone figure at
+-25 dBm a tone (-3.86 dBm), against a target of 1 dB, and 0.96 dB under their
+figure at -30 dBm a tone (-3.94 dBm). The model takes its intercept from its
+own records at -40 and -30 dBm a tone. Its laws are fitted to single-tone
+compression, and they now give more third-order product than the LNA and the
+core make. The model was not refitted for this. Both two-tone runs are
+``signoff sim benches/review/review.toml two_tone --corner tt`` on the
+circuits of commit ba990bc (the second with ``--at tone_dbm=-30``), and the
+model's figure is the model bench's at tt.
 
-Every other row of the specification, the gain register's included, is
-built and met.
+These margins are thin and kept in view: the supply rejection at three times
+the rms ripple gain at fast_hot (0.09 dB over 45 dB), the largest
+collector-emitter voltage on the LO buffer's pair at slow_cold (1.437 V
+against the 1.45 V design target), and the common-base pair's 0.50 V of
+collector-emitter voltage at slow_hot with the emitter resistors' 0.12 V
+(0.66 V before). Each change of the netlist redraws the mismatch samples,
+because the order of the devices sets each one's draw, so the psrr row's
+samples and their three-rms figure move with every change of the circuits.
 
 The input coil pair's coupling is an estimate. The match needs 0.3 nH to the
 differential signal, and the common-mode phase margin needs 0.2 nH or less
@@ -1522,7 +1563,10 @@ models, and no coil is drawn or extracted.
 The MIM bottom plates, the coil leads and the LNA's wire loads are
 estimates until the LNA and the top level are drawn. The drawing's own cases
 from the design review (p and n tracks kept apart, sizes taken from the
-netlist) are open until then.
+netlist, the cost of the extracted LNA) are open until then. The new
+top-level nets (the stage 1 loads' filtered supply and the emitter coils'
+lower ends) are held at RF ground by 120 pF and 10 pF, so they carry no wire
+estimate.
 
 The core bench (benches/core.sp, the row of the drawn core) still drives the
 quad from a sine at the LO buffer's typical level and amplitude. In the
@@ -1532,13 +1576,3 @@ likely low by about as much. The row is met with 25 ohm or more to spare,
 and the bench was not changed here. It also leaves out the emitter-side
 plates of the coupling capacitors (14.3 fF a side against the emitters'
 11 ohm).
-
-The worst supply-rejection sample moved from 49.81 dB (fast_hot, sample 17)
-to 49.21 dB (fast_hot, sample 13). Sample by sample the values do not follow
-the earlier ones (sample 17 now reads 57.64 dB), and the mean of the 20
-samples at fast_hot is 55.14 dB against 54.55 dB before, which points to a
-new draw of the mismatch rather than a new path. The psrr bench at fast_hot
-on commit a12ba13 with only the new level shifters in place read a worst of
-49.19 dB (sample 7), and its samples were reshuffled in the same way (sample
-17 read 60.23 dB), so the added devices change which draw each device
-receives for a given seed. A run that holds the old draw was not made.

@@ -126,8 +126,8 @@ echo "bias i_bleed = $&bleed"
 let lo = i(vi_lo)
 echo "bias i_lo = $&lo"
 .endc"""
-# the bias cell's outputs at tt are 100, 100, 200, 100 and 100 uA
-BIAS_NOMINAL_A = {"i_lna1": 100e-6, "i_lna2": 100e-6, "i_cb": 200e-6, "i_bleed": 100e-6, "i_lo": 100e-6}
+# the bias cell's outputs at tt are 100, 100, 350, 75 and 100 uA
+BIAS_NOMINAL_A = {"i_lna1": 100e-6, "i_lna2": 100e-6, "i_cb": 350e-6, "i_bleed": 75e-6, "i_lo": 100e-6}
 
 
 def bias_currents(log):

@@ -155,23 +155,23 @@ def test_mismatch_header():
 BIAS_LOG = """Circuit: ledrix model bench, bias
 bias i_lna1 = 1.316100e-04
 bias i_lna2 = 1.316100e-04
-bias i_cb = 2.632200e-04
-bias i_bleed = 1.324400e-04
+bias i_cb = 4.606350e-04
+bias i_bleed = 9.933000e-05
 bias i_lo = 1.316100e-04
 """
 
 
 def test_bias_currents_of_a_known_log():
     from model import bias_currents
-    assert bias_currents(BIAS_LOG) == pytest.approx({"i_lna1": 131.61e-6, "i_lna2": 131.61e-6, "i_cb": 263.22e-6,
-                                                     "i_bleed": 132.44e-6, "i_lo": 131.61e-6})
+    assert bias_currents(BIAS_LOG) == pytest.approx({"i_lna1": 131.61e-6, "i_lna2": 131.61e-6, "i_cb": 460.635e-6,
+                                                     "i_bleed": 99.33e-6, "i_lo": 131.61e-6})
 
 
 @pytest.mark.parametrize("log", [
-    BIAS_LOG.replace("bias i_cb = 2.632200e-04\n", ""),
-    BIAS_LOG.replace("2.632200e-04", "garbled"),
-    BIAS_LOG.replace("1.324400e-04", "0.000000e+00"),
-    BIAS_LOG.replace("1.324400e-04", "2.648800e-04"),
+    BIAS_LOG.replace("bias i_cb = 4.606350e-04\n", ""),
+    BIAS_LOG.replace("4.606350e-04", "garbled"),
+    BIAS_LOG.replace("9.933000e-05", "0.000000e+00"),
+    BIAS_LOG.replace("9.933000e-05", "1.986600e-04"),
     BIAS_LOG.replace("bias i_lo = 1.316100e-04\n", ""),
     "",
 ])
