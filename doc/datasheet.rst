@@ -138,12 +138,9 @@ ledrix_gain_ctrl   routed      Gain register in SystemVerilog on the kit's stand
 Results
 -------
 
-The figures below come from .ci/run on a clean clone of commit 836511a on
-2026-12-21 (28 minutes, 1693 s, on 8 cores, exit 0, 290 tests). Both
-configurations ended SIGNOFF PASS. The commits after it change only
-documents, except a clean-up of benches/area_estimate.py, and .ci/run on a
-clean clone of commit 0959b72 (20 minutes, 1170 s, 290 tests) exited 0 with
-the same figures and verdicts.
+The figures below come from .ci/run on a clean clone of commit bf1172b on
+2026-12-22 (18 minutes, 1072 s, on 8 cores, exit 0, 343 tests). Both
+configurations ended SIGNOFF PASS.
 The view column says where each figure comes from: extracted means the whole
 circuit with the core's extracted netlist and the other blocks as schematics
 with estimated wire loads, and model means the SystemVerilog model fitted at
@@ -154,24 +151,25 @@ gain (state 0), and the rows that name gain states in each of them.
 ======================================  ==========  =========  =========  =========  =========  =========  =========
 figure                                  limit       view       tt         slow_cold  slow_hot   fast_hot   fast_cold
 ======================================  ==========  =========  =========  =========  =========  =========  =========
-conversion gain at 10 GHz (dB)          >= 8        extracted  12.24      11.60      10.58      12.92      13.36
-gain at 6 GHz less 10 GHz (dB)          -3 to 3     extracted  0.13       0.20       0.27       0.12       0.12
-gain at 18 GHz less 10 GHz (dB)         -3 to 3     extracted  -0.71      -1.18      -1.38      -0.35      -0.31
-worst S11, 6 to 18 GHz, any state (dB)  <= -8       extracted  -17.54     -14.18     -12.15     -13.92     -12.07
-supply rejection, worst sample (dB)     >= 40       extracted  52.39      52.61      53.26      49.21      50.97
-largest Vce at 2.625 V (V)              <= 1.5      extracted  1.292      1.424      1.288      1.166      1.360
-LNA phase margin (deg)                  >= 45       extracted  88.8       104.6      122.3      67.5       55.1
-bias start-up (us)                      <= 20       extracted  0.40       1.64       1.49       0.00       0.00
-gain range, state 0 less state 4 (dB)   >= 12       extracted  13.68      14.11      12.94      13.28      13.95
-smallest and largest step (dB)          2 to 4      extracted  3.35/3.49  3.41/3.64  3.05/3.25  3.29/3.39  3.40/3.56
-input P1dB at 10 GHz (dBm)              >= -18      extracted  -11.47
-DSB noise figure estimate (dB)          <= 7        extracted  6.32
+conversion gain at 10 GHz (dB)          >= 8        extracted  15.10      14.43      13.53      15.80      16.18
+gain at 6 GHz less 10 GHz (dB)          -3 to 3     extracted  0.12       0.19       0.26       0.11       0.10
+gain at 18 GHz less 10 GHz (dB)         -3 to 3     extracted  -0.70      -1.19      -1.38      -0.35      -0.34
+worst S11, 6 to 18 GHz, any state (dB)  <= -8       extracted  -17.39     -14.05     -12.04     -14.00     -12.12
+supply rejection, worst sample (dB)     >= 40       extracted  50.70      52.66      51.27      48.79      51.10
+largest Vce at 2.625 V (V)              <= 1.5      extracted  1.315      1.437      1.272      1.189      1.409
+LNA phase margin (deg)                  >= 45       extracted  88.8       104.6      122.3      67.3       55.0
+bias start-up (us)                      <= 20       extracted  0.66       1.87       1.79       0.00       0.00
+gain range, state 0 less state 4 (dB)   >= 12       extracted  13.68      14.11      12.94      13.30      13.96
+smallest and largest step (dB)          2 to 4      extracted  3.35/3.50  3.40/3.64  3.04/3.25  3.29/3.39  3.40/3.57
+input P1dB at 10 GHz (dBm)              >= -18      extracted  -13.74
+DSB noise figure estimate (dB)          <= 7        extracted  5.12
+DSB noise figure estimate (dB)          <= 5.5 (s)  extracted  5.12
 supply current (mA)                     <= 50       extracted  24.71
-core transimpedance, 10 GHz (ohm)       >= 100      extracted  130.86     135.07     131.80     125.42     125.40
-model gain error, magnitude (dB)        <= 1        model      0.00       0.00       0.05       0.01       0.13
-beat-tone margin (dB)                   >= 10       model      21.90
-IIP3, 10 and 10.01 GHz (dBm)            >= -8 (s)   model      -2.25
-input P1dB at 10 GHz (dBm)              none        model      -11.71     -14.24     -11.31     -9.39      -13.91
+core transimpedance, 10 GHz (ohm)       >= 100      extracted  132.22     135.77     134.62     127.00     126.61
+model gain error, magnitude (dB)        <= 1        model      0.09       0.15       0.03       0.15       0.14
+beat-tone margin (dB)                   >= 10       model      23.03
+IIP3, 10 and 10.01 GHz (dBm)            >= -8 (s)   model      -4.90
+input P1dB at 10 GHz (dBm)              none        model      -14.21     -15.59     -12.88     -12.99     -15.58
 failed checks of the gain register      0           RTL        0
 unknown outputs after reset             0           RTL        0
 routing and antenna violations          0           routed     0
@@ -181,46 +179,34 @@ hold slack, slow / fast (ns)            >= 0        routed     0.33/0.08
 
 Limits marked (s) are stretch rows, which gate nothing. The step limits are
 the project's own rows for the design target of 3 dB steps within 1 dB. The
-DSB noise estimate of 6.32 dB also misses the specification's 5.5 dB stretch
-row. Its largest shares of the noise factor (4.29 in all, 1.0 of it the
-source) are the quad in transition (1.27) and the LNA (1.24), then the IF
-loads (0.28), the bleed devices (0.23) and the core's resistors (0.08). The
-LO at the quad bases measures 0.46 V peak differential at tt, so the quad
-spends 0.144 of each period in transition. A start-up figure of 0 means that
-every bias current is within 2 % of its final value before the supply
-reaches 95 %. The core's transimpedance is the row of
-signoff/ledrix_mixer_core.toml (see Drawn core).
+DSB noise estimate of 5.12 dB meets the specification's 5.5 dB stretch row
+(see Noise at full gain for its terms). The LO at the quad bases measures
+0.56 V peak differential at tt, so the quad spends 0.118 of each period in
+transition. A start-up figure of 0 means that every bias current is within
+2 % of its final value before the supply reaches 95 %. The core's
+transimpedance is the row of signoff/ledrix_mixer_core.toml (see Drawn
+core).
 
-The worst S11 is in state 4 at fast_cold, the supply rejection's in state 0
-at fast_hot (49.39 dB in state 4 there), the Vce's on an off crossed cascode
-unit (xq2p_x0) in state 0 at slow_cold, and the phase margin's in the common
-mode of state 4 at fast_cold. In state 4 the differential margin reads 158
-degrees or more at every corner. The p1db bench reached 1 dB of compression
-between -12 and -8 dBm (0.80 dB at -12 dBm).
+The worst S11 is in state 2 at slow_hot, the supply rejection's in state 4
+at fast_hot (49.77 dB in state 0 there), the Vce's on the LO buffer's pair
+(xqn) at slow_cold, and the phase margin's in the common mode of state 4 at
+fast_cold. In state 4 the differential loop gain stays under 1 at every
+corner (its peak 0.61 to 1.00), so its margin reads 180 degrees. The p1db bench reached 1 dB of compression between
+-12 and -8 dBm (1.42 dB at -12 dBm).
 
-Against the LNA before the MIM plates and the coil move (.ci/run on a clean
-clone of commit 2e723d9), the worst S11 went from -10.92 dB (slow_hot, state
-2) to -12.07 dB (fast_cold, state 4), the 10 GHz gain rose by 0.26 to 0.32 dB,
-the 18 GHz flatness at slow_hot went from -1.47 to -1.38 dB, the noise
-estimate fell from 6.52 to 6.32 dB, the phase margin rose from 50.2 to 55.1
-degrees and the gain range at slow_hot from 12.88 to 12.94 dB. The input
-P1dB went from -11.44 to -11.47 dBm with the higher gain, the largest step
-from 3.61 to 3.64 dB at slow_cold, and the worst supply-rejection sample
-from 49.81 to 49.21 dB (see Open items). The largest Vce stayed at 1.424 V.
+Against the circuits of commit b7f3a99 (.ci/run on a clean clone of commit
+836511a, the record before this design), the 10 GHz gain rose by 2.82 to
+2.95 dB, the noise estimate fell from 6.32 to 5.12 dB, P1dB fell from -11.47
+to -13.74 dBm, the worst supply-rejection sample moved from 49.21 to
+48.79 dB on a new draw of the samples, and the largest Vce rose from 1.424 V
+on a crossed cascode unit to 1.437 V on the LO buffer's pair. S11, the
+flatness, the phase margin, the range and the steps moved by 0.15 dB, 0.03
+dB, 0.2 degrees, 0.02 dB and 0.01 dB or less.
 
-Against the LNA before the gain range (.ci/run on a clean clone of commit
-683f402), the full-gain S11 improved at every corner (slow_hot -9.30 to
--13.33 dB), the 10 GHz gain moved by -0.26 to +0.12 dB, the 18 GHz flatness
-moved from -0.47 to -1.48 dB at slow_hot, the noise estimate rose from 6.44
-to 6.52 dB with the series input coils, and the worst Vce rose from 1.397 to
-1.424 V on a crossed unit.
-
-The model's P1dB at tt is -11.71 dBm against the transistors' -11.47 dBm,
-and its IIP3 is -2.25 dBm against -2.68 dBm from a two-tone transient of
-the whole circuit at -25 dBm a tone (``make two-tone`` on the circuits of
-commit 836511a; -2.86 dBm before the plates, at commit 05fe34f).
-The model's laws are fitted to single-tone compression, and they give less
-third-order product than the LNA and the core make (design review case M6).
+The model's P1dB at tt is -14.21 dBm against the transistors' -13.74 dBm,
+and its IIP3 is -4.90 dBm against -3.86 dBm from a two-tone transient of the
+whole circuit at -25 dBm a tone and -3.94 dBm at -30 dBm a tone (see Noise
+at full gain and Open items).
 The gain register's rows come from its RTL in Icarus (logic bench) and from
 the routed block of the stock flow at its own slow and fast corners (flow
 bench), and no corner of the front end bears on them.
@@ -229,7 +215,7 @@ The figures on the schematic core were last taken before the gain range
 (``signoff sim signoff/ledrix.toml cg p1db noise s11 psrr idd vce stability
 startup --schematic`` at commit 32bf130), where every gain, S11 and noise
 figure lay within 0.15 dB of the extracted core. They were not repeated on
-this LNA.
+this design.
 
 Noise at full gain
 ------------------
@@ -392,8 +378,9 @@ Supply rejection
 ~~~~~~~~~~~~~~~~
 
 The design target is 45 dB at three times the rms ripple gain of the psrr
-row's 20 samples at every corner (``make psrr-spread`` on the run's
-records). The row itself stays at 40 dB on the worst sample.
+row's 20 samples at every corner. The design's columns are ``make
+psrr-spread`` on the records of the run named under Results. The row itself
+stays at 40 dB on the worst sample.
 
 ==========  ===========  ===========  ===========  ===========
 corner      b7f3a99      b7f3a99      design       design
@@ -487,7 +474,7 @@ The LNA's gain in each state, loaded by the core as in operation, and the
 whole circuit's conversion gain in states 0 and 4 come from the steps and gain
 benches of the run named under Results (extracted). The range row reads the
 whole circuit. The LNA's range lies within 0.21 dB of the whole circuit's
-(0.07 to 0.21 dB smaller at tt and the slow corners, 0.09 and 0.10 dB larger
+(0.07 to 0.21 dB smaller at tt and the slow corners, 0.08 and 0.10 dB larger
 at fast_hot and fast_cold), because the whole circuit's input match also
 moves with the state.
 
@@ -495,19 +482,19 @@ moves with the state.
 LNA gain from full, 10 GHz (dB)    tt         slow_cold  slow_hot   fast_hot   fast_cold
 =================================  =========  =========  =========  =========  =========
 state 1 (0001)                     -3.40      -3.43      -3.20      -3.37      -3.55
-state 2 (0011)                     -6.74      -6.84      -6.44      -6.65      -6.95
-state 3 (0111)                     -10.11     -10.29     -9.48      -9.98      -10.49
-state 4 (1111)                     -13.61     -13.92     -12.73     -13.37     -14.05
-smallest step                      3.35       3.41       3.05       3.29       3.40
-largest step                       3.49       3.64       3.25       3.39       3.56
+state 2 (0011)                     -6.74      -6.84      -6.44      -6.66      -6.95
+state 3 (0111)                     -10.11     -10.28     -9.48      -9.99      -10.49
+state 4 (1111)                     -13.61     -13.92     -12.73     -13.38     -14.06
+smallest step                      3.35       3.40       3.04       3.29       3.40
+largest step                       3.50       3.64       3.25       3.39       3.57
 =================================  =========  =========  =========  =========  =========
 
 =================================  =========  =========  =========  =========  =========
 conversion gain, 10 GHz (dB)       tt         slow_cold  slow_hot   fast_hot   fast_cold
 =================================  =========  =========  =========  =========  =========
-state 0                            12.24      11.60      10.58      12.92      13.36
-state 4                            -1.44      -2.51      -2.36      -0.37      -0.59
-range                              13.68      14.11      12.94      13.28      13.95
+state 0                            15.10      14.43      13.53      15.80      16.18
+state 4                            1.41       0.32       0.58       2.50       2.22
+range                              13.68      14.11      12.94      13.30      13.96
 =================================  =========  =========  =========  =========  =========
 
 The range is smallest at slow_hot, where the loop gain is lowest and the
@@ -545,11 +532,11 @@ plates and coil leads in):
 =====  =========  =========  =========  =========  =========
 state  tt         slow_cold  slow_hot   fast_hot   fast_cold
 =====  =========  =========  =========  =========  =========
-0      -22.58     -18.45     -15.15     -14.58     -12.32
-1      -18.78     -15.60     -13.31     -14.71     -12.20
-2      -17.54     -14.18     -12.15     -15.57     -12.96
-3      -17.65     -15.75     -13.75     -14.42     -12.27
-4      -18.21     -18.25     -16.20     -13.92     -12.07
+0      -22.57     -18.18     -14.98     -14.71     -12.39
+1      -18.65     -15.43     -13.18     -14.78     -12.25
+2      -17.39     -14.05     -12.04     -15.60     -13.00
+3      -17.59     -15.64     -13.64     -14.47     -12.30
+4      -18.23     -18.15     -16.08     -14.00     -12.12
 =====  =========  =========  =========  =========  =========
 
 Before the plates, with the coils inside the LNA (.ci/run on a clean clone of
@@ -571,21 +558,24 @@ run, see MIM bottom plates). The coupled input coil pair and the 0.8 nH of
 peaking at the supply end brought every state at every corner under the
 design target of -10 dB. The worst moved from slow_hot, where the input
 reads 96 - 50j ohm differential at 18 GHz in state 2, to fast_cold, where it
-reads 105 + 53j ohm in state 4.
+reads 105 + 53j ohm in state 4 (commit 1293ada). With stage 2 at 5.0 mS and
+the stage 1 supply filter the worst is again in state 2 at slow_hot, and no
+figure moved by more than 0.27 dB.
 
 The same run gives the supply rejection at the worst of 20 samples in states
-0 and 4 (52.75 and 52.39 dB at tt, 49.21 and 49.39 dB at fast_hot), the
-largest Vce at 2.625 V in states 0 and 4 (1.424 and 1.388 V at slow_cold) and
-the phase margin in both (see Results).
+0 and 4 (52.58 and 50.70 dB at tt, 49.77 and 48.79 dB at fast_hot), the
+largest Vce at 2.625 V in states 0 and 4 (1.437 and 1.437 V at slow_cold,
+both on the LO buffer's pair) and the phase margin in both (see Results).
 
-The supply current at tt is 24.711, 24.712, 24.715, 24.709 and 24.706 mA in
-states 0 to 4 (``make idd-states`` at commit e1b767a), a spread of 0.04 %,
-because every load keeps its DC current and the switches and level shifters
-carry none.
+The supply current at tt was 24.711, 24.712, 24.715, 24.709 and 24.706 mA
+in states 0 to 4 (``make idd-states`` at commit e1b767a, before this
+design), a spread of 0.04 %, because every load keeps its DC current and the
+switches and level shifters carry none. It was not rerun on this design,
+whose state 0 reads 24.71 mA.
 
-Stage 1 sets the 1 dB point in full gain and in the lowest gain. The LNA
-alone, loaded by the common-base input (``make lna-drive GAIN_STATES=0,4`` at
-commit 4aa771c, tt), compresses 0.73 dB at -12 dBm in stage 1 and 0.84 dB in
+Before this design, stage 1 set the 1 dB point in full gain and in the
+lowest gain. The LNA alone, loaded by the common-base input (``make
+lna-drive GAIN_STATES=0,4`` at commit 4aa771c, tt), compresses 0.73 dB at -12 dBm in stage 1 and 0.84 dB in
 all in full gain, and 1.17 and 1.18 dB in state 4. The 1 dB point therefore
 does not rise at the lowest gain. Stage 1 compresses a little more there,
 because its gain from the pin, (k gm RF - 1) RL / (RF + RL), is then a smaller
@@ -595,15 +585,17 @@ loss of gm costs about 1.25 times as much of it as in full gain.
 ===========================================  ===============  ===============
 figure at tt (extracted)                     state 0          state 4
 ===========================================  ===============  ===============
-input P1dB at 10 GHz (dBm)                   -11.47           -12.11
-DSB noise figure estimate (dB)               6.32             18.11
+input P1dB at 10 GHz (dBm)                   -13.74           -12.89
+DSB noise figure estimate (dB)               5.12             16.10
 ===========================================  ===============  ===============
 
 State 0 is the run named under Results. The state 4 figures come from
 ``make low-gain`` (the p1db and noise benches at tt in state 4) on the
-circuits of commit 836511a. Before the MIM plates the state 4 P1dB read
--12.22 dBm (commit 4aa771c). In
-state 4 the LNA gives 13.6 dB less gain, so the mixer's noise
+circuits of commit ba990bc. On the circuits of commit 836511a they read
+-12.11 dBm and 18.11 dB, and the state 0 P1dB -11.47 dBm. With stage 2 at
+5.0 mS the full-gain P1dB falls by 2.27 dB as the gain rises by 2.86 dB, so
+the lowest state now compresses later than full gain. make lna-drive was not
+rerun. In state 4 the LNA gives 13.6 dB less gain, so the mixer's noise
 dominates the estimate, and the feedback switches are on. The noise row holds
 at full gain only.
 
@@ -936,22 +928,22 @@ run named under Results:
 =====================================  =========  =========  =========  =========  =========
 parameter or figure                    tt         slow_cold  slow_hot   fast_hot   fast_cold
 =====================================  =========  =========  =========  =========  =========
-LNA g1 into the core (mS)              30.52      27.06      24.39      34.48      36.83
+LNA g1 into the core (mS)              42.83      37.00      34.22      48.87      49.45
 LNA states 1 to 4 against state 0      0.692      0.687      0.707      0.697      0.680
-                                       0.480      0.471      0.494      0.490      0.471
-                                       0.318      0.308      0.338      0.327      0.308
-                                       0.207      0.197      0.225      0.217      0.201
-core current transfer alpha            0.980      0.985      0.967      0.982      0.986
-core law c3 (1/A^2)                    -471       -6271      -5237      -372       786
-core law c5 (1/A^4)                    -1.28e8    -4.54e7    -4.02e7    -3.33e7    -1.68e8
-IF transimpedance R0 (ohm)             219.8      230.4      229.9      208.6      208.4
+                                       0.480      0.471      0.494      0.489      0.471
+                                       0.318      0.308      0.338      0.326      0.308
+                                       0.207      0.197      0.225      0.216      0.200
+core current transfer alpha            0.981      0.981      0.975      0.984      0.985
+core law c3 (1/A^2)                    -238       -2206      -987       -200       678
+core law c5 (1/A^4)                    -6.94e7    -1.20e8    -9.90e7    -4.91e7    -1.39e8
+IF transimpedance R0 (ohm)             219.9      230.4      230.2      208.8      208.4
 IF pole f_p (MHz)                      448        414        410        489        492
-noise figure F, DSB estimate (dB)      6.32       6.91       7.18       5.76       5.54
-supply rejection, seed 1 (dB)          59.78      59.92      59.98      57.03      59.72
-model gain at 10 GHz (dB)              12.24      11.60      10.53      12.91      13.49
-transistors' gain at 10 GHz (dB)       12.24      11.60      10.58      12.92      13.36
-difference, magnitude (dB)             0.00       0.00       0.05       0.01       0.13
-model input P1dB (dBm)                 -11.71     -14.24     -11.31     -9.39      -13.91
+noise figure F, DSB estimate (dB)      5.12       5.64       6.16       4.62       4.34
+supply rejection, seed 1 (dB)          62.55      62.58      62.49      62.60      62.62
+model gain at 10 GHz (dB)              15.19      14.28      13.55      15.95      16.04
+transistors' gain at 10 GHz (dB)       15.10      14.43      13.53      15.80      16.18
+difference, magnitude (dB)             0.09       0.15       0.03       0.15       0.14
+model input P1dB (dBm)                 -14.21     -15.59     -12.88     -12.99     -15.58
 =====================================  =========  =========  =========  =========  =========
 
 Before the LO buffer drove the core fixture, the difference read 0.24,
@@ -965,13 +957,13 @@ The model's gain states against the whole circuit, both from the same run
 =====================================  =========  =========  =========  =========  =========
 gain at 10 GHz (dB)                    tt         slow_cold  slow_hot   fast_hot   fast_cold
 =====================================  =========  =========  =========  =========  =========
-model, state 1                         9.05       8.34       7.52       9.78       10.14
-model, state 2                         5.87       5.06       4.41       6.71       6.95
-model, state 3                         2.28       1.38       1.12       3.20       3.25
-model, state 4                         -1.44      -2.51      -2.41      -0.38      -0.46
-transistors, state 4 (gain bench)      -1.44      -2.51      -2.36      -0.37      -0.59
-model less transistors, state 0        0.00       0.00       -0.05      -0.01      0.13
-model less transistors, state 4        0.00       0.00       -0.05      -0.01      0.12
+model, state 1                         12.00      11.03      10.55      12.82      12.69
+model, state 2                         8.82       7.75       7.43       9.74       9.50
+model, state 3                         5.23       4.06       4.13       6.23       5.80
+model, state 4                         1.50       0.17       0.60       2.65       2.07
+transistors, state 4 (gain bench)      1.41       0.32       0.58       2.50       2.22
+model less transistors, state 0        0.09       -0.15      0.03       0.15       -0.14
+model less transistors, state 4        0.09       -0.16      0.02       0.14       -0.15
 =====================================  =========  =========  =========  =========  =========
 
 Area

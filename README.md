@@ -45,7 +45,7 @@ devices.
 
 ## Results
 
-Figures from .ci/run on a clean clone of commit 836511a on 2026-12-21 (28 minutes, 1693 s, on 8 cores, exit 0, 290 tests): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS. The commits after it change only documents, except a clean-up of benches/area_estimate.py, and .ci/run on a clean clone of commit 0959b72 (20 minutes, 1170 s, 290 tests) exited 0 with the same figures and verdicts.
+Figures from .ci/run on a clean clone of commit bf1172b on 2026-12-22 (18 minutes, 1072 s, on 8 cores, exit 0, 343 tests): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS.
 The mixer core is drawn, and every whole-circuit figure simulates its extracted
 netlist with the other blocks as schematics with estimated wire loads, so each
 is marked extracted. The model rows come from the real-number SystemVerilog
@@ -55,52 +55,58 @@ the kit's stock OpenROAD flow. Rows that name gain states hold in each of them.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| function_tt, conversion gain at 10 GHz | at least 8 dB | 12.24 dB | tt | met, extracted |
-| cg_10g, conversion gain at 10 GHz | at least 8 dB | 10.58 dB (10.58 to 13.36) | slow_hot | met, extracted |
-| cg_6g_flat, gain at 6 GHz less that at 10 GHz | -3 to 3 dB | 0.27 dB | slow_hot | met, extracted |
+| function_tt, conversion gain at 10 GHz | at least 8 dB | 15.10 dB | tt | met, extracted |
+| cg_10g, conversion gain at 10 GHz | at least 8 dB | 13.53 dB (13.53 to 16.18) | slow_hot | met, extracted |
+| cg_6g_flat, gain at 6 GHz less that at 10 GHz | -3 to 3 dB | 0.26 dB | slow_hot | met, extracted |
 | cg_18g_flat, gain at 18 GHz less that at 10 GHz | -3 to 3 dB | -1.38 dB | slow_hot | met, extracted |
-| p1db, input 1 dB compression at 10 GHz | at least -18 dBm | -11.47 dBm | tt | met, extracted |
-| nf, DSB noise figure at 10 GHz (estimate) | at most 7 dB | 6.32 dB | tt | met, extracted |
-| s11, differential, 6 to 18 GHz, every gain state | at most -8 dB | -12.07 dB | fast_cold, state 4 | met, extracted |
-| psrr, 1 to 200 MHz, 20 samples a corner, states 0 and 4 | at least 40 dB | 49.21 dB | fast_hot, sample 13 | met, extracted |
+| p1db, input 1 dB compression at 10 GHz | at least -18 dBm | -13.74 dBm | tt | met, extracted |
+| nf, DSB noise figure at 10 GHz (estimate) | at most 7 dB | 5.12 dB | tt | met, extracted |
+| nf_stretch, noise figure (stretch) | at most 5.5 dB | 5.12 dB | tt | met, extracted |
+| s11, differential, 6 to 18 GHz, every gain state | at most -8 dB | -12.04 dB | slow_hot, state 2 | met, extracted |
+| psrr, 1 to 200 MHz, 20 samples a corner, states 0 and 4 | at least 40 dB | 48.79 dB | fast_hot, sample 8, state 4 | met, extracted |
 | idd, supply current | at most 50 mA | 24.71 mA | tt | met, extracted |
-| vce_max, any npn13G2 at 2.625 V, states 0 and 4 | at most 1.5 V | 1.424 V | slow_cold, state 0 | met, extracted |
-| lna_stability, phase margin, states 0 and 4 | at least 45 deg | 55.1 deg | fast_cold, state 4, common mode | met, extracted |
-| bias_startup, 10 us and 1 ms ramps | at most 20 us | 1.64 us | slow_cold | met, extracted |
+| vce_max, any npn13G2 at 2.625 V, states 0 and 4 | at most 1.5 V | 1.437 V | slow_cold, LO buffer pair | met, extracted |
+| lna_stability, phase margin, states 0 and 4 | at least 45 deg | 55.0 deg | fast_cold, state 4, common mode | met, extracted |
+| bias_startup, 10 us and 1 ms ramps | at most 20 us | 1.87 us | slow_cold | met, extracted |
 | gain_range, full gain less lowest gain at 10 GHz | at least 12 dB | 12.94 dB (12.94 to 14.11) | slow_hot | met, extracted |
-| gain_step_min and gain_step_max, LNA loaded by the core (own rows) | 2 to 4 dB | 3.05 to 3.64 dB | slow_hot, slow_cold | met, extracted |
-| core_zt_10g, core transimpedance at 10 GHz (own row) | at least 100 ohm | 125.40 ohm | fast_cold | met, extracted |
-| model_cg, model gain against the transistors' at 10 GHz | at most 1 dB | 0.13 dB (0.00 to 0.13) | fast_cold | met, model against extracted |
-| beat, beat tone 5 MHz from a -25 dBm tone, 10 us record | at least 10 dB | 21.90 dB | tt | met, model |
-| iip3_stretch, IIP3 at 10 and 10.01 GHz (stretch) | at least -8 dBm | -2.25 dBm | tt | met, model |
-| model input P1dB at 10 GHz (datasheet figure, no row) | none | -14.24 dBm (-14.24 to -9.39) | slow_cold | model |
+| gain_step_min and gain_step_max, LNA loaded by the core (own rows) | 2 to 4 dB | 3.04 to 3.64 dB | slow_hot, slow_cold | met, extracted |
+| core_zt_10g, core transimpedance at 10 GHz (own row) | at least 100 ohm | 126.61 ohm | fast_cold | met, extracted |
+| model_cg, model gain against the transistors' at 10 GHz | at most 1 dB | 0.15 dB (0.03 to 0.15) | slow_cold | met, model against extracted |
+| beat, beat tone 5 MHz from a -25 dBm tone, 10 us record | at least 10 dB | 23.03 dB | tt | met, model |
+| iip3_stretch, IIP3 at 10 and 10.01 GHz (stretch) | at least -8 dBm | -4.90 dBm | tt | met, model |
+| model input P1dB at 10 GHz (datasheet figure, no row) | none | -15.59 dBm (-15.59 to -12.88) | slow_cold | model |
 | logic_bench, failed checks of the gain register's testbench | 0 | 0 of 65 | once | met, RTL |
 | logic_reset, outputs unknown after reset | 0 | 0 | once | met, RTL |
 | flow_violations, routing and antenna | 0 | 0 | once | met, routed |
 | flow_setup_slack, slow and fast corners, 5 % derate | at least 0 ns | 5.952 ns | slow | met, routed |
 | flow_hold_slack, slow and fast corners, 5 % derate | at least 0 ns | 0.080 ns | fast | met, routed |
-| nf_stretch, noise figure (stretch) | at most 5.5 dB | 6.32 dB | tt | missed, extracted, listed in signoff/pending |
 
-The gain steps are 3.05 to 3.64 dB at every corner and the supply current
-moves by 0.04 % across the states. At the lowest gain P1dB is -12.11 dBm
-and the noise estimate 18.1 dB at tt, because stage 1 sets the 1 dB point in
-every state and the mixer's noise dominates once the LNA gives 13.6 dB less
-(design-review runs, named in the datasheet). The model's gain in every
-state lies within 0.13 dB of the transistors', and a gain change from state 0
-to 4 through the co-simulated register settles inside the 1 us gap between
-chirps. The schematic carries the estimated bottom plates of the MIM
-capacitors with RF on both plates and the leads of the coils, which sit at
-the top level, and S11 is -12.07 dB or better in every state at every
-corner. With vdd up and vdd_logic absent each level shifter holds full gain.
-The drawn core measures 30258 um2 (signoff's area figure) with zero
-DRC errors and an LVS match. The whole IP is estimated at 0.62 mm2 from its
+Nothing is pending, and signoff/pending is empty. Stage 2 of the LNA runs at
+5.0 mS a side, the bleed at 1.5 mA, and the LO swings 0.56 V peak
+differential at the quad, so the noise estimate falls from 6.32 to 5.12 dB at
+tt and reads 6.16 dB or less at every corner. The stage 1 loads take their
+supply through a 20 ohm and 120 pF filter, and each emitter coil returns
+through 30 ohm bypassed by 10 pF, which holds the supply rejection at 45.09
+dB or more at three times the rms ripple gain of the psrr row's samples
+(make psrr-spread on the run above). On the worst of 20 samples at slow_cold
+each quad side carries 1.60 times stage 2's peak current at -18 dBm, and
+P1dB there reads -15.83 dBm (make quad-current). The two-tone IIP3 of the
+transistors at tt reads -3.86 dBm, and the model's -4.90 dBm lies 1.04 dB
+under it, 0.04 dB outside the 1 dB design target (datasheet, Open items). At
+the lowest gain P1dB is -12.89 dBm and the noise estimate 16.1 dB at tt
+(make low-gain). The gain steps are 3.04 to 3.64 dB at every corner, and
+the model's gain in states 0 and 4 lies within 0.16 dB of the transistors'.
+The drawn core measures 30258 um2 (signoff's area figure) with zero DRC
+errors and an LVS match. The whole IP is estimated at 0.81 mm2 from its
 devices (benches/area_estimate.py, an estimate, not a drawn figure), and the
 gain register's 40 cells take 633 um2. The four planted faults are caught:
-the layout slip by LVS, the LNA feedback slip by the s11 row, the top-level
-coupling slip by the model_cg row and the gain register's invalid-word slip
-by the logic_bench row. doc/datasheet.rst has every corner, the gain of
-every state, the model's parameters and P1dB at every corner, the gain
-register and the design-review runs.
+the layout slip by LVS, the LNA feedback slip by the s11 row (-3.91 to -2.74
+dB), the top-level coupling slip by the model_cg row (7.06 to 9.33 dB) and
+the gain register's invalid-word slip by the logic_bench row (16).
+doc/datasheet.rst has every corner, the noise by term and the candidates
+behind the operating point, the gain of every state, the model's parameters
+and P1dB at every corner, the gain register and the design-review runs, each
+with the run that made it.
 
 ## Tools
 
