@@ -504,7 +504,7 @@ between 3.04 and 3.56 dB and its range between 12.66 dB (slow devices with
 bcs passives, hot, 2.375 V) and 13.91 dB (see Crossings).
 
 ``make gain-states`` gives the gain at 6, 10 and 18 GHz in every state at tt
-and slow_hot. It ran on the circuits of commit 836511a (extracted core), and
+and slow_hot. It ran on the circuits of commit ba990bc (extracted core), and
 its state 0 and state 4 figures equal the run named under Results. The
 flatness improves as the gain falls, because the heavier feedback of the
 lower states widens stage 1's bandwidth.
@@ -513,11 +513,11 @@ lower states widens stage 1's bandwidth.
 state  tt: 6 / 10 / 18 GHz      slow_hot: 6 / 10 / 18
        (dB)                     GHz (dB)
 =====  =======================  =======================
-0      12.37 / 12.24 / 11.53    10.85 / 10.58 / 9.19
-1      9.12 / 9.05 / 8.64       7.75 / 7.57 / 6.51
-2      5.95 / 5.87 / 5.57       4.63 / 4.46 / 3.55
-3      2.41 / 2.28 / 2.10       1.31 / 1.17 / 0.59
-4      -1.19 / -1.44 / -1.62    -2.17 / -2.36 / -2.74
+0      15.22 / 15.10 / 14.40    13.79 / 13.53 / 12.14
+1      11.98 / 11.91 / 11.51    10.70 / 10.52 / 9.46
+2      8.80 / 8.73 / 8.44       7.57 / 7.41 / 6.50
+3      5.26 / 5.14 / 4.98       4.24 / 4.11 / 3.54
+4      1.66 / 1.41 / 1.26       0.76 / 0.58 / 0.21
 =====  =======================  =======================
 
 .. image:: plots/gain_states.png
