@@ -1016,12 +1016,13 @@ folder). Each
 picture's note names its run. They show extracted figures, and the
 compression curve also the model at every corner.
 
-Conversion gain from 6 to 18 GHz in 1 GHz steps at tt and slow_hot, from
-``make cg-sweep`` (``signoff sim benches/review/review.toml cg_sweep --corner
-tt,slow_hot``, the cg bench's method) at commit 585e4b7 on the circuits of
-commit 7573386, before the gain range, and it was not repeated on the
-gain-range LNA. Its 10 GHz points equal the cg row's figures of that time.
-The picture after it shows the run named under Results.
+Conversion gain from 6 to 18 GHz in 1 GHz steps at tt and slow_hot in full
+gain, from ``make cg-sweep`` (``signoff sim benches/review/review.toml
+cg_sweep --corner tt,slow_hot``, the cg bench's method) on the circuits of
+commit ba990bc (extracted core). Its 10 GHz points equal the cg row's figures
+of the run named under Results (15.10 and 13.53 dB), and the gain falls
+monotonically from 6 to 18 GHz at both corners. The picture after it shows
+the run named under Results.
 
 .. image:: plots/cg_sweep.png
 
