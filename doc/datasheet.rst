@@ -12,7 +12,7 @@ current through coupling capacitors into the emitters of a common-base
 npn13G2 pair, whose low input impedance takes the current over the whole band.
 Shunt coils from the emitters to vss carry the pair's bias. The pair feeds a
 switching quad with rppd loads and cap_cmim shunt capacitors to vdd, and a
-bleed current source supplies half of the pair's current into the quad's
+bleed current source supplies 1.5 mA of the pair's 4 mA a side into the quad's
 emitters. An LO buffer drives the quad, and a self-biased PTAT cell feeds every
 block. Stage 1 of the LNA carries a controlled-feedback gain range of 0 to
 12 dB in five 3 dB states (see Gain control), set by a thermometer code on
@@ -1386,7 +1386,9 @@ same sample (saturated where the current falls 1 % below the straight line
 through 0.7 to 1.1 V). doc/failures/bleed_sink_headroom.rst gives the cause
 and the fix, wells tied to the sources of the bleed devices and their
 replica. The figures are extracted, from the run at commit ec2bfe4, whose LNA
-is the one before the gain range. The line involves no LNA device.
+is the one before the gain range. The line involves no LNA device. The run
+was not repeated with the 1.5 mA bleed. Less current needs less gate drive,
+which should raise the line, but no run checked it.
 
 ==========  =================  =================
 corner      lowest line (V)    least room (V)
