@@ -140,7 +140,8 @@ Results
 
 The figures below come from .ci/run on a clean clone of commit bf1172b on
 2026-12-22 (18 minutes, 1072 s, on 8 cores, exit 0, 343 tests). Both
-configurations ended SIGNOFF PASS.
+configurations ended SIGNOFF PASS. The commits after it change only
+documents and plots.
 The view column says where each figure comes from: extracted means the whole
 circuit with the core's extracted netlist and the other blocks as schematics
 with estimated wire loads, and model means the SystemVerilog model fitted at
