@@ -17,12 +17,17 @@ RESTATED = ("lo_dbm", "gain_state")
 RUNS = tuple(Run(f"{ghz}ghz", ghz, {}) for ghz in (6, 10, 18))
 
 
+def restated_settings():
+    """The run settings that signoff's --at gave, which a deck must set again after the fixture."""
+    return {name: float(os.environ[f"SIGNOFF_{name.upper()}"]) for name in RESTATED
+            if f"SIGNOFF_{name.upper()}" in os.environ}
+
+
 def deck_body(run):
     settings = dict(run.settings)
     # the fixture's defaults come after the header's run settings and would override them
-    for name in RESTATED:
-        if f"SIGNOFF_{name.upper()}" in os.environ:
-            settings.setdefault(name, float(os.environ[f"SIGNOFF_{name.upper()}"]))
+    for name, value in restated_settings().items():
+        settings.setdefault(name, value)
     lines = [".control", f"set cg_ghz = ( {run.rf_ghz:g} )"]
     lines += [f"alterparam {name} = {value}" for name, value in settings.items()]
     lines += [".endc", f".include {ngspice_run.ROOT}/benches/cg_run.inc"]

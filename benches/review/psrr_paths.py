@@ -9,7 +9,6 @@ transfer that the psrr bench reads.
 """
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -19,6 +18,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import ngspice_run
+from cg import restated_settings
 from psrr_post import worst_rejection_db
 from spectrum import MeasurementError, read_record
 
@@ -80,7 +80,7 @@ def moved_fixture(folder, paths=PATHS):
 
 def deck_body(paths):
     # the fixture's default comes after the header's gain state and would override it
-    gain_state = float(os.environ.get("SIGNOFF_GAIN_STATE", 0))
+    gain_state = restated_settings().get("gain_state", 0.0)
     sources = "\n".join(f"Vpath_{name} vdd_{name} vdd_chip dc 0 ac {{ac_{name}}}" for name in paths)
     parameters = " ".join(f"ac_{name}=0" for name in paths)
     runs = [("total", "sup_ac")] + [(name, f"ac_{name}") for name in paths]

@@ -1,6 +1,5 @@
 """Switching quad's current a side against stage 2's peak signal current, from one transient at -18 dBm."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import ngspice_run
+from cg import restated_settings
 from spectrum import MeasurementError, read_record, window_mean
 from vce import npn_terminals
 
@@ -123,9 +123,7 @@ def measure(sides, stage2, record, window=WINDOW):
 def deck_body(columns):
     lines = [f".include {ngspice_run.ROOT}/benches/fixture_tran.inc"]
     # the fixture's defaults come after the header's run settings and would override them
-    for name in ("lo_dbm", "gain_state"):
-        if f"SIGNOFF_{name.upper()}" in os.environ:
-            lines.append(f".param {name}={float(os.environ[f'SIGNOFF_{name.upper()}'])}")
+    lines += [f".param {name}={value}" for name, value in restated_settings().items()]
     saves = " ".join(columns)
     lines += [
         ".options method=gear reltol=1e-3",
