@@ -138,10 +138,12 @@ ledrix_gain_ctrl   routed      Gain register in SystemVerilog on the kit's stand
 Results
 -------
 
-The figures below come from .ci/run on a clean clone of commit bf1172b on
-2026-12-22 (18 minutes, 1072 s, on 8 cores, exit 0, 343 tests). Both
-configurations ended SIGNOFF PASS. The commits after it change only
-documents and plots.
+The figures below come from .ci/run on a clean clone of commit 02eff46 on
+2026-12-22 (24 minutes, 1412 s, on 8 cores, exit 0, 343 tests). Both
+configurations ended SIGNOFF PASS. The run of commit bf1172b before it,
+whose benches differ only in how three command benches restate their run
+settings, gave the same figures and verdicts in 18 minutes (1072 s), and the
+curves were drawn from it. The commits after 02eff46 change only documents.
 The view column says where each figure comes from: extracted means the whole
 circuit with the core's extracted netlist and the other blocks as schematics
 with estimated wire loads, and model means the SystemVerilog model fitted at
