@@ -65,12 +65,25 @@ condition                              range
 supply vdd                             2.375 to 2.625 V, 2.5 V typical
 logic supply vdd_logic                 1.08 to 1.32 V, 1.2 V typical
 temperature                            -40 to 85 C
-RF input                               6 to 18 GHz, 100 ohm differential source
+RF input                               6 to 18 GHz, 100 ohm differential source,
+                                       each side returned to ground through 50 ohm
+                                       (grounded centre tap). With the centre tap
+                                       floating or grounded through a coil, the
+                                       LNA's common-mode phase margin in state 4
+                                       falls under 45 degrees.
 LO input                               0 dBm from 100 ohm differential, 100 MHz
                                        below the RF (-3 to +3 dBm in the LO drive
                                        run)
 IF load                                1 kohm differential in parallel with 0.5 pF
+supply ramp, 0 V to full vdd, also     10 us or longer
+after a dip
 =====================================  =============================================
+
+vdd and vss must be held at low impedance at the IP's pins by decoupling on
+the die. Every bench drives vdd from an ideal source through at most 0.2 ohm
+and no inductance, and ties vss to ideal ground. With 1 nH of bond wire
+in each and only the IP's own decoupling, the LNA's common-mode phase margin
+in state 4 falls under 45 degrees at fast_cold.
 
 The figures are simulated at the five corners below. process sets the MOS
 corner, and res, cap and hbt the kit's rppd, cap_cmim and npn13G2 corners.
@@ -192,8 +205,9 @@ core).
 
 The worst S11 is in state 2 at slow_hot, the supply rejection's in state 4
 at fast_hot (49.77 dB in state 0 there), the Vce's on the LO buffer's pair
-(xqn) at slow_cold, and the phase margin's in the common mode of state 4 at
-fast_cold. In state 4 the differential loop gain stays under 1 at every
+(xqn) at slow_cold, read in steady operation at -18 dBm with the LO running
+(for start-up see Methods), and the phase margin's in the common mode of
+state 4 at fast_cold. In state 4 the differential loop gain stays under 1 at every
 corner (its peak 0.61 to 1.00), so its margin reads 180 degrees. The p1db bench reached 1 dB of compression between
 -12 and -8 dBm (1.42 dB at -12 dBm).
 
@@ -739,7 +753,10 @@ register read the same settling times within 1 ns at tt.
 10 GHz and the LO at 0 dBm running, and the register loading word 4 on the
 edge at 30 ns (the bits switch at 30.26 ns). The gain is read over two IF
 periods before the change and over each whole IF period after it. The run is
-at reltol 1e-3 (see Simulation tolerance), the deck of commit 67d3b5c.
+at reltol 1e-3 (see Simulation tolerance). The record ran on the circuits of
+commit 67d3b5c, before the present stage 2 and bleed, and was not repeated on
+this design: its gains are that circuit's (11.93 dB before the change,
+-1.66 dB in state 4).
 
 ==========================================  ===============
 window (ns from the start of the record)    gain (dB)
@@ -754,10 +771,9 @@ window (ns from the start of the record)    gain (dB)
 230 to 250                                  -1.77
 ==========================================  ===============
 
-The gain before the change equals the gain bench's state 0 figure. After it
-the gain comes within 0.1 dB of the static state 4 figure (-1.66 dB, gain
-bench) about 90 ns after the change, passes it by up to 0.11 dB from 190 ns
-into the record on, and is rising again at the end of the record. The slow
+After the change the gain comes within 0.1 dB of that circuit's static
+state 4 figure about 90 ns after the change, passes it by up to 0.11 dB from
+190 ns into the record on, and is rising again at the end of the record. The slow
 tail is likely the off level voff, which sets the feedback switches' source
 level and takes about 0.4 us to return after the base lines' kick. That
 cause was not checked by a run of its own.
@@ -1250,7 +1266,8 @@ numbers its devices afresh.
 
 The supply current is the mean over two IF periods of a transient with the LO
 running. The collector-emitter figure is the largest over every npn13G2 of the
-whole circuit, at -18 dBm RF with the LO running and vdd at 2.625 V, in gain
+whole circuit in steady operation (vdd held from the start of the
+transient), at -18 dBm RF with the LO running and vdd at 2.625 V, in gain
 states 0 and 4 run side by side. The LNA's loop is probed by double injection
 at the node between the feedback network and its coupling capacitor to the
 base, in a copy of the netlist, with the whole front end as its load, in gain
@@ -1264,7 +1281,10 @@ state 4, from two transients of the cg bench's method run side by side
 of the whole circuit with the quad held, as the differential voltage at the
 common-base emitters over the differential pin voltage, so the LNA is loaded
 by the core exactly as in operation. Start-up ramps the bias cell's supply over 10 us and over 1 ms
-with each output loaded by a replica of its consumer's input device.
+with each output loaded by a replica of its consumer's input device, and
+reads no collector-emitter voltage. A supply ramp faster than 10 us can break
+the 1.5 V collector-emitter limit during start-up: the start-up kick leaves
+the bias outputs high for about a microsecond after vdd is up.
 
 Simulation tolerance
 ~~~~~~~~~~~~~~~~~~~~

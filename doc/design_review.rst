@@ -12,7 +12,8 @@ gain-range plan, cases L1 to L5 from building the gain register and its
 co-simulation, cases A1 to A5 from the review of the gain range as built,
 cases D1 to D5 from the review of the plan for drawing the LNA, cases B1 to
 B3 from the review of the gain logic, plates and coil move as built, and cases
-N1 to N5 from the review of the plan for the noise at full gain. Make targets
+N1 to N5 from the review of the plan for the noise at full gain, and case E1
+from a review of the datasheet's operating conditions. Make targets
 named here run outside CI, and their figures are recorded in the datasheet
 with the run that made them.
 
@@ -558,4 +559,10 @@ with the run that made them.
      - Open until the LNA is drawn: the cost of one whole-circuit transient
        is to be measured with the extracted LNA before its layout key.
      - none yet
-
+   * - E1
+     - The datasheet named no fastest supply ramp, RF source common mode or
+       supply impedance, and gave an older circuit's RF gain-change record as
+       the present one's.
+     - minor
+     - Named in Operating conditions, Methods and Gain change.
+     - datasheet

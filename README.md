@@ -65,7 +65,7 @@ the kit's stock OpenROAD flow. Rows that name gain states hold in each of them.
 | s11, differential, 6 to 18 GHz, every gain state | at most -8 dB | -12.04 dB | slow_hot, state 2 | met, extracted |
 | psrr, 1 to 200 MHz, 20 samples a corner, states 0 and 4 | at least 40 dB | 48.79 dB | fast_hot, sample 8, state 4 | met, extracted |
 | idd, supply current | at most 50 mA | 24.71 mA | tt | met, extracted |
-| vce_max, any npn13G2 at 2.625 V, states 0 and 4 | at most 1.5 V | 1.437 V | slow_cold, LO buffer pair | met, extracted |
+| vce_max, any npn13G2 at 2.625 V in steady operation, states 0 and 4 | at most 1.5 V | 1.437 V | slow_cold, LO buffer pair | met, extracted |
 | lna_stability, phase margin, states 0 and 4 | at least 45 deg | 55.0 deg | fast_cold, state 4, common mode | met, extracted |
 | bias_startup, 10 us and 1 ms ramps | at most 20 us | 1.87 us | slow_cold | met, extracted |
 | gain_range, full gain less lowest gain at 10 GHz | at least 12 dB | 12.94 dB (12.94 to 14.11) | slow_hot | met, extracted |
