@@ -151,12 +151,12 @@ ledrix_gain_ctrl   routed      Gain register in SystemVerilog on the kit's stand
 Results
 -------
 
-The figures below come from .ci/run on a clean clone of commit 02eff46 on
-2026-12-22 (24 minutes, 1412 s, on 8 cores, exit 0, 343 tests). Both
-configurations ended SIGNOFF PASS. The run of commit bf1172b before it,
-whose benches differ only in how three command benches restate their run
-settings, gave the same figures and verdicts in 18 minutes (1072 s), and the
-curves were drawn from it. The commits after 02eff46 change only documents.
+The figures below come from .ci/run on a clean clone of commit 6f1b914 on
+2026-12-22 (20 minutes, 1201 s, on 8 cores, exit 0, 343 tests). Both
+configurations ended SIGNOFF PASS. Its circuits and benches are those of
+commit 02eff46, whose clean-clone run (1412 s) gave the same figures and
+verdicts, as did that of commit bf1172b (1072 s), from which the curves were
+drawn. The commits after 6f1b914 change only documents.
 The view column says where each figure comes from: extracted means the whole
 circuit with the core's extracted netlist and the other blocks as schematics
 with estimated wire loads, and model means the SystemVerilog model fitted at

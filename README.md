@@ -45,7 +45,7 @@ devices.
 
 ## Results
 
-Figures from .ci/run on a clean clone of commit 02eff46 on 2026-12-22 (24 minutes, 1412 s, on 8 cores, exit 0, 343 tests): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS. The run of commit bf1172b before it, whose benches differ only in how three command benches restate their run settings, gave the same figures and verdicts in 18 minutes (1072 s). The commits after 02eff46 change only documents.
+Figures from .ci/run on a clean clone of commit 6f1b914 on 2026-12-22 (20 minutes, 1201 s, on 8 cores, exit 0, 343 tests): `signoff run signoff/ledrix.toml` and `signoff run signoff/ledrix_mixer_core.toml` both ended SIGNOFF PASS. Its circuits and benches are those of commit 02eff46, whose clean-clone run (1412 s) and that of bf1172b (1072 s) gave the same figures and verdicts. The commits after 6f1b914 change only documents.
 The mixer core is drawn, and every whole-circuit figure simulates its extracted
 netlist with the other blocks as schematics with estimated wire loads, so each
 is marked extracted. The model rows come from the real-number SystemVerilog
