@@ -80,10 +80,13 @@ after a dip
 =====================================  =============================================
 
 vdd and vss must be held at low impedance at the IP's pins by decoupling on
-the die. Every bench drives vdd from an ideal source through at most 0.2 ohm
-and no inductance, and ties vss to ideal ground. With 1 nH of bond wire
-in each and only the IP's own decoupling, the LNA's common-mode phase margin
-in state 4 falls under 45 degrees at fast_cold.
+the die. Every bench drives vdd from an ideal source through no inductance
+and at most 1 ohm (0.2 ohm in the whole-circuit benches), and ties vss to
+ideal ground. With 1 nH of bond wire in each and only the IP's own
+decoupling, the LNA's common-mode phase margin in state 4 falls under 45
+degrees at fast_cold. The limits on the supply ramp, the centre tap and the
+bond wire come from whole-circuit runs outside the project's benches; no
+bench here repeats them.
 
 The figures are simulated at the five corners below. process sets the MOS
 corner, and res, cap and hbt the kit's rppd, cap_cmim and npn13G2 corners.
